@@ -1,0 +1,35 @@
+# armfast-ldo
+BENCHES := regulate accuracy load_step loop psrr startup bias_startup quiescent noise en_trip
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+
+.PHONY: all benches test pytest signoff tables crossings clean
+
+all: benches
+
+# MAIN JOB
+# Every bench once at the typical corner, then the table of results.
+benches:
+	@mkdir -p build
+	@set -e; for bench in $(BENCHES); do \
+		signoff sim signoff/ldo.toml $$bench --corner tt | tee build/$$bench.tt.txt; \
+		cat build/signoff/ldo.sim.$$bench/spec/table.md >> build/table.tt.md.part; \
+	done
+	@mv build/table.tt.md.part build/table.tt.md
+	@cat build/table.tt.md
+
+# CHECKS
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest tests -q
+
+signoff:
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+tables:
+	$(PYTHON) -m armfast.gmid build
+
+clean:
+	rm -rf build

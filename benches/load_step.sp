@@ -1,0 +1,16 @@
+* load_step: 0.5 to 5 mA in 100 ns, hold 5 us, back to 0.5 mA
+.param en0={vlogic} ten=1u
+.include ../netlist/armfast_ldo.sp
+.include fixture.inc
+Vin vin 0 {vdd}
+XDUT vin 0 vout vref en armfast_ldo
+Ibank bank_sup bank_in PWL(0 0.5m 1u 0.5m 1.1u 5m 6.1u 5m 6.2u 0.5m)
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(xdut.xcore.n1)
+tran 1n 11u
+wrdata load_step.dat v(vout) v(xdut.xcore.n1)
+.endc
+.end

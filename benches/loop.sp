@@ -1,0 +1,31 @@
+* loop: Tian's probe at the VOUT force pin
+.param en0={vlogic} ten=1u
+.include ../netlist/ldo_divider.sp
+.include ../netlist/ldo_cout.sp
+.include fixture.inc
+Vin vin 0 {vdd}
+Ibank bank_sup bank_in DC {iload}
+
+* BROKEN LOOP
+* The probe sits between the pass drain and everything it drives, so both
+* the divider loop and the Cc loop pass through it.
+XCORE vin 0 vforce vout fb vref en ldo_core
+Vprobe vforce vout DC 0 AC 0
+Iprobe 0 vforce DC 0 AC 0
+XDIV vout fb 0 ldo_divider
+XCOUT vout 0 ldo_cout
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vforce) i(Vprobe)
+alter Vprobe acmag=1
+alter Iprobe acmag=0
+ac dec 20 10 3g
+wrdata loop_v.dat v(vforce) i(Vprobe)
+alter Vprobe acmag=0
+alter Iprobe acmag=1
+ac dec 20 10 3g
+wrdata loop_i.dat v(vforce) i(Vprobe)
+.endc
+.end

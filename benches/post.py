@@ -1,0 +1,115 @@
+"""Figures of the regulator testbenches, from the files each deck writes in its run folder."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from armfast.measure import (MeasureError, edge_response, psrr_db, stability,  # noqa: E402
+                             start_response, tian_loop_gain, window_mean)
+from armfast.report import emit  # noqa: E402
+from armfast.waveform import read_wrdata  # noqa: E402
+
+RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+# A settled output outside this window means the core sat in its zero state
+# or never regulated, and no transient figure taken from it is meaningful.
+SANE_VOUT = (1.6, 2.0)
+
+
+def load(name, *vectors):
+    return read_wrdata(RUN / name, vectors)
+
+
+def require_regulating(value, where):
+    if not SANE_VOUT[0] <= value <= SANE_VOUT[1]:
+        raise MeasureError(f"{where}: VOUT {value:.4f} V is not a regulated output")
+
+
+def regulate():
+    data = load("regulate.dat", "v(vout)")
+    time, vout = data["time"], data["v(vout)"]
+
+    # VIN is up at 11 us and EN rises at 15 us; windows end 0.1 us before each load edge
+    emit("vout_off_v", window_mean(time, vout, 12e-6, 14.9e-6))
+    emit("vout_min_v", float(vout.min()))
+    for start, end in ((37e-6, 42.9e-6), (48e-6, 52.9e-6), (58e-6, 62.9e-6)):
+        inside = (time >= start) & (time <= end)
+        if inside.sum() < 10:
+            raise MeasureError(f"regulate: window {start}..{end} holds too few points")
+        emit("vout_v", float(vout[inside].min()))
+        emit("vout_v", float(vout[inside].max()))
+
+
+def load_step():
+    data = load("load_step.dat", "v(vout)", "v(xdut.xcore.n1)")
+    time, vout, n1 = data["time"], data["v(vout)"], data["v(xdut.xcore.n1)"]
+    rising = edge_response(time, vout, 1.0e-6, 6.1e-6)
+    falling = edge_response(time, vout, 6.1e-6, 11.0e-6)
+    require_regulating(rising.v_before, "load_step before the rising edge")
+    require_regulating(falling.v_final, "load_step after the falling edge")
+    emit("undershoot_mv", rising.dip * 1e3)
+    emit("overshoot_mv", falling.peak * 1e3)
+    emit("settle_us", rising.settle * 1e6)
+    emit("settle_us", falling.settle * 1e6)
+    emit("n1_min_v", float(n1[time >= 1.0e-6].min()))
+
+
+def loop():
+    voltage_run = load("loop_v.dat", "v(vforce)", "i(vprobe)")
+    current_run = load("loop_i.dat", "v(vforce)", "i(vprobe)")
+    frequency = voltage_run["frequency"].real
+    if not np.allclose(frequency, current_run["frequency"].real):
+        raise MeasureError("loop: the two AC runs have different frequencies")
+    gain = tian_loop_gain(voltage_run["v(vforce)"], voltage_run["i(vprobe)"],
+                          current_run["v(vforce)"], current_run["i(vprobe)"])
+    result = stability(frequency, gain)
+    emit("pm_deg", result.pm_deg)
+    emit("ugf_hz", result.ugf_hz)
+    if result.gm_db is not None:
+        emit("gm_db", result.gm_db)
+    emit("dc_gain_db", 20 * np.log10(abs(gain[0])))
+
+
+def psrr():
+    data = load("psrr.dat", "v(vout)", "v(vin)", "v(xdut.xcore.gate)")
+    frequency = data["frequency"].real
+    vin = data["v(vin)"]
+    emit("psrr_10k_db", psrr_db(frequency, data["v(vout)"] / vin, 10e3))
+    emit("psrr_1m_db", psrr_db(frequency, data["v(vout)"] / vin, 1e6))
+    emit("gate_track_1m_db", -psrr_db(frequency, data["v(xdut.xcore.gate)"] / vin, 1e6))
+
+
+def startup():
+    data = load("startup.dat", "v(vout)")
+    time, vout = data["time"], data["v(vout)"]
+
+    # EN crosses its midpoint 5 ns into the edge at 15 us
+    enable = 15e-6 + 5e-9
+    result = start_response(time, vout, enable, enable + 20e-6)
+    require_regulating(result.v_final, "startup final value")
+    emit("error_pct", result.error_pct)
+    emit("overshoot_pct", result.overshoot_pct)
+    emit("vout_off_v", window_mean(time, vout, 12e-6, 15e-6))
+    emit("vout_min_v", float(vout.min()))
+
+
+def quiescent():
+    data = load("quiescent.dat", "v(vout)", "i(vin)", "i(vbankm)")
+    time = data["time"]
+    require_regulating(window_mean(time, data["v(vout)"], 5e-6, 10e-6), "quiescent")
+    # i(Vin) is negative while the supply delivers current
+    supply = -window_mean(time, data["i(vin)"], 5e-6, 10e-6)
+    load_current = window_mean(time, data["i(vbankm)"], 5e-6, 10e-6)
+    emit("iq_ua", (supply - load_current) * 1e6)
+
+
+BENCHES = {function.__name__: function
+           for function in (regulate, load_step, loop, psrr, startup, quiescent)}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: post.py {{{','.join(BENCHES)}}}")
+    BENCHES[sys.argv[1]]()

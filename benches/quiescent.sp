@@ -1,0 +1,16 @@
+* quiescent: supply current less the load, settled at 0.5 mA
+.param en0={vlogic} ten=1u
+.include ../netlist/armfast_ldo.sp
+.include fixture.inc
+Vin vin 0 {vdd}
+XDUT vin 0 vout vref en armfast_ldo
+Ibank bank_sup bank_in DC {iload}
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) i(Vin) i(Vbankm)
+tran 10n 10u
+wrdata quiescent.dat v(vout) i(Vin) i(Vbankm)
+.endc
+.end

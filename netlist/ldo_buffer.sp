@@ -1,0 +1,22 @@
+* Dynamically biased shunt-feedback buffer from N1 to the pass gate
+.subckt ldo_buffer VIN VSS VBP ENA N1 GATE
+
+* STATIC PULL-UP
+* The sense fingers add I_load / 100 into GATE outside this block, so the pull-up grows with the load.
+XMU GATE VBP VIN VIN sg13_hv_pmos w=216u l=2u ng=36         ; 18 unit PMOS, 90 uA at tt
+
+* FOLLOWER
+* Own n-well tied to GATE, so no body effect and N1 sits one VSG below the gate.
+XMF fd N1 GATE GATE sg13_hv_pmos w=48u l=0.45u ng=8         ; 24 uA at 0.5 mA, gm/ID about 13
+
+* SHUNT MIRROR
+* K = 3: the output resistance is 1 / (gm_f (1 + K)) = 1 / (gm/ID I_up), about 800 Ohm at 0.5 mA.
+XMD fd fd VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1             ; diode, follower current
+XMS GATE fd VSS VSS sg13_hv_nmos w=12u l=0.5u ng=3          ; K = 3
+
+* DISABLE
+XMEN GATE ENA VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1        ; holds the pass gate at VIN while ENA is low
+
+* WIRE LOADS
+XWF fd VSS cparasitic c=5f
+.ends ldo_buffer

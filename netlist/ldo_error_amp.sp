@@ -1,0 +1,81 @@
+* PMOS-input folded cascode with current-buffer compensation into SB
+.subckt ldo_error_amp VIN VSS VBP ENA ENB VREF FB VSENSE N1
+
+* LOCAL BIAS
+* Half-unit mirrors of VBP feed the sink diode and both cascode bias diodes.
+XMB1 vbne VBP VIN VIN sg13_hv_pmos w=6u l=2u ng=1           ; 2.5 uA, half of the unit PMOS
+XMNB vbne vbne VSS VSS sg13_hv_nmos w=4u l=6u ng=1          ; sink replica, 0.625 uA/um like the sinks
+XMB2 vbnc VBP VIN VIN sg13_hv_pmos w=6u l=2u ng=1           ; 2.5 uA
+XMNC vbnc vbnc VSS VSS sg13_hv_nmos w=0.6u l=3u ng=1        ; VGS near 1.1 V puts the sinks 0.35 V above VSS
+XMB3 vbpc vbne VSS VSS sg13_hv_nmos w=4u l=6u ng=1          ; 2.5 uA
+XMPC VIN vbpc vbpc VIN sg13_hv_pmos w=1u l=3u ng=1          ; VSG near 1.3 V keeps the top sources 0.45 V in saturation
+
+* START-UP SEQUENCE
+* A bias current charges 1 pF, so ready rises about 2 us after the bias flows.
+* Until then N1 is held at VIN (pass off), because the folding sinks come up
+* before the large mirror and would otherwise drag N1 and the gate down.
+XMRC rdy VBP VIN VIN sg13_hv_pmos w=2u l=2u ng=1            ; one sixth of the unit, about 0.8 uA
+XCRC rdy VSS cap_cmim w=26u l=26u                             ; 1 pF
+XMRD rdy ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1          ; cleared while disabled
+XMI1P rdyb rdy VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XMI1N rdyb rdy VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMI2P rdya rdyb VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XMI2N rdya rdyb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMHOLD N1 rdya VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1        ; overrides the amplifier's few uA into N1
+
+* The tail and the mirror gates are held at VIN only while disabled, so no node
+* is left to leakage then. They are free during the ready delay, so the mirror is
+* already conducting when N1 is released and cannot lag the sinks.
+XMHT tail ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XMHA a ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+
+* SOFT START
+* VREF reaches the pair through a 1.6 us RC that is held at 0 V until ready, so
+* the output follows a ramp instead of slewing at I_tail / Cc and overshooting.
+XMSW VREF rdya vrefr VSS sg13_hv_nmos w=2u l=0.5u ng=1      ; open until ready, so VREF is never loaded
+XRSS vrefr vrefs VSS rhigh w=1u l=300u b=0                    ; about 400 kOhm
+XCSS vrefs VSS cap_cmim w=52u l=52u                           ; 4 pF
+XMDS vrefs rdyb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1       ; discharges the ramp until ready
+
+* INPUT PAIR
+* FB drives side A, so N1 rises with FB and the follower keeps the loop negative.
+XMT tail VBP VIN VIN sg13_hv_pmos w=6u l=2u ng=1            ; 2.5 uA tail
+XM1 sa FB tail tail sg13_hv_pmos w=24u l=1u ng=4            ; weak inversion, gm/ID 19, gm1 about 24 uS; 96 um2 for offset
+XM2 sb vrefs tail tail sg13_hv_pmos w=24u l=1u ng=4
+
+* FOLDING SINKS
+* Long and wide with high overdrive, because their current mismatch divided by gm1 is the main offset term.
+XMSA sa vbne VSS VSS sg13_hv_nmos w=32u l=6u ng=4           ; 20 uA, gm/ID 6.6, 192 um2
+XMSB sb vbne VSS VSS sg13_hv_nmos w=32u l=6u ng=4
+
+* NMOS CASCODES
+* Weak inversion for gm_c near 0.4 mS: gm_c / Cc sits above the loop crossover at 5 mA.
+XMCA a vbnc sa VSS sg13_hv_nmos w=40u l=0.5u ng=4           ; 18.75 uA
+XMCB N1 vbnc sb VSS sg13_hv_nmos w=40u l=0.5u ng=4
+
+* WIDE-SWING PMOS MIRROR
+* 160 um2 each trades offset against the mirror pole near 10 MHz, which only the side A half of gm1 sees.
+XMPA pa a VIN VIN sg13_hv_pmos w=40u l=4u ng=4              ; 18.75 uA, gm/ID 5
+XMPB pb a VIN VIN sg13_hv_pmos w=40u l=4u ng=4
+XMQA a vbpc pa VIN sg13_hv_pmos w=20u l=0.5u ng=2           ; cascodes, gm/ID 10
+XMQB N1 vbpc pb VIN sg13_hv_pmos w=20u l=0.5u ng=2
+
+* COMPENSATION
+* Cc from VSENSE into the low-impedance source of cascode B; C_N1 to VIN lets the gate follow VIN at high frequency.
+XCC VSENSE sb cap_cmim w=16.3u l=16.3u                        ; Cc 0.4 pF
+XCN1 VIN N1 cap_cmim w=9.5u l=9.5u                            ; 0.14 pF, set on the loop bench for equal margins at ff_hot 0.5 mA and ss_cold 5 mA
+
+* WIRE LOADS
+* Estimated from the planned floorplan at about 0.1 fF/um of minimum-width metal.
+XWSA sa VSS cparasitic c=10f                                  ; pair to sink A, 100 um
+XWSB sb VSS cparasitic c=15f                                  ; pair, sink B and the Cc plate, 150 um
+XWT tail VSS cparasitic c=5f                                  ; common source of the pair
+XWA a VSS cparasitic c=10f                                    ; mirror gates
+XWPA pa VSS cparasitic c=3f
+XWPB pb VSS cparasitic c=3f
+XWN1 N1 VSS cparasitic c=20f                                  ; 200 um run to the buffer
+XWBN vbne VSS cparasitic c=15f                                ; sink gates, 150 um
+XWBC vbnc VSS cparasitic c=10f
+XWBP vbpc VSS cparasitic c=10f
+XWRS vrefs VSS cparasitic c=10f
+.ends ldo_error_amp
