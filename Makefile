@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all benches test pytest signoff tables crossings clean
+.PHONY: all benches test pytest signoff tables plots clean
 
 all: benches
 
@@ -22,14 +22,18 @@ benches:
 # CHECKS
 test: pytest signoff
 
-pytest:
+pytest: tables
 	$(PYTHON) -m pytest tests -q
 
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
+# The gm/ID tables are generated, never committed.
 tables:
 	$(PYTHON) -m armfast.gmid build
+
+plots:
+	$(PYTHON) doc/plots.py build/signoff/ldo/spec
 
 clean:
 	rm -rf build
