@@ -12,11 +12,12 @@ all: benches
 # Every bench once at the typical corner, then the table of results.
 benches:
 	@mkdir -p build
+	@rm -f build/table.tt.md
 	@set -e; for bench in $(BENCHES); do \
-		signoff sim signoff/ldo.toml $$bench --corner tt | tee build/$$bench.tt.txt; \
-		cat build/signoff/ldo.sim.$$bench/spec/table.md >> build/table.tt.md.part; \
+		signoff sim signoff/ldo.toml $$bench --corner tt > build/$$bench.tt.txt || { cat build/$$bench.tt.txt; exit 1; }; \
+		cat build/$$bench.tt.txt; \
+		cat build/signoff/ldo.sim.$$bench/spec/table.md >> build/table.tt.md; \
 	done
-	@mv build/table.tt.md.part build/table.tt.md
 	@cat build/table.tt.md
 
 # CHECKS

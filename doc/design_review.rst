@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, working by hand from the requirements and the plan. A second reading of the plan later added one more case (SR1). The table keeps each finding with the run or test that covers it. Status is taken from ``signoff run signoff/ldo.toml`` on the schematic at tt, ss_cold and ff_hot, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+     - Status
+   * - DR1
+     - ss, -20 C, VIN 2.5 V, 5 mA: a follower with its well on VIN leaves N1 near 0.2 V, below the folded cascode's output floor.
+     - serious
+     - Follower in its own n-well tied to the gate node, pass sized for VSG of at most 1.07 V there, wide-swing output branch.
+     - accuracy prints v_n1_v and the sink and cascode margins (own rows n1_headroom, sink_saturation, cascode_saturation); load_step prints n1_min_v (n1_headroom_step).
+     - met: N1 at least 0.601 V, sink margin at least 55 mV
+   * - DR2
+     - The Cc loop through VOUT, Cc, cascode, N1, follower, gate and pass has negative phase margin with the planned poles.
+     - serious
+     - Re-planned with SR1: the poles inside the Cc loop are set against the real crossover at each load.
+     - loop bench, Tian's probe at the VOUT force pin, 0.5 and 5 mA, every corner (phase_margin); load_step waveforms.
+     - met: 48.4 deg worst
+   * - DR3
+     - With the old light-load gate pole the UGF is capped near 5 MHz and the undershoot is 240 to 400 mV.
+     - serious
+     - Gate node fed with 90 uA plus the sense current; loop re-planned (SR1).
+     - load_step every corner (undershoot, overshoot, settling); quiescent at tt.
+     - met: 69.9 mV, 156.9 uA
+   * - DR4
+     - A shunt mirror biased by the sense current sinks more than the static pull-up supplies, the follower cuts off and the gate runs away.
+     - serious
+     - The sense finger feeds the gate node from VIN, so the sense current adds to the pull-up; the shunt mirror only sinks (K = 3).
+     - accuracy prints follower_ua and v_gate_v (own row follower_current); load_step overshoot at ff_hot.
+     - met: follower at least 15.3 uA
+   * - DR5
+     - An ideal current sink on VOUT before enable drags VOUT to the drain breakdown.
+     - serious
+     - The column-bank load is an sg13_hv NMOS mirror fed by the stepped current.
+     - startup and regulate print vout_off_v and vout_min_v (own rows vout_before_enable, vout_lowest, regulate_before_enable, regulate_lowest).
+     - met: within 4 uV of 0 V before EN, lowest -2.8 mV
+   * - DR6
+     - At ss, -20 C a balanced EN inverter trips above vlogic and the regulator never enables.
+     - serious
+     - EN receiver on VIN with its pull-down about 200 times stronger than a long stacked pull-up; window 0.45 to 0.95 V.
+     - en_trip, a DC sweep of EN at VIN 2.5 and 3.0 V, every corner (own row en_trip); regulate at ss_cold.
+     - met: 0.577 to 0.779 V
+   * - DR7
+     - Start-up transients on the extracted core would take 34 to 175 minutes of CI.
+     - serious
+     - accuracy from an operating point; load_step, loop and psrr start from the operating point; only needed nodes saved.
+     - wall time of CI in the README; bench run times in the datasheet.
+     - open for the extracted core; 88 s on the schematic
+   * - DR8
+     - A start-up error or a model error of the wrong sign fails a lone maximum.
+     - moderate
+     - Figures with a lone maximum are magnitudes.
+     - pytest: start_response with errors of both signs, edge_response with the step's sign swapped.
+     - met
+   * - DR9
+     - ldo_core.toml of kind analog that includes the models limits file fails to load.
+     - moderate
+     - ldo_core.toml will include nothing and restate the corners and its one row.
+     - signoff run of ldo_core.toml in CI.
+     - not built yet (pending: drawn_core)
+   * - DR10
+     - The budget and model commands cannot read device gm through an extracted netlist.
+     - moderate
+     - Device gm from sub-block schematic runs at the same corner; only ports and labelled nets through the extracted netlist.
+     - both commands with the layout key present.
+     - not built yet (pending: model_bench, budget_bench)
+   * - DR11
+     - At 1 MHz the gate does not follow VIN, giving about 6 dB against the 20 dB stretch row.
+     - moderate
+     - The extra N1 capacitance is tied to VIN instead of VSS, so N1 and the gate follow VIN at high frequency.
+     - psrr prints gate_track_1m_db (own row gate_tracking_1m, reported).
+     - met: 28.8 dB at 1 MHz, gate within 0.12 dB of VIN
+   * - DR12
+     - A 0.5 um rppd divider unit has a ratio sigma of 0.078 %.
+     - moderate
+     - Divider units 1 um wide.
+     - budget prints the divider term.
+     - fix built; budget not built yet (pending: budget_bench)
+   * - SR1
+     - Broken at VOUT the loop gain is p2 (s + w_u) / s^2 times the gate and cascode poles and crosses near p2, so poles budgeted at 6 w_u give about 27 deg at 0.5 mA and about 6 deg at 5 mA. A small-signal model of the planned values gave 20 and under 1 deg.
+     - serious
+     - gm1 cut to about 24 uS so Cc is 0.4 pF, C_N1 near 0.3 pF (0.14 pF of it a cap_cmim to VIN) for p2 near 2 w_u at 0.5 mA, cascodes in weak inversion at 18.75 uA so gm_c / Cc is about 160 MHz, 90 uA plus the sense current in the gate node. See the design note "Loop re-plan for phase margin at both loads".
+     - locked row phase_margin at 0.5 and 5 mA on the loop bench, every corner.
+     - met: 48.4 deg worst (ss_cold, 5 mA), 50.3 deg at ff_hot 0.5 mA
+
+Checked and found sound in the first review: the VREF source impedance, start-up limited by Cc (since replaced by a soft start, see the design note "Start-up overshoot of 24 %"), the offset allocation and the capacitor area.
