@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working by hand from the requirements and the plan. A second reading of the plan later added one more case (SR1). The table keeps each finding with the run or test that covers it. Status is taken from ``signoff run signoff/ldo.toml`` on the schematic at tt, ss_cold and ff_hot, unless the row says otherwise.
+The plan was reviewed before design, by hand, from the requirements and the plan alone. A second reading of the plan later added one more case (SR1). The table keeps each finding with the run or test that covers it. Status is taken from ``signoff run signoff/ldo.toml`` on the schematic at tt, ss_cold and ff_hot, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - budget prints the divider term.
      - fix built; budget not built yet (pending: budget_bench)
    * - SR1
-     - Broken at VOUT the loop gain is p2 (s + w_u) / s^2 times the gate and cascode poles and crosses near p2, so poles budgeted at 6 w_u give about 27 deg at 0.5 mA and about 6 deg at 5 mA. A small-signal model of the planned values gave 20 and under 1 deg.
+     - Broken at VOUT the loop gain is p2 (s + w_u) / s^2 times the gate and cascode poles and crosses near p2, so poles budgeted at 6 w_u give about 27 deg at 0.5 mA and about 6 deg at 5 mA. The small-signal estimate in doc/loop_estimate.py gives 20 deg and below 0 for the planned values.
      - serious
      - gm1 cut to about 24 uS so Cc is 0.4 pF, C_N1 near 0.3 pF (0.14 pF of it a cap_cmim to VIN) for p2 near 2 w_u at 0.5 mA, cascodes in weak inversion at 18.75 uA so gm_c / Cc is about 160 MHz, 90 uA plus the sense current in the gate node. See the design note "Loop re-plan for phase margin at both loads".
      - locked row phase_margin at 0.5 and 5 mA on the loop bench, every corner.

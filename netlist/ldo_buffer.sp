@@ -7,12 +7,12 @@ XMU GATE VBP VIN VIN sg13_hv_pmos w=216u l=2u ng=36         ; 18 unit PMOS, 90 u
 
 * FOLLOWER
 * Own n-well tied to GATE, so no body effect and N1 sits one VSG below the gate.
-XMF fd N1 GATE GATE sg13_hv_pmos w=48u l=0.45u ng=8         ; 24 uA at 0.5 mA, gm/ID about 13
+XMF fd N1 GATE GATE sg13_hv_pmos w=48u l=0.45u ng=8         ; 24 uA at 0.5 mA, gm/ID 12.8 from the tt tables
 
 * SHUNT MIRROR
 * K = 3: the output resistance is 1 / (gm_f (1 + K)) = 1 / (gm/ID I_up), about 800 Ohm at 0.5 mA.
-XMD fd fd VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1             ; diode, follower current
-XMS GATE fd VSS VSS sg13_hv_nmos w=12u l=0.5u ng=3          ; K = 3
+XMD fd fd VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1             ; diode, gm/ID 8.4 at 24 uA, fast shunt loop (fT 3.9 GHz)
+XMS GATE fd VSS VSS sg13_hv_nmos w=12u l=0.5u ng=3          ; K = 3, same L as the diode
 
 * DISABLE
 XMEN GATE ENA VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1        ; holds the pass gate at VIN while ENA is low

@@ -17,7 +17,7 @@ XMPC VIN vbpc vbpc VIN sg13_hv_pmos w=1u l=3u ng=1          ; VSG near 1.3 V kee
 XMRC rdy VBP VIN VIN sg13_hv_pmos w=2u l=2u ng=1            ; one sixth of the unit, about 0.8 uA
 XCRC rdy VSS cap_cmim w=26u l=26u                             ; 1 pF
 XMRD rdy ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1          ; cleared while disabled
-XMI1P rdyb rdy VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XMI1P rdyb rdy VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1        ; minimum inverters, they drive only gates
 XMI1N rdyb rdy VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XMI2P rdya rdyb VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XMI2N rdya rdyb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
@@ -39,30 +39,30 @@ XMDS vrefs rdyb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1       ; discharges the ram
 
 * INPUT PAIR
 * FB drives side A, so N1 rises with FB and the follower keeps the loop negative.
-XMT tail VBP VIN VIN sg13_hv_pmos w=6u l=2u ng=1            ; 2.5 uA tail
-XM1 sa FB tail tail sg13_hv_pmos w=24u l=1u ng=4            ; weak inversion, gm/ID 19, gm1 about 24 uS; 96 um2 for offset
+XMT tail VBP VIN VIN sg13_hv_pmos w=6u l=2u ng=1            ; 2.5 uA tail, VDSAT 0.2 V leaves the pair room at VIN 2.5 V
+XM1 sa FB tail tail sg13_hv_pmos w=24u l=1u ng=4            ; weak inversion, gm/ID 19 (tt tables), gm1 about 24 uS; 96 um2 for offset
 XM2 sb vrefs tail tail sg13_hv_pmos w=24u l=1u ng=4
 
 * FOLDING SINKS
 * Long and wide with high overdrive, because their current mismatch divided by gm1 is the main offset term.
-XMSA sa vbne VSS VSS sg13_hv_nmos w=32u l=6u ng=4           ; 20 uA, gm/ID 6.6, 192 um2
+XMSA sa vbne VSS VSS sg13_hv_nmos w=32u l=6u ng=4           ; 20 uA, gm/ID 6.6, VDSAT 0.25 V, 192 um2
 XMSB sb vbne VSS VSS sg13_hv_nmos w=32u l=6u ng=4
 
 * NMOS CASCODES
 * Weak inversion for gm_c near 0.4 mS: gm_c / Cc sits above the loop crossover at 5 mA.
-XMCA a vbnc sa VSS sg13_hv_nmos w=40u l=0.5u ng=4           ; 18.75 uA
+XMCA a vbnc sa VSS sg13_hv_nmos w=40u l=0.5u ng=4           ; 18.75 uA, gm/ID 19.6, VDSAT 0.12 V
 XMCB N1 vbnc sb VSS sg13_hv_nmos w=40u l=0.5u ng=4
 
 * WIDE-SWING PMOS MIRROR
 * 160 um2 each trades offset against the mirror pole near 10 MHz, which only the side A half of gm1 sees.
-XMPA pa a VIN VIN sg13_hv_pmos w=40u l=4u ng=4              ; 18.75 uA, gm/ID 5
+XMPA pa a VIN VIN sg13_hv_pmos w=40u l=4u ng=4              ; 18.75 uA, gm/ID 5.2, VDSAT 0.26 V
 XMPB pb a VIN VIN sg13_hv_pmos w=40u l=4u ng=4
-XMQA a vbpc pa VIN sg13_hv_pmos w=20u l=0.5u ng=2           ; cascodes, gm/ID 10
+XMQA a vbpc pa VIN sg13_hv_pmos w=20u l=0.5u ng=2           ; cascodes, gm/ID 9.9, fT 0.85 GHz
 XMQB N1 vbpc pb VIN sg13_hv_pmos w=20u l=0.5u ng=2
 
 * COMPENSATION
 * Cc from VSENSE into the low-impedance source of cascode B; C_N1 to VIN lets the gate follow VIN at high frequency.
-XCC VSENSE sb cap_cmim w=16.3u l=16.3u                        ; Cc 0.4 pF
+XCC VSENSE sb cap_cmim w=16.3u l=16.3u                        ; Cc 0.4 pF, w_u = 2/3 gm1 / Cc near 6 MHz
 XCN1 VIN N1 cap_cmim w=9.5u l=9.5u                            ; 0.14 pF, set on the loop bench for equal margins at ff_hot 0.5 mA and ss_cold 5 mA
 
 * WIRE LOADS
