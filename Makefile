@@ -16,7 +16,8 @@ benches:
 	@set -e; for bench in $(BENCHES); do \
 		signoff sim signoff/ldo.toml $$bench --corner tt > build/$$bench.tt.txt || { cat build/$$bench.tt.txt; exit 1; }; \
 		cat build/$$bench.tt.txt; \
-		cat build/signoff/ldo.sim.$$bench/spec/table.md >> build/table.tt.md; \
+		if [ -f build/table.tt.md ]; then tail -n +3 build/signoff/ldo.sim.$$bench/spec/table.md >> build/table.tt.md; \
+		else cat build/signoff/ldo.sim.$$bench/spec/table.md > build/table.tt.md; fi; \
 	done
 	@cat build/table.tt.md
 

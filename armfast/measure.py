@@ -9,36 +9,30 @@ class MeasureError(ValueError):
 
 # INPUT CHECKS
 
+def _vector(values, name, dtype, minimum):
+    try:
+        array = np.asarray(values, dtype=dtype)
+    except (TypeError, ValueError) as error:
+        kind = "real numeric" if dtype is float else "numeric"
+        raise MeasureError(f"{name} is not a {kind} vector") from error
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < minimum:
+        raise MeasureError(f"{name} has {array.size} samples, at least {minimum} needed")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds NaN or inf at index "
+                           f"{int(np.argmin(np.isfinite(array)))}")
+    return array
+
+
 def _real_vector(values, name, minimum=2):
     if np.iscomplexobj(values):
         raise MeasureError(f"{name} is complex, a real vector is needed")
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} is not a real numeric vector") from error
-    if array.ndim != 1:
-        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
-    if array.size < minimum:
-        raise MeasureError(f"{name} has {array.size} samples, at least {minimum} needed")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} holds NaN or inf at index "
-                           f"{int(np.argmin(np.isfinite(array)))}")
-    return array
+    return _vector(values, name, float, minimum)
 
 
 def _complex_vector(values, name, minimum=2):
-    try:
-        array = np.asarray(values, dtype=complex)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} is not a numeric vector") from error
-    if array.ndim != 1:
-        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
-    if array.size < minimum:
-        raise MeasureError(f"{name} has {array.size} samples, at least {minimum} needed")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} holds NaN or inf at index "
-                           f"{int(np.argmin(np.isfinite(array)))}")
-    return array
+    return _vector(values, name, complex, minimum)
 
 
 def _scale(values, name, minimum=2):

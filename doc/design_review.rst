@@ -54,7 +54,7 @@ The plan was reviewed before design, by hand, from the requirements and the plan
      - serious
      - accuracy from an operating point; load_step, loop and psrr start from the operating point; only needed nodes saved.
      - wall time of CI in the README; bench run times in the datasheet.
-     - open for the extracted core; 88 s on the schematic
+     - open for the extracted core; make test took 85 s on the schematic
    * - DR8
      - A start-up error or a model error of the wrong sign fails a lone maximum.
      - moderate

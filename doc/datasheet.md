@@ -75,7 +75,7 @@ The figures are drawn by doc/plots.py from the run folders of `signoff run signo
 
 ## Bench run times
 
-Wall time of `signoff sim signoff/ldo.toml BENCH --corner tt --samples 0` on this 8-core machine, each bench's runs at tt in parallel. The whole `signoff run` took 88 s.
+Wall time of `signoff sim signoff/ldo.toml BENCH --corner tt --samples 0` on this 8-core machine, each bench's runs at tt in parallel. In the whole `signoff run` of the same commit the spec check took 78 s.
 
 | Bench | Runs at tt | Time |
 |---|---|---|
