@@ -39,6 +39,7 @@ Worst value over the corners and samples named, from the schematic.
 | Phase margin | 0.5 and 5 mA | at least 45 deg | 48.6 deg | 48.4 deg | ss_cold 5 mA |
 | Unity-gain frequency of the loop | 0.5 / 5 mA | | 12.8 / 43.9 MHz | | |
 | Gain margin | 0.5 and 5 mA | | 12.7 dB | 12.7 dB | ss_cold 5 mA |
+| Lowest loop phase below the UGF (reported) | 0.5 and 5 mA | | -173.8 deg | -177.5 deg | ff_hot 0.5 mA |
 | PSRR | 10 kHz, 5 mA | at least 40 dB | 69.4 dB | 61.5 dB | ss_cold |
 | PSRR (stretch) | 1 MHz, 5 mA | at least 20 dB | 30.5 dB | 28.8 dB | ss_cold |
 | Start-up error | 20 us after EN, 0.5 and 5 mA | at most 1 % | 0.006 % | 0.20 % | ss_cold |
@@ -48,7 +49,7 @@ Worst value over the corners and samples named, from the schematic.
 | Output noise | 10 Hz to 1 MHz, 5 mA, .noise | reported | 209 uVrms | 222 uVrms | ff_hot |
 | EN trip point | VIN 2.5 and 3.0 V | 0.45 to 0.95 V | 0.67 to 0.71 V | 0.577 V | ff_hot 2.5 V |
 
-The sign-off tool's own table (build/signoff/ldo/spec/table.md after `make test`) has every row with its least and greatest value.
+Broken at VOUT the loop gain behaves as p2 (s + w_u) / s^2 between the dominant poles and the zero at w_u, so its phase comes close to -180 degrees where |T| is still above 40 dB, then rises to the margin quoted at the crossover. The lowest phase is reported, so any further loss there is seen. The sign-off tool's own table (build/signoff/ldo/spec/table.md after `make test`) has every row with its least and greatest value.
 
 Checks added from the design review, at every corner:
 
