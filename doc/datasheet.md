@@ -49,7 +49,7 @@ Worst value over the corners and samples named, from the schematic.
 | Output noise | 10 Hz to 1 MHz, 5 mA, .noise | reported | 209 uVrms | 222 uVrms | ff_hot |
 | EN trip point | VIN 2.5 and 3.0 V | 0.45 to 0.95 V | 0.67 to 0.71 V | 0.577 V | ff_hot 2.5 V |
 
-Broken at VOUT the loop gain behaves as p2 (s + w_u) / s^2 between the dominant poles and the zero at w_u, so its phase comes close to -180 degrees where |T| is still above 40 dB, then rises to the margin quoted at the crossover. The lowest phase is reported, so any further loss there is seen. The sign-off tool's own table (build/signoff/ldo/spec/table.md after `make test`) has every row with its least and greatest value.
+Broken at VOUT the loop gain behaves as p2 (s + w_u) / s^2 between the dominant poles and the zero at w_u, so its phase comes close to -180 degrees near 2 to 3 MHz, where |T| is still 25 to 33 dB, then rises to the margin quoted at the crossover. The lowest phase is reported, so any further loss there is seen. The sign-off tool's own table (build/signoff/ldo/spec/table.md after `make test`) has every row with its least and greatest value.
 
 Checks added from the design review, at every corner:
 
