@@ -25,7 +25,7 @@ ldo_core holds the bias, error amplifier, buffer and pass array. The top level a
 
 ## Results
 
-Every figure below comes from the schematic (hand-written netlists in netlist/, with the kit's junction areas and estimated wire loads) and was made by `make test`, which runs `signoff run signoff/ldo.toml` over the corners tt, ss_cold and ff_hot, with the fixed-seed mismatch runs at tt. No layout exists yet, so rows that the specification judges on the extracted layout are met on the schematic only.
+Every figure below comes from the schematic (hand-written netlists in netlist/, with the kit's junction areas and estimated wire loads) and was made by `make test`, which runs `signoff run signoff/ldo.toml` over the corners tt, ss_cold and ff_hot, with the fixed-seed mismatch runs at tt. No layout exists yet, so rows that the specification judges on the extracted layout are met on the schematic only. The kit computes each MOS junction area and perimeter from w and ng (as, ad, ps and pd are left at 0), and each net between devices carries a cparasitic with its estimated wire capacitance stated beside it.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
