@@ -250,6 +250,7 @@ class Stability:
     crossings: int  # number of unity-gain crossings in range
     multiple: bool  # more than one unity-gain crossing
     note: str  # why gm_db is None, or empty
+    low_phase_deg: float  # lowest phase of T below the reported unity-gain frequency
 
 
 def _crossing(x, y, index, level):
@@ -274,7 +275,9 @@ def stability(freq, T):
     is reported and the flag multiple is set. The gain margin is -20 log10|T|
     at the first -180 degree crossing above the reported unity-gain
     frequency. If the phase does not reach -180 degrees in range, gm_db and
-    gm_hz are None and note says why.
+    gm_hz are None and note says why. low_phase_deg is the lowest phase
+    below the unity-gain frequency: a loop with two integrators comes close
+    to -180 degrees there while |T| is still large.
     """
     freq = _scale(freq, "freq")
     T = _complex_vector(T, "T")
@@ -324,7 +327,9 @@ def stability(freq, T):
         gm_db = float(-20 * np.interp(log_f180, log_f, log_magnitude))
     else:
         note = f"phase does not reach -180 deg below {freq[-1]:g} Hz"
-    return Stability(pm, ugf, gm_db, gm_hz, int(changes.size), changes.size > 1, note)
+    low_phase = float(phase[freq < ugf].min())
+    return Stability(pm, ugf, gm_db, gm_hz, int(changes.size), changes.size > 1, note,
+                     low_phase)
 
 
 # SUPPLY REJECTION

@@ -72,10 +72,9 @@ def loop():
         emit("gm_db", result.gm_db)
     emit("dc_gain_db", 20 * np.log10(abs(gain[0])))
 
-    # The loop is conditionally stable: the phase dips toward -180 deg where
-    # |T| is still large, between the dominant pole and the zero at w_u.
-    inside = frequency < result.ugf_hz
-    emit("low_phase_deg", float(np.degrees(np.unwrap(np.angle(gain)))[inside].min()))
+    # The phase dips toward -180 deg where |T| is still large, between the
+    # dominant pole and the zero at w_u.
+    emit("low_phase_deg", result.low_phase_deg)
 
 
 def psrr():

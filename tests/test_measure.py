@@ -624,3 +624,33 @@ def test_start_response_rejects_garbled_trace():
     vout[100] = np.nan
     with pytest.raises(MeasureError):
         start_response(time, vout, enable, check)
+
+
+# LOWEST PHASE BELOW THE CROSSOVER
+
+def test_low_phase_of_a_loop_with_two_integrators():
+    # T = A0 (1 + s/wz) / ((1 + s/p1)(1 + s/p2)) with p1, p2 far below wz: the phase
+    # falls toward -180 deg and comes back at the zero, before |T| reaches 1.
+    a0, p1, p2, wz = 1e5, 2 * np.pi * 1e3, 2 * np.pi * 1e4, 2 * np.pi * 1e6
+    frequencies = np.logspace(1, 9, 4001)
+    s = 2j * np.pi * frequencies
+    loop_gain = a0 * (1 + s / wz) / ((1 + s / p1) * (1 + s / p2))
+
+    def phase(w):
+        return np.degrees(np.arctan(w / wz) - np.arctan(w / p1) - np.arctan(w / p2))
+
+    lowest = minimize_scalar(lambda logw: phase(10 ** logw),
+                             bounds=(np.log10(p2), np.log10(wz)), method="bounded")
+    result = stability(frequencies, loop_gain)
+    assert result.low_phase_deg == pytest.approx(phase(10 ** lowest.x), abs=0.05)
+    assert -170 < result.low_phase_deg < -165
+
+
+def test_low_phase_is_taken_below_the_crossover_only():
+    # A single pole: the phase never goes below -90 deg below the crossover,
+    # though a second pole far above the crossover takes it lower there.
+    frequencies = np.logspace(1, 10, 3001)
+    s = 2j * np.pi * frequencies
+    loop_gain = 1e3 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e9)))
+    result = stability(frequencies, loop_gain)
+    assert -90 < result.low_phase_deg < -89

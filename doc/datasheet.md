@@ -14,7 +14,7 @@ Every figure on this page comes from the schematic of ldo_core (no layout exists
 | VREF | input | 1.2 V | high impedance; the benches drive it through 10 kOhm |
 | EN | input | 1.2 V logic | high enables; received on VIN |
 
-With EN low the pass gate is held at VIN, the bias is off and the regulator draws leakage only. After EN rises the bias starts in about 0.3 us (2.9 us at ss_cold with the core's full bias load), the amplifier waits about 2 us more for its bias to settle, and the output then follows a 1.6 us soft-start ramp of the reference.
+With EN low the pass gate is held at VIN, the bias is off and the regulator draws leakage only. After EN rises the bias current is within 5 % of its final value in 2.2 us at tt and 2.9 us at ss_cold (bias_startup, schematic), the amplifier waits about 2 us more for its own bias to settle, and the output then follows a 1.6 us soft-start ramp of the reference.
 
 ## Corners
 
