@@ -10,14 +10,8 @@ op
 let vout_v = v(vout)
 let v_n1_v = v(xdut.xcore.n1)
 let v_gate_v = v(xdut.xcore.gate)
-let sink_margin_v = @n.xdut.xcore.xea.xmsb.nsg13_hv_nmos[vsat]
-let cascode_margin_v = @n.xdut.xcore.xea.xmcb.nsg13_hv_nmos[vsat]
-let follower_ua = @n.xdut.xcore.xbuf.xmf.nsg13_hv_pmos[ids] * 1e6
 echo "vout_v = $&vout_v"
 echo "v_n1_v = $&v_n1_v"
 echo "v_gate_v = $&v_gate_v"
-echo "sink_margin_v = $&sink_margin_v"
-echo "cascode_margin_v = $&cascode_margin_v"
-echo "follower_ua = $&follower_ua"
 .endc
 .end

@@ -1,0 +1,116 @@
+"""Operating point of devices inside the core, found by their nets so it runs on the extracted core too.
+
+Runs as a command bench: the core comes from $SIGNOFF_NETLIST (schematic or extracted),
+the divider, capacitor and load from the project's own files.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from armfast.netlist import NetlistError, find, flatten, parse  # noqa: E402
+from armfast.report import emit  # noqa: E402
+
+PREFIX = "xdut.xcore"
+KIT = {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd", "rhigh", "cparasitic", "ptap1", "ntap1"}
+
+# Each figure's devices: model, gate net and the two source/drain nets, as the core names them.
+SINK = ("sg13_hv_nmos", "xea_vbne", ("xea_sb", "vss"))
+CASCODE = ("sg13_hv_nmos", "xea_vbnc", ("n1", "xea_sb"))
+FOLLOWER = ("sg13_hv_pmos", "n1", ("xbuf_fd", "gate"))
+SENSE = ("sg13_hv_pmos", "gate", ("gate", "vin"))
+
+DECK = """* operating: devices of the core at the operating point
+.include {header}
+.include {netlist}
+.include {root}/netlist/armfast_ldo.sp
+.param en0={{vlogic}} ten=1u
+.include {root}/benches/fixture.inc
+Vin vin 0 {{vdd}}
+XDUT vin 0 vout vref en armfast_ldo
+Ibank bank_sup bank_in DC {{iload}}
+.control
+op
+{prints}
+.endc
+.end
+"""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"operating: {name} is not set")
+    return value
+
+
+def devices_of(devices, role, spec):
+    found = find(devices, *spec)
+    if not found:
+        raise SystemExit(f"operating: no device for the {role} ({spec}) in the core")
+    return found
+
+
+def main():
+    run = Path(environment("SIGNOFF_DIR"))
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    load = float(environment("SIGNOFF_ILOAD").replace("m", "e-3"))
+    try:
+        devices = flatten(parse(Path(netlist).read_text()), "ldo_core", KIT)
+    except (OSError, NetlistError) as error:
+        raise SystemExit(f"operating: {error}")
+
+    groups = {"sink": devices_of(devices, "folding sink B", SINK),
+              "cascode": devices_of(devices, "output cascode B", CASCODE),
+              "follower": devices_of(devices, "follower", FOLLOWER),
+              "sense": devices_of(devices, "sense fingers", SENSE)}
+    vectors = {}
+    lines = []
+    for role, members in groups.items():
+        for index, device in enumerate(members):
+            for quantity in ("ids", "vsat"):
+                name = f"{role}_{quantity}_{index}"
+                vectors[name] = (role, quantity)
+                lines.append(f"let {name} = {device.probe(PREFIX, quantity)}")
+                lines.append(f'echo "{name} = $&{name}"')
+    lines.append('echo "vout_probe = $&v(vout)"')
+
+    deck = run / "operating.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, prints="\n".join(lines)))
+    spice_init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    (run / ".spiceinit").write_text(spice_init.read_text())
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, capture_output=True, text=True,
+                            env={**os.environ, "PDK": "ihp-sg13g2"})
+    (run / "operating.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SystemExit(f"operating: ngspice exited with {result.returncode}; see operating.log")
+
+    values = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() in vectors or name.strip() == "vout_probe":
+            values[name.strip()] = float(value)
+    missing = [name for name in vectors if name not in values]
+    if missing or "vout_probe" not in values:
+        raise SystemExit(f"operating: ngspice printed no value for {missing or ['vout_probe']}")
+    if not 1.6 <= values["vout_probe"] <= 2.0:
+        raise SystemExit(f"operating: VOUT {values['vout_probe']:.4f} V is not a regulated output")
+
+    def total(role):
+        return sum(abs(values[n]) for n, (r, q) in vectors.items() if r == role and q == "ids")
+
+    def least(role):
+        return min(values[n] for n, (r, q) in vectors.items() if r == role and q == "vsat")
+
+    emit("sink_margin_v", least("sink"))
+    emit("cascode_margin_v", least("cascode"))
+    emit("follower_ua", total("follower") * 1e6)
+    emit("sense_ua", total("sense") * 1e6)
+    emit("sense_share_pct", 100 * total("sense") / load)
+
+
+if __name__ == "__main__":
+    main()
