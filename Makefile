@@ -1,16 +1,16 @@
 # armfast-ldo
-BENCHES := regulate accuracy load_step loop psrr startup bias_startup quiescent noise en_trip
+BENCHES := regulate accuracy operating load_step loop psrr startup bias_startup quiescent noise en_trip
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all benches test pytest signoff tables plots clean
+.PHONY: all benches test pytest gds rules blocks figure signoff tables plots crossings clean
 
 all: benches
 
 # MAIN JOB
 # Every bench once at the typical corner, then the table of results.
-benches:
+benches: gds
 	@mkdir -p build
 	@rm -f build/table.tt.md
 	@set -e; for bench in $(BENCHES); do \
@@ -21,14 +21,50 @@ benches:
 	done
 	@cat build/table.tt.md
 
+# LAYOUT
+# The GDS is generated, never committed; PCells come from the kit's KLayout library.
+gds:
+	$(PYTHON) layout/ldo_core.py
+
+rules: gds
+	$(PYTHON) layout/rules.py build/gds/ldo_core.gds --cell ldo_core
+
+# Each drawn block on its own, before the core's own checks.
+blocks: gds
+	signoff run layout/blocks.toml --only drc,lvs
+
+figure: gds
+	$(PYTHON) layout/plot.py build/gds/ldo_core.gds doc/figures/ldo_core.png
+
 # CHECKS
-test: pytest signoff
+test: pytest rules blocks signoff
 
 pytest: tables
 	$(PYTHON) -m pytest tests -q
 
-signoff:
+signoff: gds
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# CORNER CROSSINGS
+# The short benches once at each crossing, outside CI, then doc/crossings.md.
+CROSSINGS := ss_cold_hv ff_hot_lv ss_bcs ff_wcs
+CROSSING_BENCHES := accuracy operating loop load_step en_trip bias_startup
+
+# The next run of a bench overwrites its folder, so its tables are copied out after every run.
+# A miss is only recorded, while a crash or a silent run fails the target once every run is done.
+crossings:
+	@rm -rf build/crossings
+	@failed=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		out=build/crossings/$$corner/$$bench; run=build/signoff/ldo_crossings.sim.$$bench; \
+		mkdir -p $$out; rm -rf $$run; \
+		signoff sim crossings/ldo_crossings.toml $$bench --corner $$corner > $$out/output.txt 2>&1; \
+		echo $$? > $$out/exit_status; \
+		cat $$out/output.txt; \
+		for file in values.csv table.md; do if [ -f $$run/spec/$$file ]; then cp $$run/spec/$$file $$out/; fi; done; \
+		if [ "$$(cat $$out/exit_status)" -gt 1 ] || [ ! -s $$out/output.txt ]; then echo "crossings: $$bench at $$corner failed"; failed=1; fi; \
+	done; done; \
+	$(PYTHON) crossings/record.py $(CROSSING_BENCHES) || failed=1; \
+	exit $$failed
 
 # The gm/ID tables are generated, never committed.
 tables:

@@ -17,6 +17,4 @@ XMS GATE fd VSS VSS sg13_hv_nmos w=12u l=0.5u ng=3          ; K = 3, same L as t
 * DISABLE
 XMEN GATE ENA VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1        ; holds the pass gate at VIN while ENA is low
 
-* WIRE LOADS
-XWF fd VSS cparasitic c=5f
 .ends ldo_buffer

@@ -33,7 +33,7 @@ XMHA a ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 * VREF reaches the pair through a 1.6 us RC that is held at 0 V until ready, so
 * the output follows a ramp instead of slewing at I_tail / Cc and overshooting.
 XMSW VREF rdya vrefr VSS sg13_hv_nmos w=2u l=0.5u ng=1      ; open until ready, so VREF is never loaded
-XRSS vrefr vrefs VSS rhigh w=1u l=300u b=0                    ; about 400 kOhm
+XRSS vrefr vrefs VSS rhigh w=1u l=20.3u b=13                  ; about 400 kOhm, in 14 stripes of 20.3 um
 XCSS vrefs VSS cap_cmim w=52u l=52u                           ; 4 pF
 XMDS vrefs rdyb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1       ; discharges the ramp until ready
 
@@ -63,19 +63,6 @@ XMQB N1 vbpc pb VIN sg13_hv_pmos w=20u l=0.5u ng=2
 * COMPENSATION
 * Cc from VSENSE into the low-impedance source of cascode B; C_N1 to VIN lets the gate follow VIN at high frequency.
 XCC VSENSE sb cap_cmim w=16.3u l=16.3u                        ; Cc 0.4 pF, w_u = 2/3 gm1 / Cc near 6 MHz
-XCN1 VIN N1 cap_cmim w=9.5u l=9.5u                            ; 0.14 pF, set on the loop bench for equal margins at ff_hot 0.5 mA and ss_cold 5 mA
+XCN1 VIN N1 cap_cmim w=10u l=10u                              ; 0.16 pF, balanced on the extracted core between ff_hot 0.5 mA and ss_cold 5 mA
 
-* WIRE LOADS
-* Estimated from the planned floorplan at about 0.1 fF/um of minimum-width metal.
-XWSA sa VSS cparasitic c=10f                                  ; pair to sink A, 100 um
-XWSB sb VSS cparasitic c=15f                                  ; pair, sink B and the Cc plate, 150 um
-XWT tail VSS cparasitic c=5f                                  ; common source of the pair
-XWA a VSS cparasitic c=10f                                    ; mirror gates
-XWPA pa VSS cparasitic c=3f
-XWPB pb VSS cparasitic c=3f
-XWN1 N1 VSS cparasitic c=20f                                  ; 200 um run to the buffer
-XWBN vbne VSS cparasitic c=15f                                ; sink gates, 150 um
-XWBC vbnc VSS cparasitic c=10f
-XWBP vbpc VSS cparasitic c=10f
-XWRS vrefs VSS cparasitic c=10f
 .ends ldo_error_amp

@@ -1,4 +1,4 @@
-* PMOS pass array with its sense finger
+* PMOS pass array with its sense fingers
 .subckt ldo_pass VIN GATE VOUT ISNS
 
 * PASS FINGERS
@@ -6,7 +6,14 @@
 * leaves N1 its headroom there. At tt the tables give gm/ID 12.8 at 0.5 mA and 5.1 at 5 mA.
 XMP VOUT GATE VIN VIN sg13_hv_pmos w=1000u l=0.45u ng=100
 
-* SENSE FINGER
-* One unit finger, 1:100; its drain is the ISNS port.
-XMSNS ISNS GATE VIN VIN sg13_hv_pmos w=10u l=0.45u ng=1
+* SENSE FINGERS
+* Two unit fingers, 1:50, drawn symmetric about the array's centre so a linear
+* gradient cancels; their drains join at the ISNS port.
+XMSNS1 ISNS GATE VIN VIN sg13_hv_pmos w=10u l=0.45u ng=1
+XMSNS2 ISNS GATE VIN VIN sg13_hv_pmos w=10u l=0.45u ng=1
+
+* DUMMIES
+* Two unit fingers at each end, every terminal on VIN.
+XMDL VIN VIN VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
+XMDR VIN VIN VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
 .ends ldo_pass

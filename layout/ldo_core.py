@@ -1,0 +1,195 @@
+"""Draws ldo_core and its blocks into build/gds with gdstk."""
+import argparse
+import importlib
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from geometry import (BUILD, METAL1, METAL2, METAL3, METAL4, METAL5, Kit, moved, pin, place,  # noqa: E402
+                      ports, rect, via_stack, write)
+
+BLOCKS = {"ldo_pass": "pass_array", "ldo_error_amp": "error_amp", "ldo_buffer": "buffer",
+          "ldo_bias": "bias"}
+
+WIRE = 0.4                 # signal wires between the blocks
+STRAP = 3.0                # Metal5 supply straps in the channel
+
+
+def collect(modules):
+    entries = {}
+    for module in modules:
+        for name, entry in module.ENTRIES.items():
+            if name in entries and entries[name] != entry:
+                raise SystemExit(f"ldo_core: PCell {name} is asked for with two sets of parameters")
+            entries[name] = entry
+    return entries
+
+
+class Block:
+    """A drawn block placed in the core, with its ports in core coordinates."""
+
+    def __init__(self, core, cell, x, y):
+        place(core, cell, x, y)
+        self.cell = cell
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        self.box = (x0 + x, y0 + y, x1 + x, y1 + y)
+        self.ports = {name: [(metal, moved(box, x, y)) for metal, box in found]
+                      for name, found in ports(cell).items()}
+
+    def port(self, name):
+        found = self.ports.get(name)
+        if not found or len(found) != 1:
+            raise SystemExit(f"ldo_core: {self.cell.name} has {len(found or [])} ports named {name}")
+        return found[0][1]
+
+
+def centre(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def hline(cell, layer, x0, x1, y, width=WIRE):
+    rect(cell, layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
+
+
+def vline(cell, layer, x, y0, y1, width=WIRE):
+    rect(cell, layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
+
+
+def via(cell, x, y, lower, upper, width=WIRE):
+    via_stack(cell, (x - width / 2, y - 0.25, x + width / 2, y + 0.25), lower, upper)
+
+
+def assemble(cells):
+    core = gdstk.Cell("ldo_core")
+
+    # FLOORPLAN
+    # The amplifier on the left; on the right the pass array, the buffer over it and the
+    # bias over that. The buffer's height is set so that N1 crosses the channel straight.
+    channel = (122.0, 136.0)
+    pass_x = channel[1] + 9.0
+    pass_y = 7.07
+    amplifier_probe = ports(cells["ldo_error_amp"])["N1"][0][1]
+    buffer_probe = ports(cells["ldo_buffer"])["N1"][0][1]
+    pass_cell = Block(core, cells["ldo_pass"], pass_x, pass_y)
+    buffer_y = pass_cell.box[3] + 1.0
+    buffer = Block(core, cells["ldo_buffer"], channel[1], buffer_y)
+    amplifier_y = buffer_y + centre(buffer_probe)[1] - centre(amplifier_probe)[1]
+    amplifier = Block(core, cells["ldo_error_amp"], 0.0, amplifier_y)
+    bias = Block(core, cells["ldo_bias"], channel[1] + 4.0, buffer.box[3] + 5.0)
+    top = max(amplifier.box[3], bias.box[3]) + 8.0
+    right = max(pass_cell.box[2], buffer.box[2], bias.box[2])
+
+    # GATE
+    # Both the pass gate and the sense drains rise on Metal3 into the buffer's gate bar.
+    gate_bar = buffer.port("GATE")
+    for name in ("GATE", "ISNS"):
+        box = pass_cell.port(name)
+        rect(core, METAL3, box[0], box[1], box[2], gate_bar[1] + 1.0)
+
+    # N1
+    amplifier_n1, buffer_n1 = amplifier.port("N1"), buffer.port("N1")
+    y = centre(amplifier_n1)[1]
+    rect(core, METAL3, amplifier_n1[0], y - WIRE / 2, buffer_n1[2], y + WIRE / 2)
+
+    # BIAS AND ENABLE LINES
+    # Each leaves the bias downwards on Metal3, crosses to its own Metal2 track in the
+    # channel on Metal4, and climbs to a band over the amplifier. Tracks further left
+    # turn lower in the band, so no two Metal2 runs cross.
+    tracks = {"ENB": (123.0, top - 7.0, 56.5), "ENA": (124.0, top - 6.0, 55.5),
+              "VBP": (125.0, top - 5.0, 54.5)}
+    lowest = {"ENA": centre(buffer.port("ENA"))[1], "VBP": centre(buffer.port("VBP"))[1]}
+    for name, (x, band, branch) in tracks.items():
+        # The bias ports sit at a 0.55 um pitch, so their stubs and vias keep the ports' width.
+        source = bias.port(name)
+        sx, narrow = centre(source)[0], source[2] - source[0]
+        vline(core, METAL3, sx, source[3], branch, width=narrow)
+        via(core, sx, branch, METAL3, METAL4, width=narrow)
+        hline(core, METAL4, sx, x, branch)
+        via(core, x, branch, METAL2, METAL4)
+        bottom = lowest.get(name, branch)
+        vline(core, METAL2, x, bottom, band)
+        target = amplifier.port(name)
+        tx = centre(target)[0]
+        hline(core, METAL2, x, tx, band)
+        via(core, tx, band, METAL2, METAL3)
+        vline(core, METAL3, tx, target[1], band)
+        if name in lowest:
+            port = buffer.port(name)
+            hline(core, METAL2, x, centre(port)[0], bottom)
+            via(core, centre(port)[0], bottom, METAL2, METAL3)
+
+    # ENABLE IN
+    source = bias.port("EN")
+    sx, narrow = centre(source)[0], source[2] - source[0]
+    en_y = buffer.box[3] + 1.2
+    vline(core, METAL3, sx, source[3], en_y, width=narrow)
+    via(core, sx, en_y, METAL3, METAL4, width=narrow)
+    hline(core, METAL4, sx, right, en_y)
+    pin(core, "EN", METAL4, (right - 1.0, en_y - WIRE / 2, right, en_y + WIRE / 2))
+
+    # AMPLIFIER INPUTS
+    vref = amplifier.port("VREF")
+    rect(core, METAL3, vref[0], vref[1], vref[2], top)
+    pin(core, "VREF", METAL3, (vref[0], top - 0.8, vref[2], top))
+    fb = amplifier.port("FB")
+    rect(core, METAL3, fb[0], 0.0, fb[2], fb[3])
+    pin(core, "FB", METAL3, (fb[0], 0.0, fb[2], 0.8))
+    sense = amplifier.port("VSENSE")
+    y = centre(sense)[1]
+    hline(core, METAL3, sense[0], 123.5, y)
+    vline(core, METAL3, 123.5, 0.2, y)
+    pin(core, "VSENSE", METAL3, (123.3, 0.0, 123.7, 0.8))
+
+    # SUPPLIES
+    # Two Metal5 straps in the channel gather every block's Metal4 rails; the pass
+    # array's substrate ring joins VSS through a stack on its left side.
+    vss_strap = (127.0, 0.5, 127.0 + STRAP, top - 0.5)
+    vin_strap = (131.0, 0.5, 131.0 + STRAP, top - 0.5)
+    rect(core, METAL5, *vss_strap)
+    rect(core, METAL5, *vin_strap)
+    for block, net, strap in ((amplifier, "VSS", vss_strap), (buffer, "VSS", vss_strap),
+                              (bias, "VSS", vss_strap), (amplifier, "VIN", vin_strap),
+                              (buffer, "VIN", vin_strap), (bias, "VIN", vin_strap),
+                              (pass_cell, "VIN", vin_strap)):
+        rail = block.port(net)
+        x0, x1 = min(rail[0], strap[0]), max(rail[2], strap[2])
+        rect(core, METAL4, x0, rail[1], x1, rail[3])
+        via_stack(core, (strap[0], rail[1], strap[2], rail[3]), METAL4, METAL5)
+    ring_x = pass_cell.box[0] + 0.3
+    ring_y = pass_cell.box[1] + 15.0
+    via_stack(core, (ring_x - 0.3, ring_y - 1.0, ring_x + 0.3, ring_y + 1.0), METAL1, METAL4)
+    rect(core, METAL4, vss_strap[0], ring_y - 1.0, ring_x + 0.3, ring_y + 1.0)
+    via_stack(core, (vss_strap[0], ring_y - 1.0, vss_strap[2], ring_y + 1.0), METAL4, METAL5)
+
+    # PORTS
+    pin(core, "VSS", METAL5, (vss_strap[0], vss_strap[3] - 3.0, vss_strap[2], vss_strap[3]))
+    pin(core, "VIN", METAL5, (vin_strap[0], vin_strap[3] - 3.0, vin_strap[2], vin_strap[3]))
+    pin(core, "VOUT", METAL4, pass_cell.port("VOUT"))
+    return core
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("blocks", nargs="*", help="draw only these blocks (default: every block and the core)")
+    arguments = parser.parse_args()
+    names = arguments.blocks or list(BLOCKS)
+    unknown = set(names) - set(BLOCKS)
+    if unknown:
+        raise SystemExit(f"ldo_core: no block {sorted(unknown)}")
+    modules = [importlib.import_module(BLOCKS[name]) for name in names]
+    stem = "pcells" if not arguments.blocks else "pcells_" + "_".join(names)
+    kit = Kit(collect(modules), stem=stem)
+    cells = {}
+    for module in modules:
+        cell = module.draw(kit)
+        cells[cell.name] = cell
+        write(cell, BUILD / f"{cell.name}.gds")
+    if not arguments.blocks:
+        write(assemble(cells), BUILD / "ldo_core.gds")
+
+
+if __name__ == "__main__":
+    main()
