@@ -34,7 +34,7 @@ blocks: gds
 	signoff run layout/blocks.toml --only drc,lvs
 
 figure: gds
-	$(PYTHON) layout/plot.py build/gds/ldo_core.gds doc/figures/ldo_core.png
+	$(PYTHON) layout/plot.py build/gds/ldo_core.gds doc/figures/ldo_core.png --width 1000 --height 500
 
 # CHECKS
 test: pytest rules blocks signoff

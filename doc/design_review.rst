@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, by hand, from the requirements and the plan alone. A second reading of the plan later added one more case (SR1). The table keeps each finding with the run or test that covers it. Status is taken from ``signoff run signoff/ldo.toml`` on the schematic at tt, ss_cold and ff_hot, unless the row says otherwise.
+The plan was reviewed before design, by hand, from the requirements and the plan alone. A second reading of the plan later added one more case (SR1). The table keeps each finding with the run or test that covers it. Status is taken from ``signoff run signoff/ldo.toml`` on the extracted core (ldo_core as drawn, with the divider and output capacitor as schematic) at tt, ss_cold and ff_hot, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -17,32 +17,32 @@ The plan was reviewed before design, by hand, from the requirements and the plan
      - ss, -20 C, VIN 2.5 V, 5 mA: a follower with its well on VIN leaves N1 near 0.2 V, below the folded cascode's output floor.
      - serious
      - Follower in its own n-well tied to the gate node, pass sized for VSG of at most 1.07 V there, wide-swing output branch.
-     - accuracy prints v_n1_v and the sink and cascode margins (own rows n1_headroom, sink_saturation, cascode_saturation); load_step prints n1_min_v (n1_headroom_step).
-     - met: N1 at least 0.601 V, sink margin at least 55 mV
+     - accuracy prints v_n1_v (own row n1_headroom) and operating the sink and cascode margins (sink_saturation, cascode_saturation); load_step prints n1_min_v (n1_headroom_step).
+     - met: N1 at least 0.573 V, sink margin at least 53 mV
    * - DR2
      - The Cc loop through VOUT, Cc, cascode, N1, follower, gate and pass has negative phase margin with the planned poles.
      - serious
      - Re-planned with SR1: the poles inside the Cc loop are set against the real crossover at each load.
      - loop bench, Tian's probe at the VOUT force pin, 0.5 and 5 mA, every corner (phase_margin); load_step waveforms.
-     - met: 48.4 deg worst
+     - met: 55.1 deg worst
    * - DR3
      - With the old light-load gate pole the UGF is capped near 5 MHz and the undershoot is 240 to 400 mV.
      - serious
      - Gate node fed with 90 uA plus the sense current; loop re-planned (SR1).
      - load_step every corner (undershoot, overshoot, settling); quiescent at tt.
-     - met: 69.9 mV, 156.9 uA
+     - met: 69.0 mV, 159.9 uA
    * - DR4
      - A shunt mirror biased by the sense current sinks more than the static pull-up supplies, the follower cuts off and the gate runs away.
      - serious
      - The sense finger feeds the gate node from VIN, so the sense current adds to the pull-up; the shunt mirror only sinks (K = 3).
-     - accuracy prints follower_ua and v_gate_v (own row follower_current); load_step overshoot at ff_hot.
-     - met: follower at least 15.3 uA
+     - operating prints follower_ua (own row follower_current) and accuracy v_gate_v; load_step overshoot at ff_hot.
+     - met: follower at least 15.7 uA
    * - DR5
      - An ideal current sink on VOUT before enable drags VOUT to the drain breakdown.
      - serious
      - The column-bank load is an sg13_hv NMOS mirror fed by the stepped current.
      - startup and regulate print vout_off_v and vout_min_v (own rows vout_before_enable, vout_lowest, regulate_before_enable, regulate_lowest).
-     - met: within 4 uV of 0 V before EN, lowest -2.8 mV
+     - met: within 3.2 uV of 0 V before EN, lowest -2.7 mV
    * - DR6
      - At ss, -20 C a balanced EN inverter trips above vlogic and the regulator never enables.
      - serious
@@ -54,7 +54,7 @@ The plan was reviewed before design, by hand, from the requirements and the plan
      - serious
      - accuracy from an operating point; load_step, loop and psrr start from the operating point; only needed nodes saved.
      - wall time of CI in the README; bench run times in the datasheet.
-     - open for the extracted core; make test took 85 s on the schematic
+     - met: the whole signoff run of ldo.toml on the extracted core took 9.6 minutes on 8 cores (see the README for the CI run)
    * - DR8
      - A start-up error or a model error of the wrong sign fails a lone maximum.
      - moderate
@@ -64,9 +64,9 @@ The plan was reviewed before design, by hand, from the requirements and the plan
    * - DR9
      - ldo_core.toml of kind analog that includes the models limits file fails to load.
      - moderate
-     - ldo_core.toml will include nothing and restate the corners and its one row.
+     - ldo_core.toml includes its own locked file, signoff/ldo_core.limits.toml (kind analog: the three corners and the undershoot row), and adds the bench and the layout key.
      - signoff run of ldo_core.toml in CI.
-     - not built yet (pending: drawn_core)
+     - met: SIGNOFF PASS
    * - DR10
      - The budget and model commands cannot read device gm through an extracted netlist.
      - moderate
@@ -78,7 +78,7 @@ The plan was reviewed before design, by hand, from the requirements and the plan
      - moderate
      - The extra N1 capacitance is tied to VIN instead of VSS, so N1 and the gate follow VIN at high frequency.
      - psrr prints gate_track_1m_db (own row gate_tracking_1m, reported).
-     - met: 28.8 dB at 1 MHz, gate within 0.12 dB of VIN
+     - met: 32.0 dB at 1 MHz, gate within 0.12 dB of VIN
    * - DR12
      - A 0.5 um rppd divider unit has a ratio sigma of 0.078 %.
      - moderate
@@ -90,6 +90,52 @@ The plan was reviewed before design, by hand, from the requirements and the plan
      - serious
      - gm1 cut to about 24 uS so Cc is 0.4 pF, C_N1 near 0.3 pF (0.14 pF of it a cap_cmim to VIN) for p2 near 2 w_u at 0.5 mA, cascodes in weak inversion at 18.75 uA so gm_c / Cc is about 160 MHz, 90 uA plus the sense current in the gate node. See the design note "Loop re-plan for phase margin at both loads".
      - locked row phase_margin at 0.5 and 5 mA on the loop bench, every corner.
-     - met: 48.4 deg worst (ss_cold, 5 mA), 50.3 deg at ff_hot 0.5 mA
+     - met: 55.1 deg worst (ss_cold, 5 mA) after the re-balance of RV1
 
 Checked and found sound in the first review: the VREF source impedance, start-up limited by Cc (since replaced by a soft start, see the design note "Start-up overshoot of 24 %"), the offset allocation and the capacitor area.
+
+Review of the first whole circuit
+---------------------------------
+
+The landed schematic was read again block by block and re-run at the corners and the crossings of the ranges. These cases went into the work that drew the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+     - Status
+   * - RV1
+     - Phase margin at 5 mA of 47.6 deg at a crossing and 48.4 deg at ss_cold, with the layout still to add capacitance on the gate bus, N1, the Cc node and the follower's n-well.
+     - serious
+     - Two sense fingers (1:50) widen the window; C_N1 re-balanced on the extracted core (0.16 pF). See the design note "Layout loads on the loop and the C_N1 balance".
+     - phase_margin on the extracted core in CI; loop at the crossings (doc/crossings.md).
+     - met: 55.1 deg worst on the extracted core
+   * - RV2
+     - A single sense finger cannot be common-centroid, so a gradient across the array moves the sense ratio and the buffer's current.
+     - serious
+     - Two sense fingers of the array's unit, point-symmetric about its centre, dummies at both ends of both rows.
+     - LVS of the core; operating prints the sense current over the load (own rows sense_share and sense_share_mismatch).
+     - met: 1.99 to 2.13 % over corners and loads, 1.97 to 2.19 % over 20 samples at tt
+   * - RV3
+     - ff devices with wcs passives at 85 C and VIN 3.0 V gave an undershoot of 80.9 mV, so the stretch row missed at a crossing.
+     - moderate
+     - Recorded; the extracted core is judged at the three corners.
+     - make crossings (doc/crossings.md).
+     - met at every crossing on the extracted core: undershoot 79.0 mV at ff_wcs against the 80 mV stretch row, phase margin at least 54.3 deg
+   * - RV4
+     - The output spread over mismatch has a sigma near 8.6 mV, dominated by the folding sinks' current mismatch over gm1.
+     - moderate
+     - Kept; the error budget must show the term.
+     - vout_mismatch at every corner; the budget bench.
+     - met: 1.779 to 1.815 V, sigma 8.1 to 8.5 mV over 80 samples a corner; budget not built yet (pending: budget_bench)
+   * - RV5
+     - Output noise of 196 to 222 uVrms, with the folding sinks and the PMOS mirror first.
+     - moderate
+     - Reported, not binding.
+     - noise bench.
+     - 197 to 222 uVrms on the extracted core

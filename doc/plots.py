@@ -20,7 +20,7 @@ from armfast.waveform import read_wrdata  # noqa: E402
 ROOT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/ldo/spec")
 OUT = Path(__file__).resolve().parent / "figures"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-NOTE = "schematic, signoff run signoff/ldo.toml"
+NOTE = "extracted ldo_core, signoff run signoff/ldo.toml"
 
 
 def load_step():

@@ -2,7 +2,7 @@
 .subckt ldo_buffer VIN VSS VBP ENA N1 GATE
 
 * STATIC PULL-UP
-* The sense fingers add I_load / 100 into GATE outside this block, so the pull-up grows with the load.
+* The sense fingers add I_load / 50 into GATE outside this block, so the pull-up grows with the load.
 XMU GATE VBP VIN VIN sg13_hv_pmos w=216u l=2u ng=36         ; 18 unit PMOS, 90 uA at tt
 
 * FOLLOWER

@@ -9,7 +9,7 @@ XBIAS VIN VSS EN ena enb vbp vbn ldo_bias
 XEA VIN VSS vbp ena enb VREF FB VSENSE n1 ldo_error_amp
 XBUF VIN VSS vbp ena n1 gate ldo_buffer
 
-* The sense finger feeds the gate node directly, so its current joins the buffer's pull-up.
+* The sense fingers feed the gate node directly, so their current joins the buffer's pull-up.
 XPASS VIN gate VOUT gate ldo_pass
 
 .ends ldo_core

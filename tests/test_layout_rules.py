@@ -66,9 +66,12 @@ for rule in WIDE_RULES:
         EXPECTED[f"{label}_at_{limit}"] = set()
 
 
+# The cases are drawn afresh into tests/cases on every run; their GDS files are never committed.
 @pytest.fixture(scope="module")
-def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rule_cases")
+def cases():
+    folder = DRAW.parent
+    for stale in folder.glob("*.gds"):
+        stale.unlink()
     subprocess.run([sys.executable, str(DRAW), str(folder)], check=True, capture_output=True)
     drawn = {path.stem: path for path in folder.glob("*.gds")}
     assert set(drawn) == set(EXPECTED)

@@ -1,0 +1,72 @@
+# Drawn core
+
+ldo_core is drawn by layout/ldo_core.py with gdstk. Every device is one of the kit's KLayout PCells (library SG13_dev: pmosHV, nmosHV, cmim, rppd, rhigh), made one at a time by layout/pcells.py inside KLayout and read back as plain cells. The scripts place and wire them with explicit coordinates. Each block has its own file and is checked on its own before the core is assembled. The divider and the output capacitor stay schematic. `make gds` writes build/gds/ldo_core.gds and one GDS for each block, none of which is committed.
+
+![The drawn core](figures/ldo_core.png)
+
+The figure is drawn from build/gds/ldo_core.gds by layout/plot.py (`make figure`).
+
+## Floorplan
+
+The error amplifier takes the left of the core. On the right the pass array sits at the bottom, the buffer over it and the bias over that. A channel 14 um wide between the two columns carries N1, the bias and enable lines and two Metal5 straps for VIN and VSS, which gather the Metal4 rails of every block. The buffer is placed at the height where its N1 input faces the amplifier's N1 output, so N1 crosses the channel in one straight Metal3 run.
+
+| Block | File | Size | Area |
+|---|---|---|---|
+| ldo_pass | layout/pass_array.py | 69.6 x 34.8 um | 2,425 um2 |
+| ldo_error_amp | layout/error_amp.py | 122.0 x 82.0 um | 10,004 um2 |
+| ldo_buffer | layout/buffer.py | 60.5 x 17.4 um | 1,054 um2 |
+| ldo_bias | layout/bias.py | 35.5 x 29.3 um | 1,039 um2 |
+| ldo_core | layout/ldo_core.py | 204.8 x 100.0 um | 20,483 um2 |
+
+Areas are the bounding boxes that signoff reports. The core's area is the reported row core_area.
+
+## Ports
+
+Every port is labelled on metal in the top cell.
+
+| Port | Layer | Edge |
+|---|---|---|
+| VIN | Metal5 | top of the VIN strap in the channel |
+| VSS | Metal5 | top of the VSS strap in the channel |
+| VOUT | Metal4 | rail along the bottom of the pass array |
+| VSENSE | Metal3 | bottom, below the channel |
+| FB | Metal3 | bottom, under the amplifier |
+| VREF | Metal3 | top, over the amplifier |
+| EN | Metal4 | right |
+
+## Matching
+
+- Pass array: two rows of 53 unit fingers (10 um by 0.45 um), each with two dummy fingers at both ends. The upper row is the lower one turned by 180 degrees about the array's centre, so the two sense fingers are point-symmetric about it and a linear gradient in either direction cancels in the sense ratio. One poly bar in the channel between the rows joins every gate, and Metal2 bars over each row collect VIN and VOUT.
+- Input pair: two cross-coupled rows, A B B A over B A A B, with dummies at both ends of each row.
+- Folding sinks: two cross-coupled rows, d a a b b d over d b b a a d. PMOS mirror: one row, d a a b b b b a a d.
+- Cascodes of each side placed side by side, with their own dummies.
+- Buffer: the follower in its own n-well tied to the gate node, 5.3 um from the VIN well. The shunt mirror is one row, S S S D D S S S, with a dummy at each end.
+- Bias: the PMOS mirror A A B B B B A A and the NMOS pair with XMN1 centred between the halves of XMN2, dummies at the ends.
+
+## Checks
+
+| Check | Command | Result |
+|---|---|---|
+| DRC, kit deck, each block | `make blocks` (`signoff run layout/blocks.toml --only drc,lvs`) | no violation |
+| LVS, each block | same | match |
+| DRC and LVS of the core, extraction, undershoot on the extracted core, planted fault | `signoff run signoff/ldo_core.toml` | SIGNOFF PASS |
+| LU.b and wide-line spacing, own script | `make rules` (layout/rules.py) | pass, farthest N+ 15.0 um from a tie |
+
+Our own rule script measures LU.b (every part of an N+ area outside a well within 20 um of a contacted substrate tie) and the wide-line spacing rules on Metal1 to Metal5 and TopMetal2 on the merged, flattened layout. Its tests draw small layouts into a temporary folder (tests/cases/draw_rule_cases.py), one that passes and one that breaks each rule, and a missing, garbled or empty GDS fails. On those cases the kit's deck, run by hand outside CI, flagged only two of the wide-to-wide spacing errors, so the script is not a copy of the deck. It also found two 0.20 um gaps beside 0.4 um Metal1 pads in the bias that the deck passed, since widened to 0.25 um.
+
+The planted layout fault (tests/faults/sense_drains_on_vout.patch) straps the sense fingers' drains to the pass array's VOUT bars instead of their pads. It fails LVS of the core.
+
+## Extraction
+
+signoff/ldo.toml carries the layout key for ldo_core with parasitics = "c", so every bench of the specification simulates the core as Magic extracts it: 282 devices, each finger on its own, and 269 wiring capacitors. The extraction gives wiring capacitance only: no wire resistance and no well junctions. Device figures (the sink and cascode margins, the follower and sense currents) come from benches/operating.py, which finds each device in the extracted netlist by its model and terminal nets, because the extractor renumbers devices.
+
+## Schematic changes made for LVS
+
+The kit's LVS compares a bent resistor's length as drawn, so the two bent resistors are written in their PCell's own form. Both keep the model's effective length within 0.03 %.
+
+| Device | Was | Is |
+|---|---|---|
+| XRSS (ldo_error_amp) | rhigh w=1u l=300u b=0 | rhigh w=1u l=20.3u b=13 (14 stripes) |
+| XRB (ldo_bias) | rppd w=1u l=85u b=0 | rppd w=1u l=15.99u b=4 (5 segments) |
+
+The estimated wire loads of the drawn blocks were removed from their netlists. The divider, the output capacitor and the top level keep theirs.
