@@ -54,7 +54,7 @@ The plan was reviewed before design, by hand, from the requirements and the plan
      - serious
      - accuracy from an operating point; load_step, loop and psrr start from the operating point; only needed nodes saved.
      - wall time of CI in the README; bench run times in the datasheet.
-     - met: the whole signoff run of ldo.toml on the extracted core took 9.6 minutes on 8 cores (see the README for the CI run)
+     - met: the whole .ci/run on a clean clone took 11.5 minutes on 8 cores, the spec check of ldo.toml on the extracted core 594 s
    * - DR8
      - A start-up error or a model error of the wrong sign fails a lone maximum.
      - moderate
