@@ -3,9 +3,9 @@ import math
 
 import gdstk
 
-from buffer import Placed, device_name, extend, strip_via
-from geometry import (GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, cuts, guard_ring, mos_entry,
-                      ntap, pin, place, poly_contact, rect, via_stack)
+from buffer import extend
+from geometry import (GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, Placed, cuts, guard_ring,
+                      mos_entry, mos_name, ntap, pin, place, poly_contact, rect, strip_via, via_stack)
 
 STACK = ("p", 0.3, 10, 1)          # XMRP1-8 and XMSP1-8
 PMOS_MIRROR = ("p", 30, 2, 10)     # XMP1 and XMP2 in 3 um fingers, a dummy at each end
@@ -26,7 +26,7 @@ LOGIC = {
 # the kit's model, (b + 1) l + 1.27 um per bend.
 RESISTOR = "rppd_w1_l15.99_b4"
 
-ENTRIES = {device_name(*d): mos_entry(*d) for d in (STACK, PMOS_MIRROR, NMOS_UNIT, NMOS_PAIR, *LOGIC.values())}
+ENTRIES = {mos_name(*d): mos_entry(*d) for d in (STACK, PMOS_MIRROR, NMOS_UNIT, NMOS_PAIR, *LOGIC.values())}
 ENTRIES[RESISTOR] = ["rppd", {"w": "1u", "l": "15.99u", "b": "4"}]
 
 EDGE = 0.3                 # ThickGateOx margin at the block edge
@@ -96,7 +96,7 @@ def draw(kit):
     row = []
     for name in ("dummy", "pair", "unit", "pair", "dummy"):
         spec = NMOS_PAIR if name == "pair" else NMOS_UNIT
-        device = Placed(cell, kit.mos(device_name(*spec)), x, nmos_y)
+        device = Placed(cell, kit.mos(mos_name(*spec)), x, nmos_y)
         row.append(device)
         x = device.activ[2] + GROUP_GAP
     left_dummy, pair_left, unit, pair_right, right_dummy = row
@@ -139,7 +139,7 @@ def draw(kit):
     # STACKS
     # Eight devices one above the other on a shared poly sheet, drains joined alternately
     # at the ends: VIN enters at the lower right and the output leaves at the upper right.
-    stack = kit.mos(device_name(*STACK))
+    stack = kit.mos(mos_name(*STACK))
     columns = []
     x = EDGE + WELL
     for split in (False, True):
@@ -182,7 +182,7 @@ def draw(kit):
 
     # PMOS MIRROR
     # Fingers d A A B B B B A A d, A = XMP1 (VBP), B = XMP2 (VBN); sources and dummies on VIN.
-    mirror = Placed(cell, kit.mos(device_name(*PMOS_MIRROR)), EDGE + WELL, mirror_y)
+    mirror = Placed(cell, kit.mos(mos_name(*PMOS_MIRROR)), EDGE + WELL, mirror_y)
     mirror_top = mirror_y + 3.0
     high_tap_y = mirror_top + PAD_GAP
     for index in (0, 9):
@@ -223,14 +223,14 @@ def draw(kit):
     landings = []
     left = {}
     for name, y in (("MSI", nmos_top - 1.2), ("MSS", nmos_top - 3.4), ("MON", nmos_top - 5.6)):
-        left[name] = Placed(cell, kit.mos(device_name(*LOGIC[name])), left_x, y)
+        left[name] = Placed(cell, kit.mos(mos_name(*LOGIC[name])), left_x, y)
     bus_x0 = max(device.activ[2] for device in left.values()) + 0.6
     lines = {net: (bus_x0 + k * LINE_PITCH, bus_x0 + k * LINE_PITCH + LINE) for k, net in enumerate(BUS)}
     right_x = lines[BUS[-1]][1] + 0.6
     right = {}
     for name, y in (("MRN", nmos_top - 0.7), ("MAN", nmos_top - 2.4), ("MBN", nmos_top - 4.1),
                     ("MSD", nmos_top - 5.8)):
-        right[name] = Placed(cell, kit.mos(device_name(*LOGIC[name])), right_x, y)
+        right[name] = Placed(cell, kit.mos(mos_name(*LOGIC[name])), right_x, y)
     ring = (EDGE, ring_y0, right["MRN"].activ[2] + 0.7 + RING, ring_top + RING)
     guard_ring(cell, ring, RING)
     rect(cell, METAL1, spine[0], ring_y0 + RING, spine[1], ring_top)
@@ -266,11 +266,11 @@ def draw(kit):
         landings += [(drain, level(device, 0, "all")), (gate, top_gate(device))]
 
     # PMOS logic: XMBP/XMOP above the lower tie row, XMAP below the upper one.
-    shared = Placed(cell, kit.mos(device_name(*LOGIC["MBP_MOP"])), right_x, stack_y)
+    shared = Placed(cell, kit.mos(mos_name(*LOGIC["MBP_MOP"])), right_x, stack_y)
     extend(cell, shared.strips[1], low_tap_y + TAP)
     landings += [("ENB", level(shared, 0, "low")), ("VBP", level(shared, 2, "high")),
                  ("ENA", gate_pad(cell, shared.gates[0][0], shared.gates[1][2], shared.activ[3]))]
-    inverter = Placed(cell, kit.mos(device_name(*LOGIC["MAP"])), right_x, mirror_top - 1.0)
+    inverter = Placed(cell, kit.mos(mos_name(*LOGIC["MAP"])), right_x, mirror_top - 1.0)
     extend(cell, inverter.strips[1], high_tap_y)
     landings += [("ENA", level(inverter, 0, "all")),
                  ("enx", gate_pad(cell, inverter.gates[0][0], inverter.gates[0][2], inverter.activ[1], up=False))]

@@ -1,8 +1,8 @@
 """ldo_buffer: follower over the shunt mirror on the left, static pull-up in the VIN well on the right."""
 import gdstk
 
-from geometry import (METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, cuts, guard_ring, mos_entry,
-                      ntap, pin, place, poly_contact, rect, via_stack)
+from geometry import (METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, Placed, cuts, guard_ring,
+                      mos_entry, mos_name, ntap, pin, poly_contact, rect, strip_via, via_stack)
 
 PULL_UP = ("p", 108, 2, 18)        # one row, half of XMU
 FOLLOWER = ("p", 48, 0.45, 8)      # XMF
@@ -25,42 +25,11 @@ STRAP = 1.5                # Metal3 bus and strap width
 PAD = 0.145                # half width of a Metal1 via pad on a strip
 
 
-def device_name(kind, w, l, ng):
-    return f"{kind}mos_w{w:g}_l{l:g}_ng{ng}"
-
-
-ENTRIES = {device_name(*d): mos_entry(*d) for d in (PULL_UP, FOLLOWER, MIRROR, MIRROR_DUMMY, DISABLE)}
-
-
-class Placed:
-    """A MOS PCell placed with its Activ's lower left at (x, y); mirror flips it about x."""
-
-    def __init__(self, cell, device, x, y, mirror=False):
-        a0, a1, a2, a3 = device.activ
-        if mirror:
-            place(cell, device.cell, x - a0, y + a3, x_reflection=True)
-
-            def move(box):
-                return (box[0] - a0 + x, y + a3 - box[3], box[2] - a0 + x, y + a3 - box[1])
-        else:
-            place(cell, device.cell, x - a0, y - a1)
-
-            def move(box):
-                return (box[0] - a0 + x, box[1] - a1 + y, box[2] - a0 + x, box[3] - a1 + y)
-        self.strips = [move(s) for s in device.strips]
-        self.gates = [move(g) for g in device.gates]
-        self.activ = move(device.activ)
+ENTRIES = {mos_name(*d): mos_entry(*d) for d in (PULL_UP, FOLLOWER, MIRROR, MIRROR_DUMMY, DISABLE)}
 
 
 def centre(box):
     return (box[0] + box[2]) / 2
-
-
-def strip_via(cell, strip, y0, y1):
-    """Metal1 pad on a source/drain strip with Via1 to the Metal2 bar over [y0, y1]."""
-    x = centre(strip)
-    rect(cell, METAL1, x - PAD, y0, x + PAD, y1)
-    cuts(cell, (x - PAD, y0, x + PAD, y1), METAL1, METAL2)
 
 
 def extend(cell, strip, y):
@@ -78,11 +47,11 @@ def draw(kit):
     ring_x0, ring_y0 = EDGE, EDGE
     x = ring_x0 + RING + RING_SIDE
     y = ring_y0 + RING + RING_END
-    left_dummy = Placed(cell, kit.mos(device_name(*MIRROR_DUMMY)), x, y)
+    left_dummy = Placed(cell, kit.mos(mos_name(*MIRROR_DUMMY)), x, y)
     x = left_dummy.activ[2] + GROUP_GAP
-    mirror = Placed(cell, kit.mos(device_name(*MIRROR)), x, y)
+    mirror = Placed(cell, kit.mos(mos_name(*MIRROR)), x, y)
     x = mirror.activ[2] + GROUP_GAP
-    right_dummy = Placed(cell, kit.mos(device_name(*MIRROR_DUMMY)), x, y)
+    right_dummy = Placed(cell, kit.mos(mos_name(*MIRROR_DUMMY)), x, y)
     nmos_top = mirror.activ[3]
     ring = (ring_x0, ring_y0, right_dummy.activ[2] + RING_SIDE + RING, nmos_top + RING_END + RING)
     guard_ring(cell, ring, RING)
@@ -107,7 +76,7 @@ def draw(kit):
     # onto that row in Metal1.
     follower_well_y0 = ring[3] + WELL
     tap_y = follower_well_y0 + WELL
-    follower = Placed(cell, kit.mos(device_name(*FOLLOWER)), left_dummy.activ[0], tap_y + TAP + TAP_GAP)
+    follower = Placed(cell, kit.mos(mos_name(*FOLLOWER)), left_dummy.activ[0], tap_y + TAP + TAP_GAP)
     follower_tap = (follower.activ[0], tap_y, follower.activ[2], tap_y + TAP)
     ntap(cell, follower_tap, well=False)
     follower_well = (follower.activ[0] - WELL, follower_well_y0, follower.activ[2] + WELL, follower.activ[3] + WELL)
@@ -139,9 +108,9 @@ def draw(kit):
     well_x0 = ring[2] + WELL
     tap_y0 = GATE_BAR + 0.3
     row_y = tap_y0 + TAP + TAP_GAP
-    disable = Placed(cell, kit.mos(device_name(*DISABLE)), well_x0 + WELL, row_y)
+    disable = Placed(cell, kit.mos(mos_name(*DISABLE)), well_x0 + WELL, row_y)
     row_x = disable.activ[2] + GROUP_GAP
-    pull_up = kit.mos(device_name(*PULL_UP))
+    pull_up = kit.mos(mos_name(*PULL_UP))
     lower = Placed(cell, pull_up, row_x, row_y)
     upper_y = lower.activ[3] + CHANNEL
     upper = Placed(cell, pull_up, row_x, upper_y, mirror=True)

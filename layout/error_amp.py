@@ -2,14 +2,10 @@
 import gdstk
 
 from geometry import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, METALS, NWELL, PSD, THICKGATEOX,
-                      TOPMETAL1, TOPVIA1, VIAS, cuts, guard_ring, mos_entry, ntap, pin, place,
-                      poly_contact, rect, snap, via_stack)
+                      TOPMETAL1, TOPVIA1, VIAS, Placed, cuts, guard_ring, mos_entry, mos_name, ntap, pin,
+                      place, poly_contact, rect, snap, strip_via, via_stack)
 
 CELL = "ldo_error_amp"
-
-
-def mos_name(kind, w, l, ng):
-    return f"{kind}mos_w{w:g}_l{l:g}_ng{ng}"
 
 
 MOS = [("p", 6, 2, 1), ("p", 2, 2, 1), ("p", 1, 3, 1), ("p", 1, 0.5, 1), ("p", 2, 0.5, 1), ("p", 100, 4, 10),
@@ -81,38 +77,15 @@ T_PB = 41.5
 T_N1 = 43.5
 
 
-class Placed:
-    """A MOS PCell placed with its Activ's lower left corner at (x, y)."""
-
-    def __init__(self, cell, kit, name, x, y):
-        device = kit.mos(name)
-        dx, dy = x - device.activ[0], y - device.activ[1]
-        place(cell, device.cell, dx, dy)
-
-        def move(box):
-            return (snap(box[0] + dx), snap(box[1] + dy), snap(box[2] + dx), snap(box[3] + dy))
-
-        self.strips = [move(box) for box in device.strips]
-        self.gates = [move(box) for box in device.gates]
-        self.activ = move(device.activ)
-
-    def x(self, index):
-        strip = self.strips[index]
-        return snap((strip[0] + strip[2]) / 2)
-
-
 def x_of(rel):
     return snap(CORE + rel)
 
 
 # WIRING PRIMITIVES
 
-def strip_via(cell, device, index, y0, y1):
-    """Metal1 pad and Via1 from a source/drain strip to a Metal2 bar spanning y0..y1."""
-    x = device.x(index)
-    box = (x - 0.145, y0 + 0.1, x + 0.145, y1 - 0.1)
-    rect(cell, METAL1, *box)
-    cuts(cell, box, METAL1, METAL2)
+def bar_via(cell, device, index, y0, y1):
+    """Strip pad and Via1 to a Metal2 bar spanning y0..y1, kept 0.1 um inside the bar."""
+    strip_via(cell, device.strips[index], y0 + 0.1, y1 - 0.1)
 
 
 def gate_pad(cell, device, first, last, side, height=0.4, inset=0.0):
@@ -198,8 +171,8 @@ def draw_nmos(cell, kit):
         via_stack(cell, (x, RING[1], x + 1.2, ring_bottom), METAL1, METAL4)
 
     # SINKS
-    low = Placed(cell, kit, "nmos_w48_l6_ng6", X(5.52), SINK_LOW)
-    high = Placed(cell, kit, "nmos_w48_l6_ng6", X(5.52), SINK_HIGH)
+    low = Placed(cell, kit.mos("nmos_w48_l6_ng6"), X(5.52), SINK_LOW)
+    high = Placed(cell, kit.mos("nmos_w48_l6_ng6"), X(5.52), SINK_HIGH)
     for finger, first, last in ((0, 0, 1), (5, 5, 6)):
         gate_pad(cell, low, finger, finger, "bottom")
         blob(cell, low, first, last, ring_bottom - 0.1, SINK_LOW)
@@ -218,29 +191,29 @@ def draw_nmos(cell, kit):
     for side in (RING[0], RING[2] - TIE):
         cuts(cell, (side, VSS_HIGH[0], side + TIE, VSS_HIGH[1]), METAL1, METAL2)
     for index in (0, 1, 3, 5, 6):
-        strip_via(cell, high, index, *VSS_HIGH)
+        bar_via(cell, high, index, *VSS_HIGH)
     bar(cell, X(17.9), X(35.0), *SA_LOW)
     bar(cell, X(17.9), CC_RIM + 0.55, *SB_LOW)
     bar(cell, X(17.9), X(35.0), *SA_HIGH)
     bar(cell, X(17.9), X(39.4), *SB_HIGH)
-    strip_via(cell, low, 2, *SA_LOW)
-    strip_via(cell, low, 4, *SB_LOW)
-    strip_via(cell, high, 4, *SA_HIGH)
-    strip_via(cell, high, 2, *SB_HIGH)
+    bar_via(cell, low, 2, *SA_LOW)
+    bar_via(cell, low, 4, *SB_LOW)
+    bar_via(cell, high, 4, *SA_HIGH)
+    bar_via(cell, high, 2, *SB_HIGH)
 
     # CASCODES
-    left = Placed(cell, kit, "nmos_w10_l0.5_ng1", X(32.3), CASCODE_N)
-    side_a = Placed(cell, kit, "nmos_w40_l0.5_ng4", X(34.08), CASCODE_N)
-    side_b = Placed(cell, kit, "nmos_w40_l0.5_ng4", X(38.5), CASCODE_N)
-    right = Placed(cell, kit, "nmos_w10_l0.5_ng1", X(42.92), CASCODE_N)
+    left = Placed(cell, kit.mos("nmos_w10_l0.5_ng1"), X(32.3), CASCODE_N)
+    side_a = Placed(cell, kit.mos("nmos_w40_l0.5_ng4"), X(34.08), CASCODE_N)
+    side_b = Placed(cell, kit.mos("nmos_w40_l0.5_ng4"), X(38.5), CASCODE_N)
+    right = Placed(cell, kit.mos("nmos_w10_l0.5_ng1"), X(42.92), CASCODE_N)
     for dummy in (left, right):
         gate_pad(cell, dummy, 0, 0, "top")
         blob(cell, dummy, 0, 1, dummy.activ[3], ring_top + 0.1)
     for device in (side_a, side_b):
         for index in (0, 2, 4):
-            strip_via(cell, device, index, *SOURCE_N)
+            bar_via(cell, device, index, *SOURCE_N)
         for index in (1, 3):
-            strip_via(cell, device, index, *DRAIN_N)
+            bar_via(cell, device, index, *DRAIN_N)
     bar(cell, X(34.0), X(37.95), *SOURCE_N)
     bar(cell, X(38.45), X(42.4), *SOURCE_N)
     bar(cell, X(34.0), X(37.95), *DRAIN_N)
@@ -253,7 +226,7 @@ def draw_nmos(cell, kit):
 
     # SINK REPLICA, CASCODE BIAS DIODE
     # XMNB and XMB3 share one two-finger PCell with the sinks' length; XMNC sits under the vbnc line.
-    replica = Placed(cell, kit, "nmos_w8_l6_ng2", X(1.0), 26.6)
+    replica = Placed(cell, kit.mos("nmos_w8_l6_ng2"), X(1.0), 26.6)
     pad = gate_pad(cell, replica, 0, 1, "bottom")
     extend(cell, replica, 0, pad[1], replica.activ[1] + 0.1)
     rect(cell, METAL1, replica.strips[0][0], pad[1], pad[0] + 0.3, pad[3])
@@ -264,7 +237,7 @@ def draw_nmos(cell, kit):
     drop(cell, X(T_VBNE), middle, METAL2, METAL3)
     strip_lift(cell, replica, 2, 28.6, METAL3)
 
-    diode = Placed(cell, kit, "nmos_w0.6_l3_ng1", X(16.5), 30.0)
+    diode = Placed(cell, kit.mos("nmos_w0.6_l3_ng1"), X(16.5), 30.0)
     pad = gate_pad(cell, diode, 0, 0, "top", inset=0.15)
     extend(cell, diode, 0, diode.activ[3] - 0.1, ring_top + 0.1)
     extend(cell, diode, 1, diode.activ[3] - 0.1, pad[3])
@@ -298,9 +271,9 @@ def draw_pair(cell, kit):
     cores = {}
     for y, nets in PAIR_NETS.items():
         bars = PAIR_BARS[y]
-        left = Placed(cell, kit, "pmos_w6_l1_ng1", X(21.0), y)
-        core = Placed(cell, kit, "pmos_w24_l1_ng4", X(23.18), y)
-        right = Placed(cell, kit, "pmos_w6_l1_ng1", X(29.5), y)
+        left = Placed(cell, kit.mos("pmos_w6_l1_ng1"), X(21.0), y)
+        core = Placed(cell, kit.mos("pmos_w24_l1_ng4"), X(23.18), y)
+        right = Placed(cell, kit.mos("pmos_w6_l1_ng1"), X(29.5), y)
         cores[y] = core
         side = "bottom" if y == PAIR_LOW else "top"
         for dummy in (left, right):
@@ -310,9 +283,9 @@ def draw_pair(cell, kit):
             else:
                 blob(cell, dummy, 0, 1, dummy.activ[3], pad[3])
             for index in (0, 1):
-                strip_via(cell, dummy, index, *bars["T"])
+                bar_via(cell, dummy, index, *bars["T"])
         for index, net in enumerate(nets):
-            strip_via(cell, core, index, *bars[net])
+            bar_via(cell, core, index, *bars[net])
         bar(cell, X(19.8), X(31.4), *bars["T"])
         bar(cell, X(23.0), X(29.2), *bars["sa"])
         bar(cell, X(23.0), X(29.2), *bars["sb"])
@@ -368,13 +341,13 @@ LOGIC_WIRE = (35.75, 36.05)
 def draw_logic(cell, kit):
     X = x_of
     ring_top = RING[3]
-    clear = Placed(cell, kit, "nmos_w1_l0.5_ng1", X(0.3), LOGIC_N)         # XMRD
-    first_n = Placed(cell, kit, "nmos_w1_l0.5_ng1", X(2.3), LOGIC_N)       # XMI1N
-    discharge = Placed(cell, kit, "nmos_w1_l0.5_ng1", X(4.3), LOGIC_N)     # XMDS
-    second_n = Placed(cell, kit, "nmos_w1_l0.5_ng1", X(6.3), LOGIC_N)      # XMI2N
-    switch = Placed(cell, kit, "nmos_w2_l0.5_ng1", X(8.3), LOGIC_N)        # XMSW
-    first_p = Placed(cell, kit, "pmos_w1_l0.5_ng1", X(2.3), LOGIC_P)       # XMI1P
-    second_p = Placed(cell, kit, "pmos_w1_l0.5_ng1", X(6.3), LOGIC_P)      # XMI2P
+    clear = Placed(cell, kit.mos("nmos_w1_l0.5_ng1"), X(0.3), LOGIC_N)         # XMRD
+    first_n = Placed(cell, kit.mos("nmos_w1_l0.5_ng1"), X(2.3), LOGIC_N)       # XMI1N
+    discharge = Placed(cell, kit.mos("nmos_w1_l0.5_ng1"), X(4.3), LOGIC_N)     # XMDS
+    second_n = Placed(cell, kit.mos("nmos_w1_l0.5_ng1"), X(6.3), LOGIC_N)      # XMI2N
+    switch = Placed(cell, kit.mos("nmos_w2_l0.5_ng1"), X(8.3), LOGIC_N)        # XMSW
+    first_p = Placed(cell, kit.mos("pmos_w1_l0.5_ng1"), X(2.3), LOGIC_P)       # XMI1P
+    second_p = Placed(cell, kit.mos("pmos_w1_l0.5_ng1"), X(6.3), LOGIC_P)      # XMI2P
 
     for device in (clear, first_n, discharge, second_n):
         extend(cell, device, 0, ring_top - 0.2, LOGIC_N)
@@ -435,17 +408,17 @@ def draw_pmos(cell, kit):
     tie = NTAP_LOW[0] + 0.1
 
     # CASCODES
-    left = Placed(cell, kit, "pmos_w10_l0.5_ng1", X(35.82), CASCODE_P)
-    side_a = Placed(cell, kit, "pmos_w20_l0.5_ng2", X(37.6), CASCODE_P)
-    side_b = Placed(cell, kit, "pmos_w20_l0.5_ng2", X(40.26), CASCODE_P)
-    right = Placed(cell, kit, "pmos_w10_l0.5_ng1", X(42.92), CASCODE_P)
+    left = Placed(cell, kit.mos("pmos_w10_l0.5_ng1"), X(35.82), CASCODE_P)
+    side_a = Placed(cell, kit.mos("pmos_w20_l0.5_ng2"), X(37.6), CASCODE_P)
+    side_b = Placed(cell, kit.mos("pmos_w20_l0.5_ng2"), X(40.26), CASCODE_P)
+    right = Placed(cell, kit.mos("pmos_w10_l0.5_ng1"), X(42.92), CASCODE_P)
     for dummy in (left, right):
         gate_pad(cell, dummy, 0, 0, "bottom")
         blob(cell, dummy, 0, 1, tie, CASCODE_P)
     for device in (side_a, side_b):
-        strip_via(cell, device, 0, *PA_BAR)
-        strip_via(cell, device, 2, *PA_BAR)
-        strip_via(cell, device, 1, *A_BAR)
+        bar_via(cell, device, 0, *PA_BAR)
+        bar_via(cell, device, 2, *PA_BAR)
+        bar_via(cell, device, 1, *A_BAR)
     bar(cell, X(34.6), X(39.75), *A_BAR)
     bar(cell, X(40.15), X(45.05), *A_BAR)
     bar(cell, X(37.5), X(39.75), *PA_BAR)
@@ -457,25 +430,25 @@ def draw_pmos(cell, kit):
     rect(cell, METAL2, X(T_VBPC) - 0.2, VBPC_LINE[0], vbpc[2], VBPC_LINE[1])
 
     # XMPC, XMHA, XMHOLD
-    diode = Placed(cell, kit, "pmos_w1_l3_ng1", X(29.5), CASCODE_P)
+    diode = Placed(cell, kit.mos("pmos_w1_l3_ng1"), X(29.5), CASCODE_P)
     pad = gate_pad(cell, diode, 0, 0, "bottom", inset=0.15)
     extend(cell, diode, 0, tie, CASCODE_P)
     extend(cell, diode, 1, pad[1], CASCODE_P + 0.1)
     rect(cell, METAL1, pad[2] - 0.2, pad[1], diode.strips[1][2], pad[3])
     drop(cell, X(31.3), (pad[1] + pad[3]) / 2, METAL1, METAL2)
 
-    hold_a = Placed(cell, kit, "pmos_w1_l0.5_ng1", X(33.9), 52.8)
+    hold_a = Placed(cell, kit.mos("pmos_w1_l0.5_ng1"), X(33.9), 52.8)
     extend(cell, hold_a, 0, tie, hold_a.activ[1])
-    strip_via(cell, hold_a, 1, *A_BAR)
+    bar_via(cell, hold_a, 1, *A_BAR)
     pad = gate_pad(cell, hold_a, 0, 0, "top", inset=0.06)
     centre = (pad[1] + pad[3]) / 2
     drop(cell, X(34.49), centre, METAL1, METAL2)
     rect(cell, METAL2, X(T_ENA) - 0.2, pad[1], X(34.64), pad[3])
     drop(cell, X(T_ENA), centre, METAL2, METAL3)
 
-    hold = Placed(cell, kit, "pmos_w2_l0.5_ng1", X(44.7), 52.4)
+    hold = Placed(cell, kit.mos("pmos_w2_l0.5_ng1"), X(44.7), 52.4)
     extend(cell, hold, 1, tie, hold.activ[1])
-    strip_via(cell, hold, 0, *A_BAR)
+    bar_via(cell, hold, 0, *A_BAR)
     pad = gate_pad(cell, hold, 0, 0, "top", inset=0.06)
     gate_x = X(45.29)
     drop(cell, gate_x, (pad[1] + pad[3]) / 2, METAL1, METAL2)
@@ -484,7 +457,7 @@ def draw_pmos(cell, kit):
     drop(cell, X(T_RDYA), sum(RDYA_LINE) / 2, METAL2, METAL3)
 
     # MIRROR
-    mirror = Placed(cell, kit, "pmos_w100_l4_ng10", X(0.0), MIRROR)
+    mirror = Placed(cell, kit.mos("pmos_w100_l4_ng10"), X(0.0), MIRROR)
     a_pad = (mirror.gates[1][0], MIRROR - 0.58, mirror.gates[8][2], MIRROR - 0.18)
     poly_contact(cell, a_pad)
     lift(cell, X(T_A), (a_pad[1] + a_pad[3]) / 2, METAL1, METAL3)
@@ -492,17 +465,17 @@ def draw_pmos(cell, kit):
         pad = gate_pad(cell, mirror, finger, finger, "top")
         blob(cell, mirror, first, last, mirror.activ[3], pad[3])
     for index, net in enumerate(MIRROR_NETS):
-        strip_via(cell, mirror, index, *MIRROR_BARS[net])
+        bar_via(cell, mirror, index, *MIRROR_BARS[net])
     bar(cell, X(8.5), X(38.5), *MIRROR_BARS["pa"])
     bar(cell, X(17.2), X(41.8), *MIRROR_BARS["pb"])
     bar(cell, X(-0.1), X(44.2), *MIRROR_BARS["VIN"])
 
     # VBP MIRROR OUTPUTS
-    unit_vbne = Placed(cell, kit, "pmos_w6_l2_ng1", X(0.6), BIAS)        # XMB1
-    ready = Placed(cell, kit, "pmos_w2_l2_ng1", X(4.04), BIAS)           # XMRC
-    unit_vbnc = Placed(cell, kit, "pmos_w6_l2_ng1", X(15.6), BIAS)       # XMB2
-    unit_tail = Placed(cell, kit, "pmos_w6_l2_ng1", X(28.0), BIAS)       # XMT
-    hold_tail = Placed(cell, kit, "pmos_w1_l0.5_ng1", X(31.6), BIAS)     # XMHT
+    unit_vbne = Placed(cell, kit.mos("pmos_w6_l2_ng1"), X(0.6), BIAS)        # XMB1
+    ready = Placed(cell, kit.mos("pmos_w2_l2_ng1"), X(4.04), BIAS)           # XMRC
+    unit_vbnc = Placed(cell, kit.mos("pmos_w6_l2_ng1"), X(15.6), BIAS)       # XMB2
+    unit_tail = Placed(cell, kit.mos("pmos_w6_l2_ng1"), X(28.0), BIAS)       # XMT
+    hold_tail = Placed(cell, kit.mos("pmos_w1_l0.5_ng1"), X(31.6), BIAS)     # XMHT
     top_tie = NTAP_HIGH[0] + 0.1
     for device, index in ((unit_vbne, 1), (ready, 1), (unit_vbnc, 0), (unit_tail, 0), (hold_tail, 1)):
         extend(cell, device, index, device.activ[3] - 0.1, top_tie)
@@ -510,15 +483,15 @@ def draw_pmos(cell, kit):
     poly_contact(cell, vbp)
     lift(cell, X(T_VBP), (vbp[1] + vbp[3]) / 2, METAL1, METAL3)
 
-    strip_via(cell, unit_vbne, 0, 76.2, 76.8)
+    bar_via(cell, unit_vbne, 0, 76.2, 76.8)
     rect(cell, METAL2, X(T_VBNE) - 0.2, 76.2, X(0.95), 76.8)
     drop(cell, X(T_VBNE), 76.5, METAL2, METAL3)
-    strip_via(cell, ready, 0, 74.2, 74.8)
+    bar_via(cell, ready, 0, 74.2, 74.8)
     rect(cell, METAL2, X(T_RDY) - 0.2, 74.2, X(4.4), 74.8)
     drop(cell, X(T_RDY), 74.5, METAL2, METAL3)
     strip_lift(cell, unit_vbnc, 1, 76.5, METAL3)
     strip_lift(cell, unit_tail, 1, 76.5, METAL3)
-    strip_via(cell, hold_tail, 0, 73.7, 74.3)
+    bar_via(cell, hold_tail, 0, 73.7, 74.3)
     rect(cell, METAL2, X(T_TAIL) - 0.2, 73.7, X(31.95), 74.3)
     drop(cell, X(T_TAIL), 74.0, METAL2, METAL3)
     pad = gate_pad(cell, hold_tail, 0, 0, "top", inset=0.06)

@@ -13,7 +13,6 @@ BUILD = ROOT / "build" / "gds"
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
-NSD = (7, 0)
 METAL1 = (8, 0)
 PSD = (14, 0)
 VIA1 = (19, 0)
@@ -42,19 +41,11 @@ CONT_SIZE = 0.16
 CONT_SPACE = 0.20          # Cnt.b1, safe for any array size
 CONT_ACTIV_ENCLOSURE = 0.07
 CONT_POLY_ENCLOSURE = 0.07
-CONT_POLY_TO_ACTIV = 0.14
 M1_ENDCAP = 0.05
 VIA_SIZE = 0.19
 VIA_SPACE = 0.29           # V1.b1 and Vn.b1, safe for any array size
 VIA_ENDCAP = 0.05
-METAL_WIDTH = {METAL1: 0.16, METAL2: 0.20, METAL3: 0.20, METAL4: 0.20, METAL5: 0.20}
-METAL_SPACE = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21, METAL5: 0.21}
-WIDE_SPACE = {METAL1: 0.22, METAL2: 0.24, METAL3: 0.24, METAL4: 0.24, METAL5: 0.24}
-TGO_OVER_ACTIV = 0.27
-NWELL_OVER_PACTIV = 0.62   # NW.c1, inside ThickGateOx
-NWELL_TO_NACTIV = 0.62     # NW.d1
 NWELL_OVER_NTAP = 0.62     # NW.e1
-NWELL_TO_PTAP = 0.62       # NW.f1
 PSD_OVER_PACTIV = 0.18
 GRID = 0.005
 
@@ -112,10 +103,6 @@ def cuts(cell, box, lower, upper, margin_x=VIA_ENDCAP, margin_y=VIA_ENDCAP):
         cut_array(cell, VIAS[level], box, VIA_SIZE, VIA_SPACE, margin_x, margin_y)
 
 
-def via_at(cell, x, y, lower, upper, width=0.29, height=0.29):
-    via_stack(cell, (x - width / 2, y - height / 2, x + width / 2, y + height / 2), lower, upper)
-
-
 # CONTACTS
 def poly_contact(cell, box):
     """GatPoly pad with contacts and Metal1 over it; box is the poly pad."""
@@ -152,7 +139,6 @@ def guard_ring(cell, outer, width):
              (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
     for box in sides:
         ptap(cell, box)
-    return outer
 
 
 def pin(cell, name, layer, box):
@@ -240,6 +226,42 @@ class Kit:
 
     def mos(self, name):
         return Mos(self.cells[name])
+
+
+class Placed:
+    """A MOS PCell placed with its Activ's lower left corner at (x, y); mirror flips it about x."""
+
+    def __init__(self, cell, device, x, y, mirror=False):
+        a0, a1, a2, a3 = device.activ
+        if mirror:
+            place(cell, device.cell, x - a0, y + a3, x_reflection=True)
+
+            def move(box):
+                return (snap(box[0] - a0 + x), snap(y + a3 - box[3]), snap(box[2] - a0 + x), snap(y + a3 - box[1]))
+        else:
+            place(cell, device.cell, x - a0, y - a1)
+
+            def move(box):
+                return (snap(box[0] - a0 + x), snap(box[1] - a1 + y), snap(box[2] - a0 + x), snap(box[3] - a1 + y))
+        self.strips = [move(box) for box in device.strips]
+        self.gates = [move(box) for box in device.gates]
+        self.activ = move(device.activ)
+
+    def x(self, index):
+        strip = self.strips[index]
+        return snap((strip[0] + strip[2]) / 2)
+
+
+def strip_via(cell, strip, y0, y1):
+    """Metal1 pad on a source/drain strip with Via1 to the Metal2 bar over [y0, y1]."""
+    x = snap((strip[0] + strip[2]) / 2)
+    box = (x - 0.145, y0, x + 0.145, y1)
+    rect(cell, METAL1, *box)
+    cuts(cell, box, METAL1, METAL2)
+
+
+def mos_name(kind, w, l, ng):
+    return f"{kind}mos_w{w:g}_l{l:g}_ng{ng}"
 
 
 def mos_entry(kind, w, l, ng):

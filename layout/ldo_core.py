@@ -98,8 +98,10 @@ def assemble(cells):
     # Each leaves the bias downwards on Metal3, crosses to its own Metal2 track in the
     # channel on Metal4, and climbs to a band over the amplifier. Tracks further left
     # turn lower in the band, so no two Metal2 runs cross.
-    tracks = {"ENB": (123.0, top - 7.0, 56.5), "ENA": (124.0, top - 6.0, 55.5),
-              "VBP": (125.0, top - 5.0, 54.5)}
+    # The branches run left in the gap over the buffer, the EN line right at about the same height.
+    gap = buffer.box[3]
+    tracks = {"ENB": (123.0, top - 7.0, gap + 3.24), "ENA": (124.0, top - 6.0, gap + 2.24),
+              "VBP": (125.0, top - 5.0, gap + 1.24)}
     lowest = {"ENA": centre(buffer.port("ENA"))[1], "VBP": centre(buffer.port("VBP"))[1]}
     for name, (x, band, branch) in tracks.items():
         # The bias ports sit at a 0.55 um pitch, so their stubs and vias keep the ports' width.

@@ -3,8 +3,8 @@ import math
 
 import gdstk
 
-from geometry import (GATPOLY, guard_ring, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, cuts,
-                      mos_entry, ntap, pin, place, poly_contact, rect, via_stack)
+from geometry import (METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, cuts, guard_ring, mos_entry,
+                      mos_name, ntap, pin, place, poly_contact, rect, strip_via, via_stack)
 
 UNIT = 10                  # finger width, um
 LENGTH = 0.45
@@ -23,7 +23,7 @@ RAIL = 2.0                 # Metal4 rails along the top and bottom
 
 
 def device_name(count):
-    return f"pmos_w{UNIT * count}_l{LENGTH}_ng{count}"
+    return mos_name("p", UNIT * count, LENGTH, count)
 
 
 ENTRIES = {device_name(n): mos_entry("p", UNIT * n, LENGTH, n) for n in sorted({n for _, n in ROW})}
@@ -60,14 +60,12 @@ def draw_row(kit):
             centre = (strip[0] + strip[2]) / 2
             if net == "ISNS":
                 y0, y1 = SENSE_PAD
-                rect(row, METAL1, centre - 0.145, y0, centre + 0.145, y1)
+                strip_via(row, strip, y0, y1)
                 via_stack(row, (centre - 0.4, y0, centre + 0.4, y1), METAL2, METAL3)
-                cuts(row, (centre - 0.145, y0, centre + 0.145, y1), METAL1, METAL2)
                 continue
             for bar_net, y0, y1 in BARS:
                 if bar_net == net:
-                    rect(row, METAL1, centre - 0.145, y0 + 0.1, centre + 0.145, y1 - 0.1)
-                    cuts(row, (centre - 0.145, y0 + 0.1, centre + 0.145, y1 - 0.1), METAL1, METAL2)
+                    strip_via(row, strip, y0 + 0.1, y1 - 0.1)
 
     # METAL2 BARS
     # They run out over both end buses, which pick up their own net with Via2.
@@ -137,8 +135,8 @@ def draw(kit):
     # GUARD RING
     # A substrate ring around the well, 0.62 um out as NW.f1 asks, with Metal1 on it;
     # the core ties it to VSS.
-    ring = guard_ring(cell, (well[0] - 0.62 - 0.6 - 2 * BUS - 2 * BUS_GAP, well[1] - 0.62 - 0.6 - RAIL - 2.0,
-                             well[2] + 0.62 + 0.6 + 2 * BUS + 2 * BUS_GAP, well[3] + 0.62 + 0.6 + RAIL + 2.0), 0.6)
+    guard_ring(cell, (well[0] - 0.62 - 0.6 - 2 * BUS - 2 * BUS_GAP, well[1] - 0.62 - 0.6 - RAIL - 2.0,
+                well[2] + 0.62 + 0.6 + 2 * BUS + 2 * BUS_GAP, well[3] + 0.62 + 0.6 + RAIL + 2.0), 0.6)
 
     # END BUSES
     # Metal3, VIN outermost and VOUT inside it at each end, with Via2 to their own bars.

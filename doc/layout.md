@@ -18,7 +18,7 @@ The error amplifier takes the left of the core. On the right the pass array sits
 | ldo_bias | layout/bias.py | 35.5 x 29.3 um | 1,039 um2 |
 | ldo_core | layout/ldo_core.py | 204.8 x 100.0 um | 20,483 um2 |
 
-Areas are the bounding boxes that signoff reports. The core's area is the reported row core_area.
+Areas are the bounding boxes that signoff reports, for the blocks in `make blocks` and for the core in `signoff run signoff/ldo_core.toml`. The core's area is the reported row core_area.
 
 ## Ports
 
@@ -58,7 +58,7 @@ The planted layout fault (tests/faults/sense_drains_on_vout.patch) straps the se
 
 ## Extraction
 
-signoff/ldo.toml carries the layout key for ldo_core with parasitics = "c", so every bench of the specification simulates the core as Magic extracts it: 282 devices, each finger on its own, and 269 wiring capacitors. The extraction gives wiring capacitance only: no wire resistance and no well junctions. Device figures (the sink and cascode margins, the follower and sense currents) come from benches/operating.py, which finds each device in the extracted netlist by its model and terminal nets, because the extractor renumbers devices.
+signoff/ldo.toml carries the layout key for ldo_core with parasitics = "c", so every bench of the specification simulates the core as Magic extracts it. `signoff extract signoff/ldo_core.toml ldo_core` gives 282 devices, each finger on its own, and 269 wiring capacitors. The extraction gives wiring capacitance only: no wire resistance and no well junctions. Device figures (the sink and cascode margins, the follower and sense currents) come from benches/operating.py, which finds each device in the extracted netlist by its model and terminal nets, because the extractor renumbers devices.
 
 ## Schematic changes made for LVS
 

@@ -4,7 +4,7 @@
 The first pass array failed DRC on twelve rule groups, with contact bars and gate spacing errors far outside the array. The MOS PCells draw small 0.3 um Activ squares beside the device's Activ, and the script took the first Activ shape it found as the device's extent, so each group was placed 0.9 um after the last. The device's Activ is now the union of every Activ shape of the PCell (class Mos in layout/geometry.py), and the array came out DRC and LVS clean.
 
 ## Bent resistors failed LVS on length
-The soft-start rhigh (300 um) and the bias rppd (85 um) are drawn with bends. The kit's LVS reads the drawn length, 312.46 um and 88.67 um, against the straight lengths in the netlists, and failed both. The netlists now give each resistor in its PCell's own form (l of one segment and b bends), whose effective length in the model is within 0.03 % of the old one. An operating point at the typical corner gave 443.69 against 443.64 kOhm and 21.913 against 21.908 kOhm.
+The soft-start rhigh (300 um) and the bias rppd (85 um) are drawn with bends. The kit's LVS reads the drawn length, 312.46 um and 88.67 um, against the straight lengths in the netlists, and failed both. The netlists now give each resistor in its PCell's own form (l of one segment and b bends), whose effective length in the model is within 0.03 % of the old one. A plain ngspice operating point of each resistor alone at the typical corner, both forms side by side on the schematic, gave 443.69 against 443.64 kOhm and 21.913 against 21.908 kOhm.
 
 ## Stubs too close at the bias ports
 The first assembled core failed DRC on Metal3 space (M3.b and M3.e) below the bias. The bias ports are 0.3 um lines at a 0.55 um pitch, and the core's stubs and vias were 0.4 um wide. The stubs and their via pads now keep the ports' own width.
