@@ -1,10 +1,10 @@
 # armfast-ldo
-BENCHES := regulate accuracy operating load_step loop psrr startup bias_startup quiescent noise en_trip
+BENCHES := regulate accuracy operating load_step loop psrr startup bias_startup quiescent noise en_trip model budget
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all benches test pytest gds rules blocks figure signoff tables plots crossings clean
+.PHONY: all benches test pytest gds model rules blocks figure signoff tables plots crossings clean
 
 all: benches
 
@@ -26,6 +26,12 @@ benches: gds
 gds:
 	$(PYTHON) layout/ldo_core.py
 
+# MODEL
+# The model bench compiles its own copy in its run folder; this one is for chip-level decks.
+model:
+	@mkdir -p build/model
+	openvaf model/armfast_ldo.va -o build/model/armfast_ldo.osdi
+
 rules: gds
 	$(PYTHON) layout/rules.py build/gds/ldo_core.gds --cell ldo_core
 
@@ -37,7 +43,7 @@ figure: gds
 	$(PYTHON) layout/plot.py build/gds/ldo_core.gds doc/figures/ldo_core.png --width 1000 --height 500
 
 # CHECKS
-test: pytest rules blocks signoff
+test: pytest model rules blocks signoff
 
 pytest: tables
 	$(PYTHON) -m pytest tests -q

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from armfast.netlist import NetlistError, find, flatten, parse  # noqa: E402
+from armfast.bench import environment, write_spiceinit  # noqa: E402
 from armfast.report import emit  # noqa: E402
 
 PREFIX = "xdut.xcore"
@@ -40,12 +41,6 @@ op
 """
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"operating: {name} is not set")
-    return value
-
 
 def devices_of(devices, role, spec):
     found = find(devices, *spec)
@@ -55,9 +50,9 @@ def devices_of(devices, role, spec):
 
 
 def main():
-    run = Path(environment("SIGNOFF_DIR"))
-    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    load = float(environment("SIGNOFF_ILOAD").replace("m", "e-3"))
+    run = Path(environment("operating", "SIGNOFF_DIR"))
+    header, netlist = environment("operating", "SIGNOFF_HEADER"), environment("operating", "SIGNOFF_NETLIST")
+    load = float(environment("operating", "SIGNOFF_ILOAD").replace("m", "e-3"))
     try:
         devices = flatten(parse(Path(netlist).read_text()), "ldo_core", KIT)
     except (OSError, NetlistError) as error:
@@ -80,8 +75,7 @@ def main():
 
     deck = run / "operating.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, prints="\n".join(lines)))
-    spice_init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    (run / ".spiceinit").write_text(spice_init.read_text())
+    write_spiceinit(run)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, capture_output=True, text=True,
                             env={**os.environ, "PDK": "ihp-sg13g2"})
     (run / "operating.log").write_text(result.stdout + result.stderr)
