@@ -25,7 +25,7 @@ ldo_core holds the bias, error amplifier, buffer and pass array, and it is drawn
 
 ## Results
 
-Every figure below comes from the extracted layout of ldo_core (Magic's wiring capacitance, no wire resistance), with the divider, the capacitor and the top level as schematic, and was made by `make test`, which runs `signoff run signoff/ldo.toml` over the corners tt, ss_cold and ff_hot with the fixed-seed mismatch runs, and `signoff run signoff/ldo_core.toml`, which judges the drawn core for DRC, LVS and the undershoot row. Device figures inside the core come from benches/operating.py, which finds each device of the extracted netlist by its nets.
+Every figure below comes from the extracted layout of ldo_core (Magic's wiring capacitance, no wire resistance), with the divider, the capacitor and the top level as schematic, and was made by `make test`, which runs `signoff run signoff/ldo.toml` over the corners tt, ss_cold and ff_hot with the fixed-seed mismatch runs, and `signoff run signoff/ldo_core.toml`, which judges the drawn core for DRC, LVS and the undershoot row. Device figures inside the core come from benches/operating.py, which finds each device of the extracted netlist by its nets. Two rows mix sources and say so: the model row compares the Verilog-A model with the extracted core, and the budget's mismatch terms come from schematic runs of the amplifier and the divider, its regulation terms from the extracted core.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -43,25 +43,28 @@ Every figure below comes from the extracted layout of ldo_core (Magic's wiring c
 | Bias within 5 % after EN | at most 10 us | 3.0 us | ss_cold |
 | Quiescent current at 0.5 mA | at most 180 uA | 159.9 uA | tt |
 | Output noise, 10 Hz to 1 MHz (reported) | none | 209 uVrms | tt |
+| Model undershoot against the transistors | at most 20 % | 8.2 % (72.4 against 66.9 mV) | ff_hot |
+| Error budget, linear sum of the 3-sigma and regulation terms (stretch) | at most 45 mV | 26.0 mV | ff_hot |
 | Core area (reported) | none | 20,483 um2 | drawn ldo_core |
 | EN trip point (own row) | 0.45 to 0.95 V | 0.577 to 0.779 V | ff_hot 2.5 V, ss_cold 3.0 V |
 
-The model row (model undershoot against the transistors) has no figure yet. The full table with every row and the project's own rows is in the datasheet, and the runs at the crossings of the ranges are in doc/crossings.md.
+The model row compares the Verilog-A model (model/armfast_ldo.va), whose parameters benches/model.py fits from schematic block runs and the extracted netlist's ports and labelled nets at the same corner, with the transistors on the same load step. The error budget comes from benches/budget.py. The full table with every row and the project's own rows is in the datasheet, and the runs at the crossings of the ranges are in doc/crossings.md.
 
 ## Status
 
-The last line of `signoff run signoff/ldo_core.toml` is SIGNOFF PASS. The last line of `signoff run signoff/ldo.toml` is SIGNOFF OPEN: every binding row is met on the extracted core, and what is not built yet stands in signoff/pending, which CI prints. These parts are still to come: the Verilog-A model and its bench, the error budget, and the two planted circuit faults.
+The last line of `signoff run signoff/ldo.toml` and of `signoff run signoff/ldo_core.toml` is SIGNOFF PASS. Every row of the specification is built and met on the extracted core, signoff/pending is empty, and the three planted faults (two in the schematic blocks around the core, one in the layout) are each caught by the row they aim at.
 
 ## Tools
 
-The project needs the sign-off command `signoff`, installed on the machine and not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, KLayout (whose kit PCells draw the devices), Magic and Netgen (which the sign-off uses for extraction and LVS), and Python 3 with numpy, scipy, pytest, matplotlib, gdstk and the klayout module.
+The project needs the sign-off command `signoff`, installed on the machine and not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, OpenVAF (which compiles the Verilog-A model), KLayout (whose kit PCells draw the devices), Magic and Netgen (which the sign-off uses for extraction and LVS), and Python 3 with numpy, scipy, pytest, matplotlib, gdstk and the klayout module.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | the GDS, then every bench once at tt through `signoff sim`, then the table of results (build/table.tt.md) |
-| `make test` | the gm/ID tables, pytest, the GDS, the own rule check, the blocks' DRC and LVS, and `signoff run` on each configuration in signoff/ (the test command of CI) |
+| `make test` | the gm/ID tables, pytest, the model build, the GDS, the own rule check, the blocks' DRC and LVS, and `signoff run` on each configuration in signoff/ (the test command of CI) |
+| `make model` | build/model/armfast_ldo.osdi from model/armfast_ldo.va with OpenVAF, for chip-level decks (the model bench compiles its own copy) |
 | `make gds` | build/gds/ldo_core.gds and each block's GDS, from layout/ldo_core.py (generated, not committed) |
 | `make rules` | layout/rules.py on the core: LU.b and the wide-line spacing rules |
 | `make blocks` | DRC and LVS of each drawn block on its own (layout/blocks.toml) |
@@ -78,8 +81,9 @@ CI runs `bash .ci/run`, which installs what it uses, prints signoff/pending and 
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written subcircuit a file |
-| benches/ | ngspice testbenches, their fixture, post.py, which turns each run's waveforms into figures, and operating.py, the device operating-point bench |
-| armfast/ | measurements (waveform reader, load edges, start-up, Tian's loop gain, PSRR), the netlist reader that finds devices by their nets, and the gm/ID tables |
+| benches/ | ngspice testbenches, their fixture, post.py, which turns each run's waveforms into figures, and the command benches operating.py (device operating points), noise.py (output noise and its contributors), model.py (model fit and the two load steps) and budget.py (error budget) |
+| armfast/ | measurements (waveform reader, load edges, start-up, Tian's loop gain, PSRR), the netlist reader that finds devices by their nets, the model fit, the error budget's arithmetic, the noise ranking, and the gm/ID tables |
+| model/ | the Verilog-A model of armfast_ldo |
 | layout/ | the gdstk layout of ldo_core, one file a block, the PCell maker, the own rule check, the block configuration and the layout plot |
 | signoff/ | ldo.toml, ldo_core.toml, the locked limits files, and pending |
 | crossings/ | the configuration and the record script of `make crossings` |
