@@ -1,4 +1,5 @@
 import math
+import sys
 from pathlib import Path
 
 import pytest
@@ -8,16 +9,24 @@ from armfast.noise import (NoiseError, assign, contributions, device_densities, 
                            largest, read_raw, schematic_groups, si_value)
 
 CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(CASES))
+
+from noise_spot_case import raw_text, vectors  # noqa: E402
 KIT = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd"}
 ROLES = {"xea.xmsa": "sink A", "xea.xmsb": "sink B", "xea.xr1": "load resistor",
          "xmp": "pass", "xms1": "sense", "xms2": "sense", "xmd": "dummy"}
 BENCH = {"rvref": ("rvref", "reference source resistance")}
 
-# Per finger in nV/rtHz, as tests/cases/noise_spot_case.py writes them
+# Per finger in nV/rtHz, as tests/cases/noise_spot_case.py gives them
 FINGERS = {"x0": 3, "x1": 4, "x2": 6, "x3": 8, "x4": 12, "x5": 1, "x6": 1, "x7": 2, "x8": 2,
            "x9": 0, "x10": 0}
 MODELS = {"x4": "nr1", "x5": "nsg13_hv_pmos", "x6": "nsg13_hv_pmos", "x7": "nsg13_hv_pmos",
           "x8": "nsg13_hv_pmos", "x9": "nsg13_hv_pmos"}
+
+
+def spot_raw():
+    """The ngspice raw file of the case, written afresh so no waveform file is kept."""
+    return raw_text(vectors())
 
 
 def netlist(name, edit=None):
@@ -119,7 +128,7 @@ def test_instance_paths():
 
 
 def test_raw_file_reads_every_vector():
-    vectors = read_raw((CASES / "noise_spot.raw").read_text())
+    vectors = read_raw(spot_raw())
     assert vectors[0] == ("frequency", [1e5])
     assert len(vectors) == 33
     found = device_densities([(name, values[0]) for name, values in vectors])
@@ -135,14 +144,14 @@ def test_raw_file_reads_every_vector():
     (("Values:", "Valeurs:"), "Values"),
 ])
 def test_garbled_raw_file_fails(edit, message):
-    text = (CASES / "noise_spot.raw").read_text()
+    text = spot_raw()
     assert edit[0] in text
     with pytest.raises(NoiseError, match=message):
         read_raw(text.replace(*edit, 1))
 
 
 def test_truncated_raw_file_fails():
-    text = (CASES / "noise_spot.raw").read_text()
+    text = spot_raw()
     with pytest.raises(NoiseError, match="holds 32 values"):
         read_raw(text.rstrip().rpartition("\n")[0])
 

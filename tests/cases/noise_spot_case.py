@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-from pathlib import Path
 
 # Output noise density of each device of noise_extracted.sp at 100 kHz, in V/rtHz
 DENSITIES = {
@@ -55,4 +54,4 @@ def raw_text(rows):
 
 
 if __name__ == "__main__":
-    (Path(__file__).resolve().parent / "noise_spot.raw").write_text(raw_text(vectors()))
+    print(raw_text(vectors()), end="")
