@@ -9,8 +9,6 @@ class FitError(ValueError):
     pass
 
 
-LIGHT, HEAVY = 0.5e-3, 5e-3
-
 
 def _finite(value, name):
     try:

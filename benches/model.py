@@ -61,37 +61,7 @@ set wr_singlescale
 set wr_vecnames
 op
 {dc_prints}
-alter VFBA acmag=1
-alter VXL acmag=1
-alter VXH acmag=1
-alter VCO acmag=1
-alter VD acmag=1
-ac dec 1 1k 100meg
-wrdata ac_a.dat i(VN1A) v(gatel) i(VOL) i(VXL) v(gateh) i(VOH) i(VXH) i(VCO) i(VFBA) v(fbd)
-alter VFBA acmag=0
-alter VXL acmag=0
-alter VXH acmag=0
-alter VCO acmag=0
-alter VD acmag=0
-alter VSNA acmag=1
-alter IGL acmag=1
-alter IGH acmag=1
-ac dec 1 1k 100meg
-wrdata ac_b.dat i(VN1A) v(xeaa.sb) i(VSNA) v(gatel) v(gateh)
-alter VSNA acmag=0
-alter IGL acmag=0
-alter IGH acmag=0
-alter VN1A acmag=1
-alter VOL acmag=1
-alter VOH acmag=1
-ac dec 1 1k 100meg
-wrdata ac_c.dat i(VN1A) i(VOL) v(gatel) i(VOH) v(gateh)
-alter VN1A acmag=0
-alter VOL acmag=0
-alter VOH acmag=0
-alter VINA acmag=1
-ac dec 1 1k 100meg
-wrdata ac_d.dat i(VN1A)
+{ac_runs}
 dc VFBA {fb_low} {fb_high} 5m
 let i_n1_max = maximum(i(VN1A))
 let i_n1_min = minimum(i(VN1A))
@@ -111,6 +81,26 @@ CS{S} s{s}f 0 1
 VX{S} n1{s} s{s}f DC 0 AC 0
 IG{S} 0 gate{s} DC 0 AC 0
 """
+
+# AC runs of the block deck: the sources driven with 1 in each, and the vectors it writes.
+AC_RUNS = {
+    "ac_a": (("VFBA", "VXL", "VXH", "VCO", "VD"),
+             ("i(VN1A)", "v(gatel)", "i(VOL)", "i(VXL)", "v(gateh)", "i(VOH)", "i(VXH)", "i(VCO)", "i(VFBA)",
+              "v(fbd)")),
+    "ac_b": (("VSNA", "IGL", "IGH"), ("i(VN1A)", "v(xeaa.sb)", "i(VSNA)", "v(gatel)", "v(gateh)")),
+    "ac_c": (("VN1A", "VOL", "VOH"), ("i(VN1A)", "i(VOL)", "v(gatel)", "i(VOH)", "v(gateh)")),
+    "ac_d": (("VINA",), ("i(VN1A)",)),
+}
+
+
+def ac_control():
+    lines = []
+    for name, (sources, vectors) in AC_RUNS.items():
+        lines += [f"alter {source} acmag=1" for source in sources]
+        lines += ["ac dec 1 1k 100meg", f"wrdata {name}.dat {' '.join(vectors)}"]
+        lines += [f"alter {source} acmag=0" for source in sources]
+    return "\n".join(lines)
+
 
 # DC values of the block run, each echoed under its own name.
 DC_VALUES = {
@@ -243,7 +233,8 @@ def main():
         prints.append(f"let dc_{len(prints)} = {expression}")
         prints.append(f'echo "{name} = $&dc_{len(prints) - 1}"')
     blocks_job = start(run, "blocks.sp", BLOCKS.format(header=header, root=ROOT, vout_level=VOUT_LEVEL,
-                                                       dc_prints="\n".join(prints), loads="\n".join(
+                                                       dc_prints="\n".join(prints), ac_runs=ac_control(),
+                                                       loads="\n".join(
                                                            LOAD_FIXTURE.format(s=side, S=side.upper(), load=load)
                                                            for side, load in (("l", "light"), ("h", "heavy"))),
                                                        fb_low=f"{vref - 0.3:.4f}", fb_high=f"{vref + 0.3:.4f}"))
@@ -261,11 +252,7 @@ def main():
                "i_up_heavy": abs(dc["up_heavy"]) + abs(dc["sense_heavy"]),
                "i_sense_heavy": abs(dc["sense_heavy"])})
     blocks = {"dc": dc}
-    for name, vectors in (("ac_a", ["i(VN1A)", "v(gatel)", "i(VOL)", "i(VXL)", "v(gateh)", "i(VOH)", "i(VXH)",
-                                    "i(VCO)", "i(VFBA)", "v(fbd)"]),
-                          ("ac_b", ["i(VN1A)", "v(xeaa.sb)", "i(VSNA)", "v(gatel)", "v(gateh)"]),
-                          ("ac_c", ["i(VN1A)", "i(VOL)", "v(gatel)", "i(VOH)", "v(gateh)"]),
-                          ("ac_d", ["i(VN1A)"])):
+    for name, (_, vectors) in AC_RUNS.items():
         blocks[name] = read(run, f"{name}.dat", vectors)
 
     transistors = read(run, "transistors.dat", ["v(vout)", "i(Vin)", "i(Vbankm)"])
@@ -279,11 +266,9 @@ def main():
 
     # WIRES OF THE CORE
     text = Path(netlist).read_text()
-    wires = {}
-    for key, net, exclude in (("n1", "n1", ()), ("gate", "gate", ())):
-        wires[key], _ = wire_capacitance(text, net, exclude)
-    wires["n1_vin"] = wire_capacitance(text, "n1")[0] - wire_capacitance(text, "n1", exclude=("vin",))[0]
-    wires["gate_vout"] = wire_capacitance(text, "gate")[0] - wire_capacitance(text, "gate", exclude=("vout",))[0]
+    wires = {net: wire_capacitance(text, net)[0] for net in ("n1", "gate")}
+    wires["n1_vin"] = wires["n1"] - wire_capacitance(text, "n1", exclude=("vin",))[0]
+    wires["gate_vout"] = wires["gate"] - wire_capacitance(text, "gate", exclude=("vout",))[0]
 
     # FIT AND THE MODEL'S LOAD STEP
     try:
