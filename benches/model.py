@@ -265,8 +265,12 @@ def main():
         fail(f"transistor run: {error}")
 
     # WIRES OF THE CORE
+    # A schematic core has no wire capacitors; an extracted one must have them on both nets.
     text = Path(netlist).read_text()
-    wires = {net: wire_capacitance(text, net)[0] for net in ("n1", "gate")}
+    found = {net: wire_capacitance(text, net) for net in ("n1", "gate")}
+    if any(seen for _, seen in found.values()) and not all(seen for _, seen in found.values()):
+        fail(f"the core netlist has wire capacitors, but none on {[n for n, (_, seen) in found.items() if not seen]}")
+    wires = {net: total for net, (total, _) in found.items()}
     wires["n1_vin"] = wires["n1"] - wire_capacitance(text, "n1", exclude=("vin",))[0]
     wires["gate_vout"] = wires["gate"] - wire_capacitance(text, "gate", exclude=("vout",))[0]
 
