@@ -1,5 +1,6 @@
-"""Shared steps of the command benches: their environment and the run folder's .spiceinit."""
+"""Shared steps of the command benches: their environment, the run folder's .spiceinit and ngspice."""
 import os
+import subprocess
 from pathlib import Path
 
 
@@ -19,3 +20,16 @@ def write_spiceinit(run, extra=""):
     except OSError as error:
         raise SystemExit(f"cannot read the kit's .spiceinit {kit}: {error.strerror}")
     (Path(run) / ".spiceinit").write_text(text + "\nset num_threads=1\n" + extra)
+
+
+def ngspice(bench, run, name, deck):
+    """Write NAME.sp in the run folder, run it on one thread and keep NAME.log; a failed run ends the bench."""
+    run = Path(run)
+    path = run / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=run, capture_output=True, text=True,
+                            env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    (run / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SystemExit(f"{bench}: ngspice exited with {result.returncode} on {name}.sp; see {name}.log")
+    return result.stdout, result.stderr

@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +9,7 @@ from armfast.budget import (BudgetError, divider_term_mv, line_term_mv, linear_s
                             read_values, require_regulated, require_servo, require_spread,
                             require_within, root_sum_square, sample_names, samples, sections,
                             sigma, systematic_mv)
-from armfast.bench import environment, write_spiceinit  # noqa: E402
+from armfast.bench import environment, ngspice, write_spiceinit  # noqa: E402
 from armfast.report import emit  # noqa: E402
 
 # One operating point of 40 copies takes about a minute and gives sigma to about 11 % (one sigma).
@@ -97,14 +95,8 @@ QUANTITIES = ("offset", "current", "tail", "ready", "vrefs", "ratio")
 
 def spice(run, name, deck):
     """Run one deck in the run folder and return its output; any ngspice failure ends the bench."""
-    path = run / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=run, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-    output = result.stdout + result.stderr
-    (run / f"{name}.log").write_text(output)
-    if result.returncode != 0:
-        raise SystemExit(f"budget: ngspice exited with {result.returncode} on {name}; see {name}.log")
+    stdout, stderr = ngspice("budget", run, name, deck)
+    output = stdout + stderr
     for marker in ("operating point could not be simulated", "Error:"):
         if marker in output:
             raise SystemExit(f"budget: ngspice reported '{marker}' on {name}; see {name}.log")

@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 from armfast.netlist import NetlistError, flatten, parse  # noqa: E402
 from armfast.noise import (NoiseError, assign, contributions, device_densities,  # noqa: E402
                            largest, read_raw, schematic_groups)
-from armfast.bench import environment, write_spiceinit  # noqa: E402
+from armfast.bench import environment, ngspice, write_spiceinit  # noqa: E402
 from armfast.report import emit  # noqa: E402
 from armfast.waveform import WaveformError, read_wrdata  # noqa: E402
 
@@ -158,20 +156,15 @@ def placement(netlist):
 
 
 def run_ngspice(run, header, netlist):
-    deck = run / "noise.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, spot=f"{SPOT_HZ:g}",
-                                density=DENSITY_FILE, contributions=CONTRIBUTION_FILE))
     write_spiceinit(run)
     for name in (DENSITY_FILE, CONTRIBUTION_FILE):
         (run / name).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2"})
-    (run / "noise.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SystemExit(f"noise: ngspice exited with {result.returncode}; see noise.log")
+    stdout, _ = ngspice("noise", run, "noise",
+                        DECK.format(header=header, netlist=netlist, root=ROOT, spot=f"{SPOT_HZ:g}",
+                                    density=DENSITY_FILE, contributions=CONTRIBUTION_FILE))
 
     values = {}
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         name, equals, value = line.partition(" = ")
         if equals and name.strip() in ("vout_probe", "vn_uvrms"):
             try:

@@ -3,8 +3,6 @@
 Runs as a command bench: the core comes from $SIGNOFF_NETLIST (schematic or extracted),
 the divider, capacitor and load from the project's own files.
 """
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from armfast.netlist import NetlistError, find, flatten, parse  # noqa: E402
-from armfast.bench import environment, write_spiceinit  # noqa: E402
+from armfast.bench import environment, ngspice, write_spiceinit  # noqa: E402
 from armfast.report import emit  # noqa: E402
 
 PREFIX = "xdut.xcore"
@@ -73,17 +71,12 @@ def main():
                 lines.append(f'echo "{name} = $&{name}"')
     lines.append('echo "vout_probe = $&v(vout)"')
 
-    deck = run / "operating.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, prints="\n".join(lines)))
     write_spiceinit(run)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2"})
-    (run / "operating.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SystemExit(f"operating: ngspice exited with {result.returncode}; see operating.log")
+    stdout, _ = ngspice("operating", run, "operating",
+                        DECK.format(header=header, netlist=netlist, root=ROOT, prints="\n".join(lines)))
 
     values = {}
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         name, _, value = line.partition(" = ")
         if name.strip() in vectors or name.strip() == "vout_probe":
             values[name.strip()] = float(value)

@@ -1,6 +1,6 @@
 import pytest
 
-from armfast.bench import environment, write_spiceinit
+from armfast.bench import environment, ngspice, write_spiceinit
 
 
 def test_a_missing_variable_ends_the_bench(monkeypatch):
@@ -30,3 +30,16 @@ def test_spiceinit_fails_without_the_kit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(SystemExit, match="cannot read"):
         write_spiceinit(tmp_path)
+
+
+def test_ngspice_keeps_the_deck_and_log_and_returns_its_output(tmp_path):
+    stdout, _ = ngspice("case", tmp_path, "divider", "* divider\nV1 a 0 2\nR1 a b 1k\nR2 b 0 1k\n"
+                        ".control\nop\necho \"vb = $&v(b)\"\n.endc\n.end\n")
+    assert "vb = 1" in stdout
+    assert (tmp_path / "divider.sp").is_file()
+    assert "vb = 1" in (tmp_path / "divider.log").read_text()
+
+
+def test_a_failed_ngspice_run_ends_the_bench(tmp_path):
+    with pytest.raises(SystemExit, match="case: ngspice exited with 1 on broken.sp"):
+        ngspice("case", tmp_path, "broken", "* broken\nR1 a 0\n.end\n")

@@ -82,7 +82,7 @@ CI runs `bash .ci/run`, which installs what it uses, prints signoff/pending and 
 |---|---|
 | netlist/ | one hand-written subcircuit a file |
 | benches/ | ngspice testbenches, their fixture, post.py, which turns each run's waveforms into figures, and the command benches operating.py (device operating points), noise.py (output noise and its contributors), model.py (model fit and the two load steps) and budget.py (error budget) |
-| armfast/ | measurements (waveform reader, load edges, start-up, Tian's loop gain, PSRR), the netlist reader that finds devices by their nets, the model fit, the error budget's arithmetic, the noise ranking, and the gm/ID tables |
+| armfast/ | measurements (waveform reader, load edges, start-up, Tian's loop gain, PSRR), the command benches' shared steps, the netlist reader that finds devices by their nets, the model fit, the error budget's arithmetic, the noise ranking, and the gm/ID tables |
 | model/ | the Verilog-A model of armfast_ldo |
 | layout/ | the gdstk layout of ldo_core, one file a block, the PCell maker, the own rule check, the block configuration and the layout plot |
 | signoff/ | ldo.toml, ldo_core.toml, the locked limits files, and pending |
