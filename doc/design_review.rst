@@ -84,7 +84,7 @@ The plan was reviewed before design, by hand, from the requirements and the plan
      - moderate
      - Divider units 1 um wide.
      - budget prints the divider term.
-     - met: ratio sigma 0.036 % over 40 copies, 1.9 mV at the output (3 sigma)
+     - met: ratio sigma 0.036 % over 40 schematic copies, 1.9 mV at the output (3 sigma), budget bench in signoff run signoff/ldo.toml
    * - SR1
      - Broken at VOUT the loop gain is p2 (s + w_u) / s^2 times the gate and cascode poles and crosses near p2, so poles budgeted at 6 w_u give about 27 deg at 0.5 mA and about 6 deg at 5 mA. The small-signal estimate in doc/loop_estimate.py gives 20 deg and below 0 for the planned values.
      - serious
@@ -132,10 +132,10 @@ The landed schematic was read again block by block and re-run at the corners and
      - moderate
      - Kept; the error budget must show the term.
      - vout_mismatch at every corner; the budget bench.
-     - met: 1.779 to 1.815 V, sigma 8.1 to 8.5 mV over 80 samples a corner; the budget bench prints the offset term, 22.9 to 23.6 mV at the output (3 sigma, 40 copies of the amplifier), above the plan's 20 mV allocation, with a total of 25.9 to 26.0 mV against 45 mV
+     - met: 1.779 to 1.815 V, sigma 8.1 to 8.5 mV over 80 samples a corner; the budget bench in signoff run signoff/ldo.toml prints the offset term, 22.9 to 23.6 mV at the output (3 sigma, 40 schematic copies of the amplifier), above the plan's 20 mV allocation, with a total of 25.9 to 26.0 mV against 45 mV
    * - RV5
      - Output noise of 196 to 222 uVrms, with the folding sinks and the PMOS mirror first.
      - moderate
      - Reported, not binding; the noise bench names its three largest contributors at 100 kHz.
      - noise bench.
-     - 197 to 222 uVrms on the extracted core; at 100 kHz the folding sinks give 20 % each of the density squared and the PMOS mirror 16 % a side, with the soft-start resistor third at ff_hot
+     - 197 to 222 uVrms on the extracted core (signoff run signoff/ldo.toml); at 100 kHz the folding sinks give 20 % each of the density squared and the PMOS mirror 16 % a side, with the soft-start resistor third at ff_hot
