@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, by hand, from the requirements and the plan alone. A second reading of the plan later added one more case (SR1). The table keeps each finding with the run or test that covers it. Status is taken from ``signoff run signoff/ldo.toml`` on the extracted core (ldo_core as drawn, with the divider and output capacitor as schematic) at tt, ss_cold and ff_hot, unless the row says otherwise.
+The plan was reviewed before design from the requirements and the plan alone, by reading and hand calculation, with no simulation. A second reading of the plan later added one more case (SR1). The table keeps each finding with the run or test that covers it. Status is taken from ``signoff run signoff/ldo.toml`` on the extracted core (ldo_core as drawn, with the divider and output capacitor as schematic) at tt, ss_cold and ff_hot, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1

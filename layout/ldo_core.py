@@ -160,6 +160,11 @@ def assemble(cells):
         x0, x1 = min(rail[0], strap[0]), max(rail[2], strap[2])
         rect(core, METAL4, x0, rail[1], x1, rail[3])
         via_stack(core, (strap[0], rail[1], strap[2], rail[3]), METAL4, METAL5)
+    # The pass array's whole current would load its 2 um Metal4 stub past the kit's 2 mA/um,
+    # so a Metal5 bar in parallel carries VIN from the strap to the array's first bus.
+    pass_vin = pass_cell.port("VIN")
+    rect(core, METAL5, vin_strap[2], pass_vin[1], pass_vin[0] + 3.0, pass_vin[3])
+    via_stack(core, (pass_vin[0], pass_vin[1], pass_vin[0] + 3.0, pass_vin[3]), METAL4, METAL5)
     ring_x = pass_cell.box[0] + 0.3
     ring_y = pass_cell.box[1] + 15.0
     via_stack(core, (ring_x - 0.3, ring_y - 1.0, ring_x + 0.3, ring_y + 1.0), METAL1, METAL4)

@@ -52,13 +52,28 @@ Every port is labelled on metal in the top cell.
 | DRC and LVS of the core, extraction, undershoot on the extracted core, planted fault | `signoff run signoff/ldo_core.toml` | SIGNOFF PASS |
 | LU.b and wide-line spacing, own script | `make rules` (layout/rules.py) | pass, farthest N+ 15.0 um from a tie |
 
-Our own rule script measures LU.b (every part of an N+ area outside a well within 20 um of a contacted substrate tie) and the wide-line spacing rules on Metal1 to Metal5 and TopMetal2 on the merged, flattened layout. Its tests draw small layouts into a temporary folder (tests/cases/draw_rule_cases.py), one that passes and one that breaks each rule, and a missing, garbled or empty GDS fails. On those cases the kit's deck, run by hand outside CI, flagged only two of the wide-to-wide spacing errors, so the script is not a copy of the deck. It also found two 0.20 um gaps beside 0.4 um Metal1 pads in the bias that the deck passed, since widened to 0.25 um.
+Our own rule script measures LU.b (every part of an N+ area outside a well within 20 um of a contacted substrate tie) and the wide-line spacing rules on Metal1 to Metal5 and TopMetal2 on the merged, flattened layout. Its tests draw small layouts into a temporary folder (tests/cases/draw_rule_cases.py), one that passes and one that breaks each rule, and a missing, garbled or empty GDS fails. On those cases the kit's deck, run once outside CI, flagged only two of the wide-to-wide spacing errors, so the script is not a copy of the deck. It also found two 0.20 um gaps beside 0.4 um Metal1 pads in the bias that the deck passed, since widened to 0.25 um.
 
 The planted layout fault (tests/faults/sense_drains_on_vout.patch) straps the sense fingers' drains to the pass array's VOUT bars instead of their pads. It fails LVS of the core.
 
 ## Extraction
 
 signoff/ldo.toml carries the layout key for ldo_core with parasitics = "c", so every bench of the specification simulates the core as Magic extracts it. `signoff extract signoff/ldo_core.toml ldo_core` gives 282 devices, each finger on its own, and 269 wiring capacitors. The extraction gives wiring capacitance only: no wire resistance and no well junctions. Device figures (the sink and cascode margins, the follower and sense currents) come from benches/operating.py, which finds each device in the extracted netlist by its model and terminal nets, because the extractor renumbers devices.
+
+## Wiring resistance
+
+Because the extraction carries no wire resistance, no simulation sees the drop in the pass array's wiring. doc/ir_drop.py solves that network from the drawn GDS: the Metal2 bars over each row, the Metal3 end buses, the Metal4 rails and the VIN path from the Metal5 strap, with every finger drawing an equal share of 5 mA plus the sense current, and each via array at the kit's largest via resistance (20 Ohm a cut). Metal2 to Metal5 are taken at 125 mOhm/sq, the kit's largest sheet resistance at 25 C raised to 85 C by its temperature coefficient. The current-density limits are the kit's (2 mA/um of width on Metal2 to Metal5 and 0.4 mA a via, for 11 years at 105 C). The figures below come from `python3 doc/ir_drop.py` on build/gds/ldo_core.gds as drawn now.
+
+| Path | Worst drop | Highest density | Limit |
+|---|---|---|---|
+| VIN, strap to a finger's source | 11.3 mV | 1.28 mA/um in the Metal4 stub and the Metal5 bar beside it, 1.25 mA/um in the first Metal3 bus | 2 mA/um |
+| VOUT, a finger's drain to the rail, rail joined at both ends | 7.5 mV | 1.25 mA/um at each rail end | 2 mA/um |
+| VOUT, rail joined at one end only | 11.0 mV | 2.50 mA/um in the rail beyond the first bus | 2 mA/um |
+| Via2, Via3, Via4 | | 0.16 mA a cut | 0.4 mA |
+
+The first drawn core fed VIN to the pass array through its 2 um Metal4 stub alone, which carried 2.55 mA/um at 5 mA. A Metal5 bar in parallel from the strap to the first bus, with its own Via4 array, now halves that. The VOUT rail is the core's output port, so the chip must join it at both ends or along its length. Joined at one end, its last few um carry the whole load at 2.5 mA/um, and the datasheet says so.
+
+The sources of the pass fingers sit 9.7 to 11.2 mV below the VIN port, and the two sense fingers 11.1 and 10.5 mV below it. At gm/ID of 5.1 /V at 5 mA, the sense pair's mean VSG is 0.5 mV lower than the mean pass finger's, which moves the sense ratio by -0.11 %. That is small against the sense share's spread over mismatch. The drops lie inside the loop, because the divider and VSENSE take VOUT at the core's port, so they do not move the output or the load regulation there. Together they take about 20 mV from the pass device's headroom. The load regulation at the load itself depends on the chip's wiring from the VOUT rail, which is outside this IP.
 
 ## Schematic changes made for LVS
 
