@@ -1,13 +1,14 @@
 * bias_startup: EN rises, the bias current settles
 .param en0=0 ten=15u
 .param iload=0.5m
-.include ../netlist/armfast_ldo.sp
+.include ../netlist/ldo_regulator.sp
 .include fixture.inc
+.include select.inc
 
 * Power-up first, so the disabled state comes from a transient and not from an
 * operating point, which at some mismatch samples does not converge with EN low.
 Vin vin 0 PWL(0 0 1u 0 11u {vdd})
-XDUT vin 0 vout vref en armfast_ldo
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 ldo_regulator
 Ibank bank_sup bank_in DC {iload}
 
 * BIAS CURRENT REPLICA

@@ -29,11 +29,12 @@ SERVO_CURRENT = 1e-9
 REGULATOR = """* budget: regulator at the line and load points
 .include {header}
 .include {netlist}
-.include {root}/netlist/armfast_ldo.sp
+.include {root}/netlist/ldo_regulator.sp
 .param en0={{vlogic}} ten=1u
 .include {root}/benches/fixture.inc
+.include {root}/benches/select.inc
 Vin vin 0 {{vdd}}
-XDUT vin 0 vout vref en armfast_ldo
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 ldo_regulator
 Ibank bank_sup bank_in DC {light}
 .control
 set numdgt=12
@@ -79,7 +80,7 @@ XBIAS{k} vin{k} 0 en{k} ena{k} enb{k} vbp{k} vbn{k} ldo_bias
 XEA{k} vin{k} 0 vbp{k} ena{k} enb{k} vref{k} fb{k} vsense{k} n1{k} ldo_error_amp
 Bservo{k} fb{k} 0 V = v(vref{k}) + {clamp}*tanh(-{gain}*i(Vn1{k})/{clamp})
 Vdiv{k} vdiv{k} 0 {vout}
-XDIV{k} vdiv{k} dfb{k} 0 ldo_divider"""
+XDIV{k} vdiv{k} {taps} 0 ldo_divider"""
 
 COPY_PRINTS = """let offset_{k} = v(fb{k}) - v(vref{k})
 let current_{k} = i(Vn1{k})
@@ -138,9 +139,14 @@ def regulator(run, header, netlist, vdd):
     return vout, {name: values[f"{name}_0"] for name in ("n1", "fb", "vref")}
 
 
+def divider_taps(k):
+    """The sixteen taps of copy k; the tap of code 8, which the locked rows use, is dfb{k}."""
+    return " ".join(f"dfb{k}" if code == 8 else f"d{k}t{code}" for code in range(16))
+
+
 def blocks(run, header, n1):
-    copies = "\n".join(COPY.format(k=k, vout=VOUT_NOMINAL, n1=n1, clamp=SERVO_CLAMP, gain=SERVO_GAIN)
-                       for k in range(COPIES))
+    copies = "\n".join(COPY.format(k=k, vout=VOUT_NOMINAL, n1=n1, clamp=SERVO_CLAMP, gain=SERVO_GAIN,
+                                    taps=divider_taps(k)) for k in range(COPIES))
     prints = "\n".join(COPY_PRINTS.format(k=k) for k in range(COPIES))
     output = spice(run, "blocks", BLOCKS.format(header=header, root=ROOT, copies=copies, prints=prints))
     values = read_values(output, [name for quantity in QUANTITIES

@@ -1,11 +1,12 @@
 * en_trip: DC sweep of EN, ENA crossing VIN/2
 .param en0=0 ten=1u
 .param iload=0.5m
-.include ../netlist/armfast_ldo.sp
+.include ../netlist/ldo_regulator.sp
 .include fixture.inc
+.include select.inc
 
 Vin vin 0 {vdd}
-XDUT vin 0 vout vref en armfast_ldo
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 ldo_regulator
 Ibank bank_sup bank_in DC {iload}
 
 * The operating point with EN low has nodes set by leakage alone and fails to

@@ -1,9 +1,10 @@
 * load_step: 0.5 to 5 mA in 100 ns, hold 5 us, back to 0.5 mA
 .param en0={vlogic} ten=1u
-.include ../netlist/armfast_ldo.sp
+.include ../netlist/ldo_regulator.sp
 .include fixture.inc
+.include select.inc
 Vin vin 0 {vdd}
-XDUT vin 0 vout vref en armfast_ldo
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 ldo_regulator
 Ibank bank_sup bank_in PWL(0 0.5m 1u 0.5m 1.1u 5m 6.1u 5m 6.2u 0.5m)
 .options method=gear reltol=1e-4
 .control

@@ -1,8 +1,10 @@
 * loop: Tian's probe at the VOUT force pin
 .param en0={vlogic} ten=1u
 .include ../netlist/ldo_divider.sp
+.include ../netlist/ldo_trim_mux.sp
 .include ../netlist/ldo_cout.sp
 .include fixture.inc
+.include select.inc
 Vin vin 0 {vdd}
 Ibank bank_sup bank_in DC {iload}
 
@@ -12,7 +14,8 @@ Ibank bank_sup bank_in DC {iload}
 XCORE vin 0 vforce vout fb vref en ldo_core
 Vprobe vforce vout DC 0 AC 0
 Iprobe 0 vforce DC 0 AC 0
-XDIV vout fb 0 ldo_divider
+XDIV vout t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ldo_divider
+XMUX vin 0 sel0 sel1 sel2 sel3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 fb ldo_trim_mux
 XCOUT vout 0 ldo_cout
 
 .control

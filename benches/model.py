@@ -30,6 +30,7 @@ BLOCKS = """* model blocks: sub-block schematic runs for the model's parameters
 .include {root}/netlist/ldo_buffer.sp
 .include {root}/netlist/ldo_pass.sp
 .include {root}/netlist/ldo_divider.sp
+.include {root}/netlist/ldo_trim_mux.sp
 .include {root}/netlist/ldo_cout.sp
 .param vout_level={vout_level} light=0.5m heavy=5m
 Vin vin 0 {{vdd}}
@@ -50,7 +51,9 @@ EN1A n1ad 0 slf 0 1
 VN1A n1a n1ad DC 0 AC 0
 
 * DIVIDER AND OUTPUT CAPACITOR
-XDIV voutd fbd 0 ldo_divider
+* The tap selector sits at code 8, its select lines low, as in every locked row.
+XDIV voutd td0 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 0 ldo_divider
+XMUXD vin 0 0 0 0 0 td0 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 fbd ldo_trim_mux
 VD voutd 0 DC {{vout_level}} AC 0
 XCO vco 0 ldo_cout
 VCO vco 0 DC 0 AC 0
@@ -133,8 +136,9 @@ wrdata {name}.dat v(vout) i(Vin) i(Vbankm)
 """
 
 TRANSISTORS = """.include {netlist}
-.include {root}/netlist/armfast_ldo.sp
-XDUT vin 0 vout vref en armfast_ldo"""
+.include {root}/netlist/ldo_regulator.sp
+.include {root}/benches/select.inc
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 ldo_regulator"""
 
 MODEL = """.include armfast_ldo.card
 NDUT vin 0 vout vref en armfast_ldo_fit"""

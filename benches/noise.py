@@ -110,11 +110,12 @@ BENCH_ROLES = {
 DECK = """* noise: output noise at 5 mA, 10 Hz to 1 MHz
 .include {header}
 .include {netlist}
-.include {root}/netlist/armfast_ldo.sp
+.include {root}/netlist/ldo_regulator.sp
 .param en0={{vlogic}} ten=1u iload=5m
 .include {root}/benches/fixture.inc
+.include {root}/benches/select.inc
 Vin vin 0 {{vdd}}
-XDUT vin 0 vout vref en armfast_ldo
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 ldo_regulator
 Ibank bank_sup bank_in DC {{iload}}
 .option sparse
 .control

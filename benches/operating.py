@@ -25,11 +25,12 @@ SENSE = ("sg13_hv_pmos", "gate", ("gate", "vin"))
 DECK = """* operating: devices of the core at the operating point
 .include {header}
 .include {netlist}
-.include {root}/netlist/armfast_ldo.sp
+.include {root}/netlist/ldo_regulator.sp
 .param en0={{vlogic}} ten=1u
 .include {root}/benches/fixture.inc
+.include {root}/benches/select.inc
 Vin vin 0 {{vdd}}
-XDUT vin 0 vout vref en armfast_ldo
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 ldo_regulator
 Ibank bank_sup bank_in DC {{iload}}
 .control
 op

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from armfast.measure import (MeasureError, edge_response, psrr_db, stability,  # noqa: E402
                              start_response, tian_loop_gain, window_mean)
 from armfast.report import emit  # noqa: E402
+from armfast.trim import TrimError, plateaus, rising_edges, write_response  # noqa: E402
 from armfast.waveform import read_wrdata  # noqa: E402
 
 RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -110,8 +111,45 @@ def quiescent():
     emit("iq_ua", (supply - load_current) * 1e6)
 
 
+# The timeline of benches/trim.sp: reset ends at 1.2 us, each write names its start,
+# the end of its window, its direction and the codes it must move.
+TRIM_RESET_WINDOW = (1.3e-6, 2.2e-6)
+TRIM_WRITES = ((2.2e-6, 11.2e-6, 1, 4, "up"), (11.2e-6, 25e-6, -1, 8, "down"))
+
+
+def trim():
+    lines = [f"v(xdut.sel{k})" for k in range(4)]
+    data = load("trim.dat", "v(vout)", "v(clk)", "v(vddl)", *lines)
+    time, vout = data["time"], data["v(vout)"]
+    vddl = float(np.median(data["v(vddl)"]))
+    try:
+        edges = rising_edges(time, data["v(clk)"], vddl / 2)
+        levels = plateaus(time, vout, edges)
+        require_regulating(levels[0], "trim before the first write")
+
+        # RESET
+        # Every select line low after reset, so the code is 8.
+        inside = (time >= TRIM_RESET_WINDOW[0]) & (time <= TRIM_RESET_WINDOW[1])
+        emit("reset_lines_high", sum(int(data[line][inside].max() > vddl / 2) for line in lines))
+
+        # WRITES
+        excursion = 0.0
+        for start, end, direction, codes, name in TRIM_WRITES:
+            first = int(np.searchsorted(edges, start))
+            last = int(np.searchsorted(edges, end)) - 2
+            steps, moved, worst = write_response(time, vout, edges, levels, first, last, direction)
+            for step in steps:
+                emit("step_mv", step)
+            emit(f"steps_{name}", moved)
+            excursion = max(excursion, worst)
+            print(f"trim: write {name} from {levels[first - 1]:.5f} V to {levels[last]:.5f} V")
+        emit("excursion_mv", excursion)
+    except TrimError as error:
+        raise MeasureError(f"trim: {error}") from error
+
+
 BENCHES = {function.__name__: function
-           for function in (regulate, load_step, loop, psrr, startup, quiescent)}
+           for function in (regulate, load_step, loop, psrr, startup, quiescent, trim)}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

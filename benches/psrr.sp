@@ -1,9 +1,10 @@
 * psrr: AC on VIN at the operating point
 .param en0={vlogic} ten=1u
-.include ../netlist/armfast_ldo.sp
+.include ../netlist/ldo_regulator.sp
 .include fixture.inc
+.include select.inc
 Vin vin 0 DC {vdd} AC 1
-XDUT vin 0 vout vref en armfast_ldo
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 ldo_regulator
 Ibank bank_sup bank_in DC {iload}
 .control
 set wr_singlescale

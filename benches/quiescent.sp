@@ -2,8 +2,9 @@
 .param en0={vlogic} ten=1u
 .include ../netlist/armfast_ldo.sp
 .include fixture.inc
+.include logic.inc
 Vin vin 0 {vdd}
-XDUT vin 0 vout vref en armfast_ldo
+XDUT vin 0 vout vref en vddl rstn clk trim0 trim1 trim2 trim3 armfast_ldo
 Ibank bank_sup bank_in DC {iload}
 .options method=gear reltol=1e-4
 .control

@@ -1,0 +1,34 @@
+* trim: the whole circuit with its logic, reset, a write four codes up, then eight codes down
+.param en0={vlogic} ten=1u
+.param iload=0.5m
+.include ../netlist/armfast_ldo.sp
+.include fixture.inc
+Vin vin 0 {vdd}
+XDUT vin 0 vout vref en vddl rstn clk trim0 trim1 trim2 trim3 armfast_ldo
+Ibank bank_sup bank_in DC {iload}
+
+* TRIM LOGIC DRIVES
+* CLK rises at 0.5 us and every 1 us after; reset ends at 1.2 us. TRIM asks for +4
+* (code 12) at 2.2 us and for -4 (code 4) at 11.2 us, which moves only TRIM3.
+Vddl vddl 0 {vlogic}
+Vrstn rstn_src 0 PWL(0 0 1.2u 0 1.21u {vlogic})
+Rrstn rstn_src rstn 1k
+Vclk clk_src 0 PULSE(0 {vlogic} 0.5u 5n 5n 495n 1u)
+Rclk clk_src clk 1k
+Vtrim_low trim_low 0 0
+Rtrim0 trim_low trim0 1k
+Rtrim1 trim_low trim1 1k
+Vtrim2 trim2_src 0 PWL(0 0 2.2u 0 2.21u {vlogic})
+Rtrim2 trim2_src trim2 1k
+Vtrim3 trim3_src 0 PWL(0 0 11.2u 0 11.21u {vlogic})
+Rtrim3 trim3_src trim3 1k
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(clk) v(vddl) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
+tran 5n 25u
+wrdata trim.dat v(vout) v(clk) v(vddl) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
+.endc
+.end
