@@ -137,7 +137,7 @@ TRANSISTORS = """.include {netlist}
 XDUT vin 0 vout vref en armfast_ldo"""
 
 MODEL = """.include armfast_ldo.card
-NDUT vin 0 vout vref en armfast_ldo_fit"""
+NDUT vin 0 vout vref en 0 0 0 0 armfast_ldo_fit"""
 
 
 def fail(message):

@@ -3,9 +3,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module armfast_ldo(VIN, VSS, VOUT, VREF, EN);
-    inout VIN, VSS, VOUT, VREF, EN;
-    electrical VIN, VSS, VOUT, VREF, EN;
+module armfast_ldo(VIN, VSS, VOUT, VREF, EN, SEL0, SEL1, SEL2, SEL3);
+    inout VIN, VSS, VOUT, VREF, EN, SEL0, SEL1, SEL2, SEL3;
+    electrical VIN, VSS, VOUT, VREF, EN, SEL0, SEL1, SEL2, SEL3;
     electrical vrefs, fb, mirror, pair, n1, sb, gate, slow;
 
     // ENABLE AND SOFT START
@@ -16,9 +16,15 @@ module armfast_ldo(VIN, VSS, VOUT, VREF, EN);
     parameter real i_off = 1e-9 from [0:inf);  // leakage while disabled
     parameter real g_off = 1e-3 from (0:inf);  // pull of the gate to VIN while disabled
 
+    // TRIM SELECT LINES
+    parameter real sel_trip = 0.6;             // select receiver trip point
+    parameter real sel_width = 0.02;           // select transition width
+
     // DIVIDER
+    // r_top and r_bottom are the two sides at code 8.
     parameter real r_top = 120e3 from (0:inf);
     parameter real r_bottom = 240e3 from (0:inf);
+    parameter real r_segment = 1.2e3 from [0:inf);  // one of the 16 segments of the tapped string
     parameter real c_fb = 0.1e-12 from [0:inf);     // divider's own capacitance and the pair's input, at FB
 
     // ERROR AMPLIFIER
@@ -69,6 +75,7 @@ module armfast_ldo(VIN, VSS, VOUT, VREF, EN);
     // OUTPUT CAPACITOR
     parameter real c_out = 100e-12 from [0:inf);
 
+    real sel0, sel1, sel2, sel3, bit3, bit2, bit1, bit0, code, r_above, r_below;
     real en, vd, i_amp, v_ov, v_ov_light, i_channel, share, lambda_now, i_pass;
     real g_ob, gain, level, i_up, q_gs, drive, i_buffer, z, bounded;
 
@@ -79,9 +86,24 @@ module armfast_ldo(VIN, VSS, VOUT, VREF, EN);
         // REFERENCE RAMP
         I(vrefs, VSS) <+ V(vrefs, VSS) - en * V(VREF, VSS) + soft_start_tau * ddt(V(vrefs, VSS));
 
+        // TRIM CODE
+        // SEL = gray(code) xor 1100, decoded with the smooth XOR a + b - 2ab, so all lines low give code 8 exactly.
+        sel0 = 0.5 * (1 + tanh((V(SEL0, VSS) - sel_trip) / sel_width));
+        sel1 = 0.5 * (1 + tanh((V(SEL1, VSS) - sel_trip) / sel_width));
+        sel2 = 0.5 * (1 + tanh((V(SEL2, VSS) - sel_trip) / sel_width));
+        sel3 = 0.5 * (1 + tanh((V(SEL3, VSS) - sel_trip) / sel_width));
+        bit3 = 1 - sel3;
+        bit2 = bit3 + (1 - sel2) - 2 * bit3 * (1 - sel2);
+        bit1 = bit2 + sel1 - 2 * bit2 * sel1;
+        bit0 = bit1 + sel0 - 2 * bit1 * sel0;
+        code = 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0;
+
         // DIVIDER
-        I(VOUT, fb) <+ V(VOUT, fb) / r_top;
-        I(fb, VSS) <+ V(fb, VSS) / r_bottom + ddt(c_fb * V(fb, VSS));
+        // Code c selects tap c of the string, so each code up moves one segment from below FB to above it.
+        r_above = r_top + (code - 8) * r_segment;
+        r_below = r_bottom - (code - 8) * r_segment;
+        I(VOUT, fb) <+ V(VOUT, fb) / r_above;
+        I(fb, VSS) <+ V(fb, VSS) / r_below + ddt(c_fb * V(fb, VSS));
 
         // ERROR AMPLIFIER
         // FB drives the side that raises N1, so N1 rises with the output.

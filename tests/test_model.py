@@ -279,7 +279,7 @@ def simulate(osdi, tmp_path, body, control, card=None):
     return values
 
 
-SUPPLIES = "Vin vin 0 {vin}\nVref vref 0 1.2\nVen en 0 {en}\nNdut vin 0 vout vref en dut\n"
+SUPPLIES = "Vin vin 0 {vin}\nVref vref 0 1.2\nVen en 0 {en}\nNdut vin 0 vout vref en 0 0 0 0 dut\n"
 
 
 def test_output_sits_at_the_reference_over_beta_and_draws_the_quiescent_current(osdi, tmp_path):

@@ -110,6 +110,7 @@ model/armfast_ldo.va is a continuous-time Verilog-A model with the ports of armf
 - The buffer drives the gate with g_ob (V(gate) - A V(N1) - level), where g_ob, the follower gain A, the level and the pull-up limit i_up are fitted at 0.5 and 5 mA and follow the pass current in between. A rising gate gets at most i_up, which includes the sense current.
 - The pass device is a power law I = I_light ((VSG - v0) / (VSG_light - v0))^a, so its gm follows the load; its output conductance lambda I and its gate charge (a fast capacitance that follows the load, plus a slow branch behind a resistor, and c_gd to VOUT) are fitted at both loads.
 - The divider, its lag at FB (c_fb), the output capacitor, the soft-start time constant on VREF, the EN threshold, the quiescent current and the sense current drawn from VIN are parameters.
+- The trim select lines SEL0 to SEL3 follow the ports of armfast_ldo. Each is read through a smooth threshold at sel_trip (0.6 V), and the Gray code is decoded with a continuous XOR. Code c moves (c - 8) segments of r_segment (1.2 kOhm) from below FB to above it, so r_top and r_bottom are the two sides at code 8, and all lines low give the untrimmed model exactly.
 
 The model bench (benches/model.py) makes the parameters at each corner. It simulates the amplifier, the buffer with the pass array at both loads, the divider and the output capacitor as schematic blocks, reads the wire capacitance of n1 and gate from the extracted netlist, and takes the offset and the quiescent current from the settled output and supply current of the transistor run. It then runs the same load step on the transistors and on the model, and prints both undershoots and their difference as a magnitude. At tt the fit gives gm1 = 23.5 uS, Cc = 0.40 pF, a mirror pole at 15.7 MHz, an output resistance of the buffer of 728 Ohm at 0.5 mA and 413 Ohm at 5 mA, and a pass exponent of 2.51. How the fit reached its present form is in doc/notes/model_fit.md.
 
@@ -121,11 +122,11 @@ The model bench (benches/model.py) makes the parameters at each corner. It simul
 
 On the schematic core at tt (`signoff sim signoff/ldo.toml model --corner tt --schematic`) the model gave 64.2 mV against 68.3 mV, a difference of 6.1 %. The overshoot of the falling edge is printed beside and agrees within 10 % (65.4 against 70.3 mV at tt).
 
-For a chip-level simulation, load the compiled model in ngspice with `osdi 'build/model/armfast_ldo.osdi'` in .spiceinit and instantiate it as an N device with the ports of armfast_ldo:
+For a chip-level simulation, load the compiled model in ngspice with `osdi 'build/model/armfast_ldo.osdi'` in .spiceinit and instantiate it as an N device with the ports of armfast_ldo and the four select lines, here tied to VSS for code 8:
 
 ```
 .include armfast_ldo.card
-NLDO vin 0 vout vref en armfast_ldo_fit
+NLDO vin 0 vout vref en 0 0 0 0 armfast_ldo_fit
 ```
 
 armfast_ldo.card is the .model line that the model bench writes into its run folder for each corner (build/signoff/ldo/spec/model/CORNER/). The model is fitted for the load step, the settled output and the supply current between 0.5 and 5 mA at the corner's own VIN. It is not fitted for PSRR, line transients, noise, mismatch, start-up from VIN, or loads outside 0.5 to 5 mA, and gives the enable and soft start only in outline.
