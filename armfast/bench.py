@@ -22,13 +22,20 @@ def write_spiceinit(run, extra=""):
     (Path(run) / ".spiceinit").write_text(text + "\nset num_threads=1\n" + extra)
 
 
-def ngspice(bench, run, name, deck):
+def ngspice(bench, run, name, deck, timeout=None):
     """Write NAME.sp in the run folder, run it on one thread and keep NAME.log; a failed run ends the bench."""
     run = Path(run)
     path = run / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=run, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    try:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=run, capture_output=True, text=True,
+                                env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        # A timed-out run may hand back its output as bytes, whatever text=True asked for.
+        parts = [part.decode(errors="replace") if isinstance(part, bytes) else part or ""
+                 for part in (error.stdout, error.stderr)]
+        (run / f"{name}.log").write_text("".join(parts))
+        raise SystemExit(f"{bench}: ngspice ran past {timeout} s on {name}.sp; see {name}.log")
     (run / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SystemExit(f"{bench}: ngspice exited with {result.returncode} on {name}.sp; see {name}.log")

@@ -43,3 +43,10 @@ def test_ngspice_keeps_the_deck_and_log_and_returns_its_output(tmp_path):
 def test_a_failed_ngspice_run_ends_the_bench(tmp_path):
     with pytest.raises(SystemExit, match="case: ngspice exited with 1 on broken.sp"):
         ngspice("case", tmp_path, "broken", "* broken\nR1 a 0\n.end\n")
+
+
+def test_a_hung_ngspice_run_ends_the_bench(tmp_path):
+    deck = "* long\nV1 a 0 SIN(0 1 1meg)\nR1 a 0 1k\n.control\ntran 1p 1\n.endc\n.end\n"
+    with pytest.raises(SystemExit, match="case: ngspice ran past 1 s on long.sp"):
+        ngspice("case", tmp_path, "long", deck, timeout=1)
+    assert (tmp_path / "long.log").is_file()
