@@ -141,7 +141,7 @@ TRANSISTORS = """.include {netlist}
 XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 ldo_regulator"""
 
 MODEL = """.include armfast_ldo.card
-NDUT vin 0 vout vref en armfast_ldo_fit"""
+NDUT vin 0 vout vref en 0 0 0 0 armfast_ldo_fit"""
 
 
 def fail(message):
