@@ -3,8 +3,11 @@ BENCHES := regulate accuracy operating load_step loop psrr startup bias_startup 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all benches test pytest gds model rules blocks figure signoff tables plots crossings clean
+.PHONY: all benches test pytest gds model rules blocks figure logic flow signoff tables plots crossings clean
 
 all: benches
 
@@ -42,13 +45,26 @@ blocks: gds
 figure: gds
 	$(PYTHON) layout/plot.py build/gds/ldo_core.gds doc/figures/ldo_core.png --width 1000 --height 500
 
+# LOGIC
+# The trim logic goes through the flow's own synthesis, so the simulated gates are the ones it places.
+# abc hangs under a long TMPDIR, so synthesis gets /tmp.
+SYNTH_HOME := $(CURDIR)/build/logic/orfs
+logic:
+	TMPDIR=/tmp $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(SYNTH_HOME) NUM_CORES=2 synth
+	$(PYTHON) armfast/gates.py $(SYNTH_HOME)/results/ihp-sg13g2/ldo_trim/base/1_2_yosys.v $(STDCELL_SPICE) \
+		build/logic/ldo_trim.sp
+
+# The whole flow once, outside the sign-off, for work by hand.
+flow:
+	$(PYTHON) benches/flow.py build/flow
+
 # CHECKS
 test: pytest model rules blocks signoff
 
 pytest: tables
 	$(PYTHON) -m pytest tests -q
 
-signoff: gds
+signoff: gds logic
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # CORNER CROSSINGS
