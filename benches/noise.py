@@ -14,7 +14,7 @@ from armfast.report import emit  # noqa: E402
 from armfast.waveform import WaveformError, read_wrdata  # noqa: E402
 
 KIT = {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd", "rhigh", "cparasitic", "ptap1", "ntap1"}
-TOP_FILES = ("armfast_ldo.sp", "ldo_divider.sp", "ldo_cout.sp")
+TOP_FILES = ("ldo_regulator.sp", "ldo_divider.sp", "ldo_trim_mux.sp", "ldo_cout.sp")
 CORE_FILES = ("ldo_core.sp", "ldo_bias.sp", "ldo_error_amp.sp", "ldo_buffer.sp", "ldo_pass.sp")
 SPOT_HZ = 100e3
 SWEEP_POINTS = 101
@@ -91,10 +91,19 @@ CORE_ROLES = {
 }
 TOP_ROLES = {
     "xdiv.xrt": "divider top resistor",
-    "xdiv.xrb1": "divider bottom resistor, upper unit",
-    "xdiv.xrb2": "divider bottom resistor, lower unit",
-    "xdiv.xrd1": "divider dummy",
-    "xdiv.xrd2": "divider dummy",
+    **{f"xdiv.xrs{index:02d}": "divider string segment" for index in range(16)},
+    **{f"xdiv.xrbs{index}": "divider bottom resistor, segment unit" for index in range(1, 9)},
+    "xdiv.xrb1": "divider bottom resistor, long unit",
+    "xdiv.xrb2": "divider bottom resistor, long unit",
+    **{f"xdiv.xrd{index}": "divider dummy" for index in range(1, 5)},
+    **{f"xmux.xmrp{line}": "select receiver pull-up" for line in range(4)},
+    **{f"xmux.xmrn{line}": "select receiver pull-down" for line in range(4)},
+    **{f"xmux.xma{kind}{line}": "select inverter, high side" for line in range(4) for kind in "pn"},
+    **{f"xmux.xmc{kind}{line}": "select inverter, low side" for line in range(4) for kind in "pn"},
+    **{f"xmux.xsa{pair}{side}": "tap switch, SEL0 level" for pair in range(8) for side in "lh"},
+    **{f"xmux.xsb{pair}{side}": "tap switch, SEL1 level" for pair in range(4) for side in "lh"},
+    **{f"xmux.xsc{pair}{side}": "tap switch, SEL2 level" for pair in range(2) for side in "lh"},
+    **{f"xmux.xsd0{side}": "tap switch, FB level" for side in "lh"},
     **{f"xcout.xc{index:02d}": "output capacitor" for index in range(1, 17)},
 }
 BENCH_ROLES = {
@@ -102,6 +111,7 @@ BENCH_ROLES = {
     "ren": "EN source resistance (bench)",
     "xmbank_in": "column-bank mirror input (bench)",
     "xmbank_out": "column-bank mirror output (bench)",
+    **{f"rsel{line}": "select line source resistance (bench)" for line in range(4)},
 }
 
 # The second .noise runs at 100 kHz alone with one point per summary, so its
@@ -141,7 +151,7 @@ write {contributions}
 
 def devices(core_text):
     text = "\n".join((ROOT / "netlist" / name).read_text() for name in TOP_FILES)
-    return flatten(parse(text + "\n" + core_text), "armfast_ldo", KIT)
+    return flatten(parse(text + "\n" + core_text), "ldo_regulator", KIT)
 
 
 def placement(netlist):

@@ -23,7 +23,9 @@ Rtrim2 trim2_src trim2 1k
 Vtrim3 trim3_src 0 PWL(0 0 11.2u 0 11.21u {vlogic})
 Rtrim3 trim3_src trim3 1k
 
-.options method=gear reltol=1e-4
+* The kit's standard cells at transistor level stop with 'timestep too small' at clock
+* edges unless the Gear order is held at 2 and each time point may take more iterations.
+.options method=gear maxord=2 reltol=1e-4 itl4=100 chgtol=1e-16
 .control
 set wr_singlescale
 set wr_vecnames

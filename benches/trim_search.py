@@ -1,11 +1,13 @@
-"""Trim search: the whole regulator at every code, from one settled operating point.
+"""Trim search: the whole regulator at every code, stepped from one settled operating point.
 
 Runs as a command bench once for each corner and mismatch sample. The core comes from
 $SIGNOFF_NETLIST and the models and the sample's mismatch from $SIGNOFF_HEADER, so one
-run keeps its draw while the code is swept.
+run keeps its draw while the code is stepped.
 """
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -16,9 +18,17 @@ from armfast.trim import MIDDLE, TrimError, code_table, range_pct, steps_pct, tr
 from armfast.waveform import WaveformError, read_wrdata  # noqa: E402
 
 LOAD = 0.5e-3
+HOLD = 1e-6                     # each code
+FIRST = 0.5e-6                  # code 8 from the operating point, before code 0
+EDGE = 1e-9
+SETTLED = (0.2e-6, 0.02e-6)     # the window before each change, from its end
+DRIFT_V = 50e-6
 
-# The bench steps one swept source through the codes and derives the select lines,
-# gray(code) xor 1100, from it; the 1e-6 keeps floor() off its jumps at whole codes.
+# The operating point is taken at code 8, where every select line is low, and the
+# codes are then stepped in a transient. Operating points at the other codes are not
+# used: where a step lowers a line, the receiver's node must rise through its weak
+# pull-up, and gmin and source stepping both failed there and fell back to an
+# unsettled transient operating point.
 DECK = """* trim search: the regulator at every code
 .include {header}
 .include {netlist}
@@ -29,40 +39,69 @@ Vin vin 0 {{vdd}}
 XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 ldo_regulator
 Ibank bank_sup bank_in DC {load}
 
-* SELECT LINES FROM ONE SWEPT CODE
-Vcode code 0 {middle}
-.func bit(k) {{floor(v(code)/2^k + 1e-6) - 2*floor(v(code)/2^(k+1) + 1e-6)}}
-Bsel0 sel0_src 0 V = {{vlogic}}*abs(bit(0) - bit(1))
-Bsel1 sel1_src 0 V = {{vlogic}}*abs(bit(1) - bit(2))
-Bsel2 sel2_src 0 V = {{vlogic}}*(1 - abs(bit(2) - bit(3)))
-Bsel3 sel3_src 0 V = {{vlogic}}*(1 - bit(3))
-Rsel0 sel0_src sel0 1k
-Rsel1 sel1_src sel1 1k
-Rsel2 sel2_src sel2 1k
-Rsel3 sel3_src sel3 1k
+* SELECT LINES
+{lines}
 
+.options method=gear
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(code) v(xdut.fb) v(sel0) v(sel1) v(sel2) v(sel3)
-dc Vcode 0 15 1
-wrdata trim_search.dat v(vout) v(code) v(xdut.fb) v(sel0) v(sel1) v(sel2) v(sel3)
+save v(vout) v(sel0) v(sel1) v(sel2) v(sel3)
+tran 5n {stop}
+wrdata trim_search.dat v(vout) v(sel0) v(sel1) v(sel2) v(sel3)
 .endc
 .end
 """
 
 # Gray code xor 1100 for each code, as the select lines must show it.
 SELECT = [[((c ^ (c >> 1)) ^ 0b1100) >> line & 1 for line in range(4)] for c in range(16)]
+SEQUENCE = [MIDDLE] + list(range(16))
+
+
+def change_times():
+    """When each code of SEQUENCE starts; the last entry is the end of the run."""
+    return [0.0] + [FIRST + HOLD * k for k in range(len(SEQUENCE))]
+
+
+def select_sources():
+    times = change_times()
+    lines = []
+    for line in range(4):
+        points = [(0.0, SELECT[SEQUENCE[0]][line])]
+        for start, code in zip(times[1:-1], SEQUENCE[1:]):
+            points += [(start, points[-1][1]), (start + EDGE, SELECT[code][line])]
+        pwl = " ".join(f"{t:.9g} {{vlogic*{level}}}" for t, level in points)
+        lines.append(f"Vsel{line} sel{line}_src 0 PWL({pwl})")
+        lines.append(f"Rsel{line} sel{line}_src sel{line} 1k")
+    return "\n".join(lines)
+
+
+def settled_levels(time, vout):
+    """VOUT at the end of each code of SEQUENCE after the first, with its drift checked."""
+    times = change_times()
+    levels = []
+    for code, end in zip(SEQUENCE[1:], times[2:]):
+        late = (time >= end - SETTLED[0] / 2) & (time < end - SETTLED[1])
+        early = (time >= end - SETTLED[0]) & (time < end - SETTLED[0] / 2)
+        if late.sum() < 3 or early.sum() < 3:
+            raise TrimError(f"code {code} holds too few points")
+        if abs(vout[late].mean() - vout[early].mean()) > DRIFT_V:
+            raise TrimError(f"VOUT at code {code} is still moving at the end of its {HOLD * 1e6:g} us")
+        levels.append(float(vout[late].mean()))
+    return levels
 
 
 def check_select_lines(data, vlogic):
-    """Every line must sit at its code's level, or the sweep did not select what it claims."""
-    for line in range(4):
-        levels = data[f"v(sel{line})"]
-        for code, expected in enumerate(SELECT):
-            want = vlogic * expected[line]
-            if abs(levels[code] - want) > 0.05 * vlogic:
-                raise TrimError(f"select line {line} at code {code} is {levels[code]:.3f} V, not {want:.3f} V")
+    """Every line must sit at its code's level, or the run did not select what it claims."""
+    times = change_times()
+    time = data["time"]
+    for code, end in zip(SEQUENCE[1:], times[2:]):
+        at = int(np.searchsorted(time, end - SETTLED[1])) - 1
+        for line in range(4):
+            level = data[f"v(sel{line})"][at]
+            want = vlogic * SELECT[code][line]
+            if abs(level - want) > 0.05 * vlogic:
+                raise TrimError(f"select line {line} at code {code} is {level:.3f} V, not {want:.3f} V")
 
 
 def main():
@@ -72,13 +111,16 @@ def main():
     vlogic = float(environment("trim_search", "SIGNOFF_VLOGIC"))
 
     write_spiceinit(run)
-    ngspice("trim_search", run, "trim_search",
-            DECK.format(header=header, netlist=netlist, root=ROOT, load=LOAD, middle=MIDDLE))
+    stop = change_times()[-1]
+    stdout, stderr = ngspice("trim_search", run, "trim_search",
+                             DECK.format(header=header, netlist=netlist, root=ROOT, load=LOAD,
+                                         lines=select_sources(), stop=f"{stop:.9g}"))
+    if "Transient op started" in stdout + stderr:
+        raise SystemExit("trim_search: the operating point at code 8 failed and fell back to a transient one")
     try:
-        data = read_wrdata(run / "trim_search.dat",
-                           ["v(vout)", "v(code)", "v(xdut.fb)"] + [f"v(sel{k})" for k in range(4)])
+        data = read_wrdata(run / "trim_search.dat", ["v(vout)"] + [f"v(sel{k})" for k in range(4)])
         check_select_lines(data, vlogic)
-        vout = code_table(data["v(code)"], data["v(vout)"])
+        vout = code_table(np.arange(16), settled_levels(data["time"], data["v(vout)"]))
     except (OSError, WaveformError, TrimError) as error:
         raise SystemExit(f"trim_search: {error}")
 

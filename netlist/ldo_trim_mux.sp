@@ -3,46 +3,42 @@
 
 * SELECT RECEIVERS
 * Each line is received on VIN as EN is, so a line at 0 V, driven low or unpowered,
-* reads low. The pull-up is a stack of four 10 um devices rather than eight, which halves
-* the devices. The trip point stays within 0.64 to 0.84 V, and a high line draws 0.4 to 0.7 uA.
-XMRP0_1 stack0_1 VSS VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1 ; 0.3/40 stack, weak pull-up
-XMRP0_2 stack0_2 VSS stack0_1 VIN sg13_hv_pmos w=0.3u l=10u ng=1 ; stack
-XMRP0_3 stack0_3 VSS stack0_2 VIN sg13_hv_pmos w=0.3u l=10u ng=1 ; stack
-XMRP0_4 inv0 VSS stack0_3 VIN sg13_hv_pmos w=0.3u l=10u ng=1 ; stack
-XMRN0 inv0 SEL0 VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 ; 100 times the stack at full drive
-XMAP0 buf0 inv0 VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 ; restoring inverter
-XMAN0 buf0 inv0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ; restoring inverter
+* reads low. Two inverters follow, so both sides of every selector switch on fast edges
+* of opposite sense and their gate charges cancel at FB.
+* The pull-up is one long device, not a stack: with a stack, whose inner nodes carry no
+* current while the line is low, the operating point of the whole regulator failed to
+* converge at tt and ss_cold behind the second inverter.
+XMRP0 inv0 VSS VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1 ; 1.4 to 2.6 uA while the line is high
+XMRN0 inv0 SEL0 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; trip 0.66 to 0.84 V over the corners and VIN 2.5 to 3.0 V
+XMAP0 buf0 inv0 VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 ; drives the high side's gates
+XMAN0 buf0 inv0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMCP0 low0 buf0 VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 ; drives the low side's gates
+XMCN0 low0 buf0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 
-XMRP1_1 stack1_1 VSS VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1
-XMRP1_2 stack1_2 VSS stack1_1 VIN sg13_hv_pmos w=0.3u l=10u ng=1
-XMRP1_3 stack1_3 VSS stack1_2 VIN sg13_hv_pmos w=0.3u l=10u ng=1
-XMRP1_4 inv1 VSS stack1_3 VIN sg13_hv_pmos w=0.3u l=10u ng=1
-XMRN1 inv1 SEL1 VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XMRP1 inv1 VSS VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1
+XMRN1 inv1 SEL1 VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XMAP1 buf1 inv1 VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XMAN1 buf1 inv1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMCP1 low1 buf1 VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XMCN1 low1 buf1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 
-XMRP2_1 stack2_1 VSS VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1
-XMRP2_2 stack2_2 VSS stack2_1 VIN sg13_hv_pmos w=0.3u l=10u ng=1
-XMRP2_3 stack2_3 VSS stack2_2 VIN sg13_hv_pmos w=0.3u l=10u ng=1
-XMRP2_4 inv2 VSS stack2_3 VIN sg13_hv_pmos w=0.3u l=10u ng=1
-XMRN2 inv2 SEL2 VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XMRP2 inv2 VSS VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1
+XMRN2 inv2 SEL2 VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XMAP2 buf2 inv2 VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XMAN2 buf2 inv2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMCP2 low2 buf2 VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XMCN2 low2 buf2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 
-XMRP3_1 stack3_1 VSS VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1
-XMRP3_2 stack3_2 VSS stack3_1 VIN sg13_hv_pmos w=0.3u l=10u ng=1
-XMRP3_3 stack3_3 VSS stack3_2 VIN sg13_hv_pmos w=0.3u l=10u ng=1
-XMRP3_4 inv3 VSS stack3_3 VIN sg13_hv_pmos w=0.3u l=10u ng=1
-XMRN3 inv3 SEL3 VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XMRP3 inv3 VSS VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1
+XMRN3 inv3 SEL3 VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XMAP3 buf3 inv3 VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XMAN3 buf3 inv3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMCP3 low3 buf3 VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XMCN3 low3 buf3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * SELECTOR TREE
 * NMOS switches only: every tap sits near 1.2 V, where a PMOS with its well on VIN
 * passes about 1/170 of the NMOS current at ss and -20 C and would only add capacitance.
-* The side selected by a low line is gated by the receiver node inv, not by a second
-* inverter, because with a second inverter the operating point of the whole regulator
-* failed to converge in most runs.
 * Widths taper by about 1/sqrt(count) toward the leaves: every tree node hangs on a tap
 * through an on switch, so the junctions of all 30 switches load the string, while the
 * path resistance sets only a small pole with the capacitance at FB.
@@ -67,40 +63,40 @@ XMAN3 buf3 inv3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 *   15    1000  0100     4   T15
 
 * Leaf level, SEL0
-XSA0L T8 inv0 a0 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v0, 16 leaf switches load the taps
+XSA0L T8 low0 a0 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v0, 16 leaf switches load the taps
 XSA0H T9 buf0 a0 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v1
-XSA1L T11 inv0 a1 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v2
+XSA1L T11 low0 a1 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v2
 XSA1H T10 buf0 a1 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v3
-XSA2L T15 inv0 a2 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v4
+XSA2L T15 low0 a2 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v4
 XSA2H T14 buf0 a2 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v5
-XSA3L T12 inv0 a3 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v6
+XSA3L T12 low0 a3 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v6
 XSA3H T13 buf0 a3 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v7
-XSA4L T7 inv0 a4 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v8
+XSA4L T7 low0 a4 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v8
 XSA4H T6 buf0 a4 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v9
-XSA5L T4 inv0 a5 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v10
+XSA5L T4 low0 a5 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v10
 XSA5H T5 buf0 a5 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v11
-XSA6L T0 inv0 a6 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v12
+XSA6L T0 low0 a6 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v12
 XSA6H T1 buf0 a6 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v13
-XSA7L T3 inv0 a7 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v14
+XSA7L T3 low0 a7 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v14
 XSA7H T2 buf0 a7 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 ; v15
 
 * Second level, SEL1
-XSB0L a0 inv1 b0 VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; 8 switches
+XSB0L a0 low1 b0 VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; 8 switches
 XSB0H a1 buf1 b0 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XSB1L a2 inv1 b1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XSB1L a2 low1 b1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XSB1H a3 buf1 b1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XSB2L a4 inv1 b2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XSB2L a4 low1 b2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XSB2H a5 buf1 b2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XSB3L a6 inv1 b3 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XSB3L a6 low1 b3 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XSB3H a7 buf1 b3 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * Third level, SEL2
-XSC0L b0 inv2 c0 VSS sg13_hv_nmos w=1.4u l=0.45u ng=1 ; 4 switches
+XSC0L b0 low2 c0 VSS sg13_hv_nmos w=1.4u l=0.45u ng=1 ; 4 switches
 XSC0H b1 buf2 c0 VSS sg13_hv_nmos w=1.4u l=0.45u ng=1
-XSC1L b2 inv2 c1 VSS sg13_hv_nmos w=1.4u l=0.45u ng=1
+XSC1L b2 low2 c1 VSS sg13_hv_nmos w=1.4u l=0.45u ng=1
 XSC1H b3 buf2 c1 VSS sg13_hv_nmos w=1.4u l=0.45u ng=1
 
 * FB level, SEL3
-XSD0L c0 inv3 FB VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; 2 switches, tap to FB 18 to 24 kOhm at ss, -20 C, VIN 2.5 V
+XSD0L c0 low3 FB VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; 2 switches, tap to FB 18 to 24 kOhm at ss, -20 C, VIN 2.5 V
 XSD0H c1 buf3 FB VSS sg13_hv_nmos w=2u l=0.45u ng=1
 .ends ldo_trim_mux
