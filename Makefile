@@ -1,5 +1,5 @@
 # armfast-ldo
-BENCHES := regulate accuracy operating load_step loop psrr startup bias_startup quiescent noise en_trip model budget
+BENCHES := regulate accuracy operating load_step loop psrr startup bias_startup quiescent noise en_trip sel_trip model budget trim_search trim logic flow
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3

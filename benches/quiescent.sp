@@ -6,7 +6,9 @@
 Vin vin 0 {vdd}
 XDUT vin 0 vout vref en vddl rstn clk trim0 trim1 trim2 trim3 armfast_ldo
 Ibank bank_sup bank_in DC {iload}
-.options method=gear reltol=1e-4
+* The logic's standard cells converge at ss and -20 C only with 1 TOhm shunts on every
+* node, which draw picoamperes against the 160 uA read here.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

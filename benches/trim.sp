@@ -25,7 +25,9 @@ Rtrim3 trim3_src trim3 1k
 
 * The kit's standard cells at transistor level stop with 'timestep too small' at clock
 * edges unless the Gear order is held at 2 and each time point may take more iterations.
-.options method=gear maxord=2 reltol=1e-4 itl4=100 chgtol=1e-16
+* Their operating point at ss and -20 C converges only with 1 TOhm shunts on every node
+* (1 pA/V, far below any current the benches read).
+.options method=gear maxord=2 reltol=1e-4 itl4=100 chgtol=1e-16 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

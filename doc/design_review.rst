@@ -139,3 +139,55 @@ The landed schematic was read again block by block and re-run at the corners and
      - Reported, not binding; the noise bench names its three largest contributors at 100 kHz.
      - noise bench.
      - 197 to 222 uVrms on the extracted core (signoff run signoff/ldo.toml); at 100 kHz the folding sinks give 20 % each of the density squared and the PMOS mirror 16 % a side, with the soft-start resistor third at ff_hot
+
+Review of the later modes
+-------------------------
+
+The plan's section on the later modes (the four-bit trim and the second output) was reviewed by reading and hand calculation, with small numerical checks of the plan's own loop and RC equations and no circuit simulation. The trim is built; the second output is not, so its findings stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+     - Status
+   * - LM1
+     - Select receivers that rise fast and fall slowly, fed with binary select lines, pass through a wrong code for 25 to 40 ns on a step such as 11 to 12, and the output goes 14 to 20 mV past the plateau.
+     - serious
+     - The logic drives SEL = gray(code) xor 1100 straight from its registers, so each step moves one line. Each receiver has two inverters, so both sides of a selector switch on fast edges; with the receiver's weak node on the switch gates, a falling line left FB floating for about 50 ns (design note on the trim switches).
+     - trim, the whole circuit with its logic at transistor level, every corner (rows trim_transient_step, trim_transient_steps_up, trim_transient_steps_down, trim_transient_excursion); logic checks that each step moves one line (row logic_failures).
+     - STATUS_LM1
+   * - LM2
+     - With a shared bias a disabled channel draws about 48 uA, so the quiescent row reads near 208 uA.
+     - serious
+     - Each channel takes its bias through its own switched leg.
+     - quiescent with the second channel present and disabled.
+     - open: the second output is not built
+   * - LM3
+     - A soft start that connects 4 pF through 400 kOhm to the shared VREF dips the other output by 11 to 16 mV.
+     - serious
+     - Each soft start draws at most 1 uA from VREF.
+     - cross-regulation rows of the second output.
+     - open: the second output is not built
+   * - LM4
+     - The new rows at today's run times take CI near 34 minutes against 30, before the extra MOS of a 16-switch decoder slows every run.
+     - serious
+     - A tree of 30 NMOS switches and four receivers of six MOS (54 MOS); the trim search steps the codes from one operating point in a short transient; the logic at transistor level only where it acts or the whole circuit is asked for (trim, regulate, quiescent); each row costed from measured run times.
+     - whole CI time recorded in the README; bench run times in the datasheet.
+     - STATUS_LM4
+   * - LM5
+     - A TRIM change inside the setup window can load a word with mixed bits, a jump of up to 7 codes.
+     - moderate
+     - Two-flop synchroniser, and the target is taken only when two successive samples agree.
+     - logic bench with TRIM bits changing 2 ns either side of a clock edge (row logic_failures); the planted fault request_without_agreement drops the agreement and fails that row.
+     - STATUS_LM5
+   * - LM6
+     - A register bank that resets to zero asks for code 0, and the output walks to 1.731 V.
+     - moderate
+     - TRIM is two's complement, target = TRIM xor 1000, so all zeros ask for code 8.
+     - logic bench with TRIM at zero after reset (row logic_failures); Icarus reset test (row logic_unknown_outputs); trim, which holds code 8 with TRIM at zero until the first write.
+     - STATUS_LM6

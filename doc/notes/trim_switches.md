@@ -17,17 +17,18 @@ ldo_trim_mux receives the four select lines on VIN and routes one tap to FB thro
 
 | Block | Devices | Sizes and reason |
 |---|---|---|
-| receiver pull-up | 4 sg13_hv_pmos in series, gates on VSS | 0.3 by 10 um each, the longest valid PMOS |
-| receiver pull-down | 1 sg13_hv_nmos | 0.5 by 2 um, 100 times the stack at full drive |
-| restoring inverter | 1 PMOS, 1 NMOS | 1 by 0.5 um and 0.5 by 0.5 um |
+| receiver pull-up | 1 sg13_hv_pmos, gate on VSS | 0.3 by 10 um, the longest valid PMOS |
+| receiver pull-down | 1 sg13_hv_nmos | 1 by 1 um, sets the trip point near 0.75 V |
+| inverter, high side | 1 PMOS, 1 NMOS | 1 by 0.5 um and 0.5 by 0.5 um |
+| inverter, low side | 1 PMOS, 1 NMOS | 1 by 0.5 um and 0.5 by 0.5 um |
 | leaf switches (SEL0) | 16 sg13_hv_nmos | 0.7 by 0.45 um |
 | second level (SEL1) | 8 sg13_hv_nmos | 1.0 by 0.45 um |
 | third level (SEL2) | 4 sg13_hv_nmos | 1.4 by 0.45 um |
 | FB level (SEL3) | 2 sg13_hv_nmos | 2.0 by 0.45 um |
 
-The block holds 58 MOS. The stack was cut from eight devices to four because the trip point stays well inside 0.45 to 0.95 V and a high line draws only 0.4 to 0.7 uA. At code 8 every line is low and the receivers draw nothing.
+The block holds 54 MOS. Each receiver's weak node drives only the first inverter, and two inverters give both sides of every selector fast edges of opposite sense. On each step one switch of a selector turns on as the other turns off, so their gate charges cancel at FB, and FB is never left floating. A high line draws 1.4 to 2.6 uA through the single pull-up, and at code 8 every line is low and the receivers draw nothing.
 
-The switches are NMOS only. Every tap sits near 1.2 V, where a PMOS with its well on VIN passes about 1/170 of the NMOS current at ss and -20 C (935 kOhm against 5.7 kOhm for 1 um), so a complementary gate would double the capacitance for no useful conduction. A switch selected by a low line is gated by the receiver's own node (inv), and one selected by a high line by the inverter output (buf). With a second inverter for the low side the operating-point search of the whole regulator failed in 37 of 42 runs (codes 0, 8 and 15, three corners, VIN 2.5 and 3.0 V, 0.5 and 5 mA), and 26 of them silently fell back to an unsettled transient state or gave no result. With the receiver node as the gate it converged in all 224 runs of every code, corner, VIN and load, and in 180 runs with mismatch (10 seeds).
+The switches are NMOS only. Every tap sits near 1.2 V, where a PMOS with its well on VIN passes about 1/170 of the NMOS current at ss and -20 C (935 kOhm against 5.7 kOhm for 1 um), so a complementary gate would double the capacitance for no useful conduction. A switch selected by a high line is gated by the first inverter's output (buf), and one selected by a low line by the second inverter's output (low).
 
 Every node of the tree hangs on a tap through an on switch, because each selector at a level conducts on one side. The junctions and gates of all 30 switches therefore load the string, at about 80 kOhm, while the path resistance from tap to FB only adds to the source resistance seen by the capacitance at FB. Each level's width goes as about 1/sqrt(number of switches), which minimises the total width for a given path resistance.
 
@@ -80,13 +81,11 @@ The code 8 ratio lies about 1 ppm below 2/3 in both the new and the signed-off d
 The resistance from tap to FB is above the aim of 10% of the divider's 80 kOhm (8 kOhm) at ss_cold. We chose the widths from the loop instead. In the regulator an ideal 8 kOhm or 25 kOhm in series with FB changed the lowest phase below the crossover by only 0.3 or 0.8 deg at ff_hot and 0.5 mA, while the capacitance of the tree cost about 4 deg. Uniform switches of 3 um, which meet 8 kOhm, took that lowest phase to -185.8 deg against -181.2 deg for the sizes above.
 
 ### Receiver
-The trip point is the select level at which buf crosses VIN/2 in a DC sweep of SEL0.
+The trip point is the select level at which each receiver's buf crosses VIN/2 while the four lines are swept together, from the sel_trip bench (`signoff sim signoff/ldo.toml sel_trip --corner CORNER` on the extracted core). The current is the supply current that the four high lines add at code 2 against code 8, from the same bench, and includes the divider's own small change.
 
-| Corner | Trip at VIN 2.5 V | Trip at VIN 3.0 V | Current of one high line, 2.5 / 3.0 V |
+| Corner | Trip at VIN 2.5 V | Trip at VIN 3.0 V | Four high lines, 2.5 / 3.0 V |
 |---|---|---|---|
-| tt | 0.730 V | 0.774 V | 0.40 / 0.61 uA |
-| ss_cold | 0.800 V | 0.840 V | 0.42 / 0.66 uA |
-| ff_hot | 0.641 V | 0.687 V | 0.37 / 0.56 uA |
+SEL_TRIP_ROWS
 
 ### Loop
 Tian's probe at the VOUT force pin, as the loop bench places it, with the same post-processing. Phase margin in degrees, 0.5 mA and 5 mA.
@@ -109,8 +108,10 @@ The lowest phase below the crossover gets deeper, as the design review of the pl
 
 At ff_hot the phase now dips below -180 deg where the loop gain is still well above 1, so the loop is conditionally stable there. The phase margin and the gain margin are not affected.
 
-## Open problem: the falling select edge
-A one-code step in the whole regulator at 0.5 mA (8 to 9 on SEL0 and 8 to 7 on SEL3, and back) moved VOUT by one step of 9.0 mV at every corner. On the rising line the output went at most 6.8 mV beyond the two plateaus. On the falling line it went 32 to 86 mV beyond them, which fails the trim transient limit of 15 mV.
+## Design failures
+
+### The falling select edge
+The first cut gated the low side of each selector from the receiver's own weak node (inv) and the high side from its single inverter. A one-code step in the whole regulator at 0.5 mA (8 to 9 on SEL0 and 8 to 7 on SEL3, and back, ideal select edges through 1 kOhm) moved VOUT by one step of 9.0 mV at every corner. On a rising line the output went at most 6.8 mV beyond the two plateaus, but on a falling line it went 32 to 86 mV beyond them, against the trim transient's limit of 15 mV.
 
 | Edge | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -119,9 +120,16 @@ A one-code step in the whole regulator at 0.5 mA (8 to 9 on SEL0 and 8 to 7 on S
 | SEL3 rises (8 to 7) | 5.5 mV | 4.9 mV | 6.8 mV |
 | SEL3 falls (7 to 8) | 69.2 mV | 86.3 mV | 64.1 mV |
 
-When a line falls, inv rises slowly through the stack. buf falls as soon as inv passes the inverter's threshold (about 1.1 V), which turns the old switch off, but the new switch conducts only once inv is above about 2.1 V, some 50 ns later. During that gap FB floats, the charge of the switch that turned off is left on it, and the loop follows the wrong FB. Two attempts did not help:
+Cause: when a line falls, inv rises slowly through the weak pull-up. buf falls as soon as inv passes the inverter's threshold (about 1.1 V), which turns the old switch off, but the new switch conducts only once inv is above about 2.1 V, some 50 ns later. During that gap FB floats with the charge of the switch that turned off, and the loop follows it. A PMOS keeper on inv shortened the gap but broke the operating point at tt and ss_cold, and a weak second inverter converged but left up to 78 mV.
 
-- A PMOS keeper from VIN to inv, gated by buf, shortens the gap, but its positive feedback broke the operating point at tt and ss_cold.
-- A second inverter with weak devices (0.3 by 10 um) for the low side converged, but its slow edges left up to 78 mV.
+Fix: a second inverter of normal size drives the low side, so both sides switch on fast edges of opposite sense. The same step on the extracted core then went at most 3.6, 3.5 and 6.3 mV beyond the plateaus at tt, ss_cold and ff_hot, with steps of 8.9 to 9.1 mV. The trim transient with the logic at transistor level is the row that holds it.
 
-A fix needs both switches of a selector to change together from one fast edge, without the receiver's state jumping between steps of the operating-point search. The transient above is a check of our own with ideal select edges, not the trim transient bench.
+### The operating point behind the second inverter
+With the four-device stack kept, the second inverter made the operating point fail at tt (0.5 mA, VIN 3.0 V) and at ss_cold (0.5 mA): dynamic and true gmin stepping and source stepping all failed, and ngspice's transient operating point gave VOUT of 1.775 and 1.659 V. The divider was not the cause (ideal resistors in its place failed the same way), nor was the pivot tolerance in general.
+
+Cause: the stack's inner nodes carry no current while the line is low, so while gmin is large they sit near ground and the receiver reads a high line. As gmin falls, each receiver flips through two inverters of high gain, and the search lost its way.
+
+Fix: one pull-up device (0.3 by 10 um) with a stronger pull-down (1 by 1 um) for the same trip point. The accuracy bench then converged in every run at the three corners, with 20 mismatch samples a corner, and gave the signed-off output spread (1.7789 to 1.8159 V). A high line now draws 1.4 to 2.6 uA instead of about 0.4 uA.
+
+### Operating points at other codes
+A DC sweep of the code, and operating points at each code, failed wherever a step lowers a select line: the receiver's node must rise through the weak pull-up, and gmin and source stepping both failed at 5 of 16 codes and fell back to an unsettled transient state (steps of -0.97 to 2.0 % instead of 0.46 to 0.53 %). Fix: the trim search takes its operating point at code 8, where every line is low, and steps the codes in a transient, 1 us each, reading the settled output at the end of each and failing if it still moves by more than 50 uV. A search of 16 codes takes about 20 s on the extracted core, against 44 s for the DC sweep with its gmin stepping.
