@@ -1,10 +1,10 @@
 * regulate: power-up, enable, start-up, load 0.5 to 5 to 0.5 mA
 .param en0=0 ten=15u
-.include ../netlist/armfast_ldo.sp
+.include ../netlist/ldo_regulator.sp
 .include fixture.inc
-.include logic.inc
+.include select.inc
 Vin vin 0 PWL(0 0 1u 0 11u {vdd})
-XDUT vin 0 vout vref en vddl rstn clk trim0 trim1 trim2 trim3 armfast_ldo
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 ldo_regulator
 Ibank bank_sup bank_in PWL(0 0.5m 43u 0.5m 43.1u 5m 53u 5m 53.1u 0.5m)
 .options method=gear reltol=1e-4
 .control

@@ -18,7 +18,7 @@ from armfast.trim import MIDDLE, TrimError, code_table, range_pct, steps_pct, tr
 from armfast.waveform import WaveformError, read_wrdata  # noqa: E402
 
 LOAD = 0.5e-3
-HOLD = 1e-6                     # each code
+HOLD = 0.7e-6                   # each code
 FIRST = 0.5e-6                  # code 8 from the operating point, before code 0
 EDGE = 1e-9
 SETTLED = (0.2e-6, 0.02e-6)     # the window before each change, from its end
