@@ -18,8 +18,9 @@ from armfast.trim import MIDDLE, TrimError, code_table, range_pct, steps_pct, tr
 from armfast.waveform import WaveformError, read_wrdata  # noqa: E402
 
 LOAD = 0.5e-3
-HOLD = 0.7e-6                   # each code
-FIRST = 0.5e-6                  # code 8 from the operating point, before code 0
+HOLD = 0.8e-6                   # each code after code 0
+FIRST = 0.5e-6                  # code 8 from the operating point
+FIRST_JUMP = 2e-6               # code 0, reached from code 8 in one jump of 8 codes
 EDGE = 1e-9
 SETTLED = (0.2e-6, 0.02e-6)     # the window before each change, from its end
 DRIFT_V = 50e-6
@@ -60,7 +61,7 @@ SEQUENCE = [MIDDLE] + list(range(16))
 
 def change_times():
     """When each code of SEQUENCE starts; the last entry is the end of the run."""
-    return [0.0] + [FIRST + HOLD * k for k in range(len(SEQUENCE))]
+    return [0.0, FIRST] + [FIRST + FIRST_JUMP + HOLD * k for k in range(len(SEQUENCE) - 1)]
 
 
 def select_sources():
@@ -86,7 +87,7 @@ def settled_levels(time, vout):
         if late.sum() < 3 or early.sum() < 3:
             raise TrimError(f"code {code} holds too few points")
         if abs(vout[late].mean() - vout[early].mean()) > DRIFT_V:
-            raise TrimError(f"VOUT at code {code} is still moving at the end of its {HOLD * 1e6:g} us")
+            raise TrimError(f"VOUT at code {code} is still moving at the end of its hold")
         levels.append(float(vout[late].mean()))
     return levels
 

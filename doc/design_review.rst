@@ -160,7 +160,7 @@ The plan's section on the later modes (the four-bit trim and the second output) 
      - serious
      - The logic drives SEL = gray(code) xor 1100 straight from its registers, so each step moves one line. Each receiver has two inverters, so both sides of a selector switch on fast edges; with the receiver's weak node on the switch gates, a falling line left FB floating for about 50 ns (design note on the trim switches).
      - trim, the whole circuit with its logic at transistor level, every corner (rows trim_transient_step, trim_transient_steps_up, trim_transient_steps_down, trim_transient_excursion); logic checks that each step moves one line (row logic_failures).
-     - STATUS_LM1
+     - met: every step 8.67 to 9.35 mV, one a period (4 and 8 periods), at most 6.8 mV beyond the plateaus; 0 failures in the logic bench
    * - LM2
      - With a shared bias a disabled channel draws about 48 uA, so the quiescent row reads near 208 uA.
      - serious
@@ -184,10 +184,10 @@ The plan's section on the later modes (the four-bit trim and the second output) 
      - moderate
      - Two-flop synchroniser, and the target is taken only when two successive samples agree.
      - logic bench with TRIM bits changing 2 ns either side of a clock edge (row logic_failures); the planted fault request_without_agreement drops the agreement and fails that row.
-     - STATUS_LM5
+     - met: 0 failures in 780 checks; the planted fault gives 75
    * - LM6
      - A register bank that resets to zero asks for code 0, and the output walks to 1.731 V.
      - moderate
      - TRIM is two's complement, target = TRIM xor 1000, so all zeros ask for code 8.
      - logic bench with TRIM at zero after reset (row logic_failures); Icarus reset test (row logic_unknown_outputs); trim, which holds code 8 with TRIM at zero until the first write.
-     - STATUS_LM6
+     - met: code 8 held with TRIM at zero in the logic bench and the trim transient, 0 unknown outputs after reset

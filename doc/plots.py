@@ -228,7 +228,22 @@ def model(runs):
     finish(figure, "model.png")
 
 
-FIGURES = {"load_step": load_step, "loop": loop, "psrr": psrr, "startup": startup, "noise": noise, "model": model}
+def trim(runs):
+    note = runs.source("trim", CORNERS)
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        data = runs.read("trim", corner, "trim.dat", ["v(vout)"], (0.0, 25e-6))
+        axis.plot(data["time"] * 1e6, data["v(vout)"], color=COLORS[corner], label=corner)
+    axis.set_xlabel("time (us); reset ends at 1.2 us, TRIM asks for +4 at 2.2 us and -4 at 11.2 us")
+    axis.set_ylabel("VOUT (V)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.suptitle("Trim transient at 0.5 mA, CLK 1 MHz, logic at transistor level, " + note, fontsize=8)
+    finish(figure, "trim.png")
+
+
+FIGURES = {"load_step": load_step, "loop": loop, "psrr": psrr, "startup": startup, "noise": noise, "model": model,
+           "trim": trim}
 
 
 def bench_root(text):

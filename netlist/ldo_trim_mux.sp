@@ -8,7 +8,7 @@
 * The pull-up is one long device, not a stack: with a stack, whose inner nodes carry no
 * current while the line is low, the operating point of the whole regulator failed to
 * converge at tt and ss_cold behind the second inverter.
-XMRP0 inv0 VSS VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1 ; 1.4 to 2.6 uA while the line is high
+XMRP0 inv0 VSS VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1 ; about 1 to 2.2 uA while the line is high
 XMRN0 inv0 SEL0 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; trip 0.66 to 0.84 V over the corners and VIN 2.5 to 3.0 V
 XMAP0 buf0 inv0 VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 ; drives the high side's gates
 XMAN0 buf0 inv0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1

@@ -194,27 +194,15 @@ def test_reset_test_counts_select_lines_left_out_of_reset(tmp_path):
 
 # TAPPED DIVIDER OF THE MODEL
 
-@pytest.fixture(scope="module")
-def model(tmp_path_factory):
-    for tool in ("openvaf", "ngspice"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not installed, so the model's trim cannot be tested")
-    osdi = tmp_path_factory.mktemp("trim_model") / "armfast_ldo.osdi"
-    built = subprocess.run(["openvaf", str(ROOT / "model/armfast_ldo.va"), "-o", str(osdi)],
-                           capture_output=True, text=True)
-    assert built.returncode == 0, built.stdout + built.stderr
-    return osdi
-
-
 @pytest.mark.parametrize("code, logic_high", [(0, 1.08), (8, 1.2), (11, 1.32), (15, 1.08)])
-def test_model_output_follows_the_selected_tap(model, tmp_path, code, logic_high):
+def test_model_output_follows_the_selected_tap(osdi, tmp_path, code, logic_high):
     sel = sel_of(code)
     lines = "\n".join(f"Vsel{bit} sel{bit} 0 {logic_high * (sel >> bit & 1)}" for bit in range(4))
     deck = (f"* model trim\n{lines}\nVin vin 0 2.8\nVref vref 0 1.2\nVen en 0 1.2\nRload vout 0 1.8k\n"
             "Ndut vin 0 vout vref en sel0 sel1 sel2 sel3 dut\n.model dut armfast_ldo\n"
             '.control\nset num_threads=1\nop\necho "r_vout = $&v(vout)"\n.endc\n.end\n')
     (tmp_path / "deck.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text(f"osdi '{model}'\n")
+    (tmp_path / ".spiceinit").write_text(f"osdi '{osdi}'\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     vout = next(float(line.split("=")[1]) for line in result.stdout.splitlines() if line.startswith("r_vout"))

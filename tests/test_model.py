@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -248,18 +247,6 @@ CARD = {"gm1": 20e-6, "i_limit": 2.5e-6, "r_out1": 1e6, "v_n1_rest": 1.43, "c_n1
         "c_gs_light": 1.2e-12, "c_gs_heavy": 1.4e-12, "c_gd": 0.2e-12, "c_gate_slow": 1.6e-12, "r_gate_slow": 62e3,
         "c_out": 100e-12, "i_quiescent": 145e-6, "i_off": 2e-9, "soft_start_tau": 1.6e-6}
 VOUT_IDEAL = (1.2 + CARD["offset"]) * 1.5
-
-
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    for tool in ("openvaf", "ngspice"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not installed, so the model's equations cannot be tested")
-    out = tmp_path_factory.mktemp("model") / "armfast_ldo.osdi"
-    built = subprocess.run(["openvaf", str(ROOT / "model/armfast_ldo.va"), "-o", str(out)],
-                           capture_output=True, text=True)
-    assert built.returncode == 0, built.stdout + built.stderr
-    return out
 
 
 def simulate(osdi, tmp_path, body, control, card=None):

@@ -4,6 +4,8 @@ armfast-ldo is a capless low-dropout regulator IP for the column ADC bank of an 
 
 The error amplifier drives the PMOS pass gate through a dynamically biased shunt-feedback buffer. The buffer is a PMOS source follower in its own n-well whose output resistance is cut by an NMOS shunt mirror. Two sense fingers of the pass array feed 1/50 of the load current into the gate node, so the buffer current, and with it the gate pole, rises with the load while the follower that loads the amplifier stays small. Every device is an sg13_hv MOS or a kit passive.
 
+A four-bit trim moves the output in steps of about 0.5 % (9 mV), from 1.730 V at code 0 to 1.865 V at code 15, with code 8 as the untrimmed output. The divider is a tapped rppd string, and a tree of NMOS switches connects the selected tap to FB. The trim logic (rtl/ldo_trim.sv), in the kit's standard cells on the 1.2 V logic rail, synchronises the requested code and steps the output one code a clock toward it on four Gray-coded select lines.
+
 ```
  VIN ─┬────────────┬────────────────────┬──────────────────┬──────────────┐
       │            │                    │                  │              │
@@ -21,38 +23,68 @@ EN┤const-gm ├─┤PMOS-in folded  ├───┤PMOS follower  ├──�
                   └─────────────┘                  └───────────┘          │
 ```
 
-ldo_core holds the bias, error amplifier, buffer and pass array, and it is drawn (doc/layout.md): a gdstk script places the kit's KLayout PCells and wires them, and the core is DRC and LVS clean. The top level armfast_ldo adds the divider and the output capacitor, which stay schematic, and ties VSENSE to VOUT at the capacitor.
+ldo_core holds the bias, error amplifier, buffer and pass array, and it is drawn (doc/layout.md): a gdstk script places the kit's KLayout PCells and wires them, and the core is DRC and LVS clean. ldo_regulator adds the tapped divider, the tap selector with its select receivers (ldo_trim_mux) and the output capacitor, which stay schematic, and ties VSENSE to VOUT at the capacitor. The top level armfast_ldo adds the trim logic, whose gate netlist `make logic` builds from the RTL.
+
+| Pin | Level | Notes |
+|---|---|---|
+| VIN | 2.5 to 3.0 V | analog rail |
+| VSS | 0 V | ground and substrate |
+| VOUT | 1.8 V | 0.5 to 5 mA, 100 pF on chip |
+| VREF | 1.2 V | the benches drive it through 10 kOhm |
+| EN | 1.2 V logic | high enables, received on VIN |
+| VDDL | 1.08 to 1.32 V | the trim logic's supply |
+| RSTN | VDDL logic | low resets the code to 8 |
+| CLK | VDDL logic | 0.5 to 2 MHz, 1 MHz nominal; the code steps once a period |
+| TRIM0 to TRIM3 | VDDL logic | requested trim, two's complement from -8 to +7 codes, held static by the chip's register bank |
 
 ## Results
 
-Every figure below comes from the extracted layout of ldo_core (Magic's wiring capacitance, no wire resistance), with the divider, the capacitor and the top level as schematic, and was made by `make test`, which runs `signoff run signoff/ldo.toml` over the corners tt, ss_cold and ff_hot with the fixed-seed mismatch runs, and `signoff run signoff/ldo_core.toml`, which judges the drawn core for DRC, LVS and the undershoot row. Device figures inside the core come from benches/operating.py, which finds each device of the extracted netlist by its nets. Two rows mix sources and say so: the model row compares the Verilog-A model with the extracted core, and the budget's mismatch terms come from schematic runs of the amplifier and the divider, its regulation terms from the extracted core.
+Every figure below comes from the extracted layout of ldo_core (Magic's wiring capacitance, no wire resistance), with the divider, the tap selector, the capacitor and the top levels as schematic, and was made by `make test`, which runs `signoff run signoff/ldo.toml` over the corners tt, ss_cold and ff_hot with the fixed-seed mismatch runs, and `signoff run signoff/ldo_core.toml`, which judges the drawn core for DRC, LVS and the undershoot row. Device figures inside the core come from benches/operating.py, which finds each device of the extracted netlist by its nets. Three rows mix sources and say so: the model row compares the Verilog-A model with the extracted core, the budget's mismatch terms come from schematic runs of the amplifier and the divider and its regulation terms from the extracted core, and the trim transient and the quiescent current run the trim logic as the kit's standard cells from their SPICE netlists (no layout). Every row of the specification runs at code 8, the reset code.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | Output through enable, start-up and load steps | 1.755 to 1.845 V | 1.7971 V | ss_cold |
 | Output over line, load and corners | 1.755 to 1.845 V | 1.7983 V | ss_cold, 2.5 V, 5 mA |
-| Output over line, load, corners and mismatch (20 samples a corner) | 1.755 to 1.845 V | 1.7790 to 1.8150 V | ss_cold and ff_hot |
-| Undershoot, 0.5 to 5 mA in 100 ns | at most 150 mV (stretch 80) | 69.0 mV | ss_cold |
-| Overshoot, 5 to 0.5 mA in 100 ns | at most 150 mV | 73.2 mV | ss_cold |
-| Settling to 18 mV after each edge | at most 2 us | 0.18 us | tt |
-| Phase margin, Tian's method, 0.5 and 5 mA | at least 45 deg | 55.1 deg | ss_cold, 5 mA |
-| PSRR at 10 kHz, 5 mA | at least 40 dB | 60.2 dB | ss_cold |
-| PSRR at 1 MHz, 5 mA (stretch) | at least 20 dB | 32.0 dB | ss_cold |
+| Output over line, load, corners and mismatch (20 samples a corner) | 1.755 to 1.845 V | 1.7789 to 1.8159 V | ss_cold and ff_hot |
+| Undershoot, 0.5 to 5 mA in 100 ns | at most 150 mV (stretch 80) | 74.7 mV | ss_cold |
+| Overshoot, 5 to 0.5 mA in 100 ns | at most 150 mV | 78.1 mV | ss_cold |
+| Settling to 18 mV after each edge | at most 2 us | 0.21 us | ss_cold |
+| Phase margin, Tian's method, 0.5 and 5 mA | at least 45 deg | 55.2 deg | ss_cold, 5 mA |
+| PSRR at 10 kHz, 5 mA | at least 40 dB | 60.8 dB | ss_cold |
+| PSRR at 1 MHz, 5 mA (stretch) | at least 20 dB | 39.5 dB | tt |
 | Start-up error 20 us after EN, with mismatch | at most 1 % | 0.25 % | ss_cold, 5 mA |
 | Start-up overshoot, with mismatch | at most 5 % | below 0.001 % | every corner and sample |
 | Bias within 5 % after EN | at most 10 us | 3.0 us | ss_cold |
-| Quiescent current at 0.5 mA | at most 180 uA | 159.9 uA | tt |
-| Output noise, 10 Hz to 1 MHz (reported) | none | 209 uVrms | tt |
-| Model undershoot against the transistors | at most 20 % | 8.2 % (72.4 against 66.9 mV) | ff_hot |
-| Error budget, linear sum of the 3-sigma and regulation terms (stretch) | at most 45 mV | 26.0 mV | ff_hot |
+| Quiescent current at 0.5 mA, trim logic present and in reset | at most 180 uA | 159.9 uA | tt |
+| Output noise, 10 Hz to 1 MHz (reported) | none | 211 uVrms | tt |
+| Model undershoot against the transistors | at most 20 % | 8.1 % | ff_hot |
+| Error budget, linear sum of the 3-sigma and regulation terms (stretch) | at most 45 mV | 24.7 mV | ss_cold |
 | Core area (reported) | none | 20,483 um2 | drawn ldo_core |
 | EN trip point (own row) | 0.45 to 0.95 V | 0.577 to 0.779 V | ff_hot 2.5 V, ss_cold 3.0 V |
+
+The trim rows are the project's own. The trim search steps the whole regulator through the 16 codes at 0.5 mA, and the trim transient runs the whole circuit with the logic at transistor level.
+
+| Trim row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Each step, code c to c + 1, with 20 mismatch samples a corner | 0.25 to 0.75 % of VOUT | 0.452 to 0.545 % | every corner |
+| Code 15 above code 8 | at least 3.3 % | 3.620 % | ss_cold |
+| Code 0 below code 8 | at least 3.5 % | 3.833 % | ss_cold |
+| Best code against 1.8 V, nominal and 20 mismatch samples a corner | within 5 mV | 4.57 mV | tt, one sample |
+| Best code against 1.8 V with VREF at 1.176 and 1.224 V | within 5 mV | 0.48 mV | tt |
+| Phase margin at codes 0 and 15, 0.5 and 5 mA | at least 45 deg | 55.0 deg | ss_cold, code 0, 5 mA |
+| Select receiver trip point, VIN 2.5 and 3.0 V | 0.45 to 0.95 V | 0.657 to 0.844 V | ff_hot 2.5 V, ss_cold 3.0 V |
+| Trim transient: lines after reset, steps of a four-up and an eight-down write | 0 lines high, 4 and 8 steps, each 4.5 to 13.5 mV | 8.67 to 9.35 mV | ss_cold, ff_hot |
+| Trim transient: output beyond the plateaus | at most 15 mV | 6.8 mV | ff_hot |
+| Logic bench on the model: failures, unknown outputs after reset | 0 and 0 | 0 and 0 (780 checks) | one corner |
+| Trim logic through the flow: router and KLayout DRC, antenna violations | 0 | 0 | |
+| Trim logic through the flow: worst setup and hold slack at slow and fast, 5 % derate | at least 0 | 0.100 ns (hold, fast) | |
+| Phase margin at 0.05 mA and at zero load (stretch) | at least 45 deg | -0.9 to 16.8 deg | ff_hot, zero load |
 
 The model row compares the Verilog-A model (model/armfast_ldo.va), whose parameters benches/model.py fits from schematic block runs and the extracted netlist's ports and labelled nets at the same corner, with the transistors on the same load step. The error budget comes from benches/budget.py. The full table with every row and the project's own rows is in the datasheet, and the runs at the crossings of the ranges are in doc/crossings.md.
 
 ## Status
 
-The last line of `signoff run signoff/ldo.toml` and of `signoff run signoff/ldo_core.toml` is SIGNOFF PASS. Every row of the specification is built and met on the extracted core, signoff/pending is empty, and the three planted faults (two in the schematic blocks around the core, one in the layout) are each caught by the row they aim at.
+The last line of `signoff run signoff/ldo.toml` and of `signoff run signoff/ldo_core.toml` is SIGNOFF PASS. Every row of the specification and every trim row is built and met at every corner, on the extracted core. The four planted faults (two in the schematic blocks around the core, one in the layout, one in the trim logic) are each caught by the row they aim at. signoff/pending holds one entry: the second 1.2 V output is not built yet.
 
 ## Tools
 
@@ -84,9 +116,10 @@ CI runs `bash .ci/run`, which installs what it uses, prints signoff/pending and 
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written subcircuit a file |
-| benches/ | ngspice testbenches, their fixture, post.py, which turns each run's waveforms into figures, and the command benches operating.py (device operating points), noise.py (output noise and its contributors), model.py (model fit and the two load steps) and budget.py (error budget) |
-| armfast/ | measurements (waveform reader, load edges, start-up, Tian's loop gain, PSRR), the command benches' shared steps, the netlist reader that finds devices by their nets, the model fit, the error budget's arithmetic, the noise ranking, and the gm/ID tables |
-| model/ | the Verilog-A model of armfast_ldo |
+| benches/ | ngspice testbenches, their fixture and its select and logic drives, post.py, which turns each run's waveforms into figures, and the command benches operating.py (device operating points), noise.py (output noise and its contributors), model.py (model fit and the two load steps), budget.py (error budget), trim_search.py (the regulator at every code), logic.py (the Icarus reset test and the self-checking bench of the logic on the model, with its decks in benches/logic/) and flow.py (the logic through the OpenROAD flow) |
+| armfast/ | measurements (waveform reader, load edges, start-up, Tian's loop gain, PSRR, the trim's code table and plateaus), the logic bench's reference model and checker, the converter from the synthesised Verilog to a SPICE subcircuit, the command benches' shared steps, the netlist reader that finds devices by their nets, the model fit, the error budget's arithmetic, the noise ranking, and the gm/ID tables |
+| rtl/ | the trim logic, ldo_trim, in SystemVerilog |
+| model/ | the Verilog-A model of the regulator with its four select lines |
 | layout/ | the gdstk layout of ldo_core, one file a block, the PCell maker, the own rule check, the block configuration and the layout plot |
 | signoff/ | ldo.toml, ldo_core.toml, the locked limits files, and pending |
 | crossings/ | the configuration and the record script of `make crossings` |

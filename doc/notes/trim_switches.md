@@ -26,7 +26,7 @@ ldo_trim_mux receives the four select lines on VIN and routes one tap to FB thro
 | third level (SEL2) | 4 sg13_hv_nmos | 1.4 by 0.45 um |
 | FB level (SEL3) | 2 sg13_hv_nmos | 2.0 by 0.45 um |
 
-The block holds 54 MOS. Each receiver's weak node drives only the first inverter, and two inverters give both sides of every selector fast edges of opposite sense. On each step one switch of a selector turns on as the other turns off, so their gate charges cancel at FB, and FB is never left floating. A high line draws 1.4 to 2.6 uA through the single pull-up, and at code 8 every line is low and the receivers draw nothing.
+The block holds 54 MOS. Each receiver's weak node drives only the first inverter, and two inverters give both sides of every selector fast edges of opposite sense. On each step one switch of a selector turns on as the other turns off, so their gate charges cancel at FB, and FB is never left floating. Four high lines draw 4.2 to 8.8 uA through their pull-ups (about 1 to 2.2 uA a line), and at code 8 every line is low and the receivers draw nothing.
 
 The switches are NMOS only. Every tap sits near 1.2 V, where a PMOS with its well on VIN passes about 1/170 of the NMOS current at ss and -20 C (935 kOhm against 5.7 kOhm for 1 um), so a complementary gate would double the capacitance for no useful conduction. A switch selected by a high line is gated by the first inverter's output (buf), and one selected by a low line by the second inverter's output (low).
 
@@ -81,14 +81,16 @@ The code 8 ratio lies about 1 ppm below 2/3 in both the new and the signed-off d
 The resistance from tap to FB is above the aim of 10% of the divider's 80 kOhm (8 kOhm) at ss_cold. We chose the widths from the loop instead. In the regulator an ideal 8 kOhm or 25 kOhm in series with FB changed the lowest phase below the crossover by only 0.3 or 0.8 deg at ff_hot and 0.5 mA, while the capacitance of the tree cost about 4 deg. Uniform switches of 3 um, which meet 8 kOhm, took that lowest phase to -185.8 deg against -181.2 deg for the sizes above.
 
 ### Receiver
-The trip point is the select level at which each receiver's buf crosses VIN/2 while the four lines are swept together, from the sel_trip bench (`signoff sim signoff/ldo.toml sel_trip --corner CORNER` on the extracted core). The current is the supply current that the four high lines add at code 2 against code 8, from the same bench, and includes the divider's own small change.
+The trip point is the select level at which each receiver's buf crosses VIN/2 while the four lines are swept together, from the sel_trip bench in `signoff run signoff/ldo.toml` on the extracted core. The current is the supply current that the four high lines add at code 2 against code 8, from the same bench, and includes the divider's own small change.
 
 | Corner | Trip at VIN 2.5 V | Trip at VIN 3.0 V | Four high lines, 2.5 / 3.0 V |
 |---|---|---|---|
-SEL_TRIP_ROWS
+| tt | 0.741 V | 0.781 V | 4.6 / 8.1 uA |
+| ss_cold | 0.807 V | 0.844 V | 5.0 / 8.8 uA |
+| ff_hot | 0.657 V | 0.701 V | 4.2 / 7.3 uA |
 
 ### Loop
-Tian's probe at the VOUT force pin, as the loop bench places it, with the same post-processing. Phase margin in degrees, 0.5 mA and 5 mA.
+These loop figures come from the first cut's runs on the schematic core, with the receivers' first form, which does not change the switches' DC state. The figures on the extracted core are in the datasheet (sections Electrical characteristics and Trim). Tian's probe at the VOUT force pin, as the loop bench places it, with the same post-processing. Phase margin in degrees, 0.5 mA and 5 mA.
 
 | Corner | Signed-off divider | Code 8 | Code 0 | Code 15 |
 |---|---|---|---|---|
@@ -129,7 +131,9 @@ With the four-device stack kept, the second inverter made the operating point fa
 
 Cause: the stack's inner nodes carry no current while the line is low, so while gmin is large they sit near ground and the receiver reads a high line. As gmin falls, each receiver flips through two inverters of high gain, and the search lost its way.
 
-Fix: one pull-up device (0.3 by 10 um) with a stronger pull-down (1 by 1 um) for the same trip point. The accuracy bench then converged in every run at the three corners, with 20 mismatch samples a corner, and gave the signed-off output spread (1.7789 to 1.8159 V). A high line now draws 1.4 to 2.6 uA instead of about 0.4 uA.
+Fix: one pull-up device (0.3 by 10 um) with a stronger pull-down (1 by 1 um) for the same trip point. In `signoff run signoff/ldo.toml` the accuracy bench then converged in every run at the three corners, with 20 mismatch samples a corner, and gave 1.7789 to 1.8159 V against 1.7790 to 1.8150 V for the untrimmed regulator. A high line now draws about 1 to 2.2 uA instead of about 0.4 uA.
 
 ### Operating points at other codes
-A DC sweep of the code, and operating points at each code, failed wherever a step lowers a select line: the receiver's node must rise through the weak pull-up, and gmin and source stepping both failed at 5 of 16 codes and fell back to an unsettled transient state (steps of -0.97 to 2.0 % instead of 0.46 to 0.53 %). Fix: the trim search takes its operating point at code 8, where every line is low, and steps the codes in a transient, 1 us each, reading the settled output at the end of each and failing if it still moves by more than 50 uV. A search of 16 codes takes about 20 s on the extracted core, against 44 s for the DC sweep with its gmin stepping.
+A DC sweep of the code, and operating points at each code, failed wherever a step lowers a select line: the receiver's node must rise through the weak pull-up, and gmin and source stepping both failed at 5 of 16 codes and fell back to an unsettled transient state (steps of -0.97 to 2.0 % instead of 0.46 to 0.53 %). Fix: the trim search takes its operating point at code 8, where every line is low, and steps the codes in a transient, reading the settled output at the end of each and failing if it still moves by more than 50 uV. A search of 16 codes takes about 20 s on the extracted core, against 44 s for the DC sweep with its gmin stepping.
+
+A first try at shorter holds (0.7 us a code) failed that check at code 0 in 7 of 60 mismatch runs of a clean-clone CI run, because code 0 is reached from code 8 in one jump of eight codes. Code 0 now gets 2 us and every later code, one step from the last, 0.8 us, and all 65 runs of the three corners passed (`signoff sim signoff/ldo.toml trim_search`).
