@@ -178,7 +178,7 @@ The plan's section on the later modes (the four-bit trim and the second output) 
      - serious
      - A tree of 30 NMOS switches and four receivers of six MOS (54 MOS); the trim search steps the codes from one operating point in a short transient; the logic at transistor level only where it acts or the whole circuit is asked for (trim, regulate, quiescent); each row costed from measured run times.
      - whole CI time recorded in the README; bench run times in the datasheet.
-     - met: the clean-clone CI run of commit a4b13f4 took 26.8 minutes on 8 cores (spec check of ldo.toml 1,530 s); the logic at transistor level was removed from the regulate bench, where it took 849 s a run
+     - met: the clean-clone CI run of commit f86ed71 took 28.0 minutes on 8 cores (spec check of ldo.toml 1,531 s); the logic at transistor level was removed from the regulate bench, where it took 849 s a run
    * - LM5
      - A TRIM change inside the setup window can load a word with mixed bits, a jump of up to 7 codes.
      - moderate

@@ -109,7 +109,7 @@ The project needs the sign-off command `signoff`, installed on the machine and n
 | `python3 benches/trim_gates.py` | the netlist of `make logic` at transistor level in ngspice, stepping from code 8 to code 12 |
 | `python3 -m armfast.gmid show pmos tt 1 12 --id 10e-6` | one sizing point from the tables |
 
-CI runs `bash .ci/run`, which installs what it uses, prints signoff/pending and calls `make test`. The clean-clone run of commit a4b13f4 with an empty HOME took 26.8 minutes on this 8-core machine (the packages were already installed), with 14 s of pytest, about 10 s for the blocks' checks and 1,530 s for the spec check of ldo.toml, which now holds the trim search (65 runs), three trim transients with the logic at transistor level (up to 578 s each) and the flow. One row failed in that run (the trim search's settling check at code 0, since mended), so ldo_core.toml did not run. The datasheet lists each bench's run time.
+CI runs `bash .ci/run`, which installs what it uses, prints signoff/pending and calls `make test`. The clean-clone run of commit f86ed71 with an empty HOME took 28.0 minutes on this 8-core machine (the packages were already installed), with `make test` at 1,675 s: 15 s of pytest, about 10 s for the blocks' checks, 1,531 s for the spec check of ldo.toml and 40 s for its three faults, and 57 s for the spec rows of ldo_core.toml. The spec check of ldo.toml now holds the trim search (65 runs), three trim transients with the logic at transistor level (up to 578 s each) and the flow. The datasheet lists each bench's run time.
 
 ## Tree
 
