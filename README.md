@@ -39,7 +39,7 @@ ldo_core holds the bias, error amplifier, buffer and pass array, and it is drawn
 
 ## Results
 
-Every figure below comes from the extracted layout of ldo_core (Magic's wiring capacitance, no wire resistance), with the divider, the tap selector, the capacitor and the top levels as schematic, and was made by `make test`, which runs `signoff run signoff/ldo.toml` over the corners tt, ss_cold and ff_hot with the fixed-seed mismatch runs, and `signoff run signoff/ldo_core.toml`, which judges the drawn core for DRC, LVS and the undershoot row. Device figures inside the core come from benches/operating.py, which finds each device of the extracted netlist by its nets. Three rows mix sources and say so: the model row compares the Verilog-A model with the extracted core, the budget's mismatch terms come from schematic runs of the amplifier and the divider and its regulation terms from the extracted core, and the trim transient and the quiescent current run the trim logic as the kit's standard cells from their SPICE netlists (no layout). Every row of the specification runs at code 8, the reset code.
+Every figure below comes from the extracted layout of ldo_core (Magic's wiring capacitance, no wire resistance), with the divider, the tap selector, the capacitor and the top levels as schematic, and was made by `make test` in the clean-clone CI run of commit f86ed71, which runs `signoff run signoff/ldo.toml` over the corners tt, ss_cold and ff_hot with the fixed-seed mismatch runs, and `signoff run signoff/ldo_core.toml`, which judges the drawn core for DRC, LVS and the undershoot row. Device figures inside the core come from benches/operating.py, which finds each device of the extracted netlist by its nets. Three rows mix sources and say so: the model row compares the Verilog-A model with the extracted core, the budget's mismatch terms come from schematic runs of the amplifier and the divider and its regulation terms from the extracted core, and the trim transient and the quiescent current run the trim logic as the kit's standard cells from their SPICE netlists (no layout). Every row of the specification runs at code 8, the reset code.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|

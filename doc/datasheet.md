@@ -2,7 +2,7 @@
 
 armfast-ldo is a capless 1.8 V low-dropout regulator for the column ADC bank of an image sensor on IHP SG13G2. A PMOS-input folded-cascode error amplifier with current-buffer compensation drives a 100-finger PMOS pass array through a dynamically biased shunt-feedback buffer, and the output carries 100 pF of on-chip cap_cmim. Two sense fingers of the pass array feed 1/50 of the load current into the buffer, so its output resistance at the pass gate falls as the load rises. No external capacitor is needed. A four-bit trim moves the output in steps of about 0.5 % about its untrimmed value at code 8, the reset code, at which every row of the specification is measured.
 
-The figures on this page come from one run, `signoff run signoff/ldo.toml` as `make test` calls it, at the corners below, with 20 mismatch samples for the output and 10 for start-up at every corner and 10 for the bias at tt, all with fixed seeds. In that run ldo_core is the extracted layout (Magic's wiring capacitance, no wire resistance), while the divider, the tap selector, the output capacitor and the top levels are schematic, and the trim logic is the kit's standard cells from their SPICE netlists. A figure that comes from the Verilog-A model or from a schematic block run says so. The drawn core is described in the layout note (doc/layout.md).
+The figures on this page come from `signoff run signoff/ldo.toml` as `make test` calls it in the clean-clone CI run of commit f86ed71, at the corners below, with 20 mismatch samples for the output and 10 for start-up at every corner and 10 for the bias at tt, all with fixed seeds. In that run ldo_core is the extracted layout (Magic's wiring capacitance, no wire resistance), while the divider, the tap selector, the output capacitor and the top levels are schematic, and the trim logic is the kit's standard cells from their SPICE netlists. A figure that comes from the Verilog-A model or from a schematic block run says so. The drawn core is described in the layout note (doc/layout.md).
 
 ## Pins
 
@@ -108,26 +108,26 @@ ldo_trim (rtl/ldo_trim.sv) holds the code. After RSTN is low the code is 8. TRIM
 
 ### Code table
 
-VOUT at each code at 0.5 mA, from the trim search on the extracted core (`signoff run signoff/ldo.toml`, bench trim_search, nominal run at each corner). TRIM is the word that asks for the code.
+VOUT at each code at 0.5 mA, from the trim search on the extracted core (bench trim_search, nominal run at each corner, in the clean-clone CI run of commit f86ed71). TRIM is the word that asks for the code.
 
 | Code | TRIM3..0 | SEL3..0 | VOUT at tt | ss_cold | ff_hot | Step at tt |
 |---|---|---|---|---|---|---|
 | 0 | 1000 | 1100 | 1.7303 V | 1.7300 V | 1.7305 V |  |
-| 1 | 1001 | 1101 | 1.7387 V | 1.7383 V | 1.7388 V | 8.37 mV |
+| 1 | 1001 | 1101 | 1.7387 V | 1.7383 V | 1.7388 V | 8.36 mV |
 | 2 | 1010 | 1111 | 1.7471 V | 1.7467 V | 1.7473 V | 8.44 mV |
 | 3 | 1011 | 1110 | 1.7556 V | 1.7552 V | 1.7558 V | 8.53 mV |
 | 4 | 1100 | 1010 | 1.7642 V | 1.7638 V | 1.7645 V | 8.61 mV |
 | 5 | 1101 | 1011 | 1.7729 V | 1.7725 V | 1.7732 V | 8.69 mV |
-| 6 | 1110 | 1001 | 1.7817 V | 1.7813 V | 1.7820 V | 8.78 mV |
-| 7 | 1111 | 1000 | 1.7906 V | 1.7901 V | 1.7909 V | 8.87 mV |
+| 6 | 1110 | 1001 | 1.7817 V | 1.7813 V | 1.7820 V | 8.79 mV |
+| 7 | 1111 | 1000 | 1.7906 V | 1.7901 V | 1.7909 V | 8.86 mV |
 | 8 | 0000 | 0000 | 1.7995 V | 1.7990 V | 1.7998 V | 8.96 mV |
 | 9 | 0001 | 0001 | 1.8086 V | 1.8081 V | 1.8089 V | 9.05 mV |
 | 10 | 0010 | 0011 | 1.8177 V | 1.8172 V | 1.8181 V | 9.13 mV |
-| 11 | 0011 | 0010 | 1.8269 V | 1.8264 V | 1.8273 V | 9.23 mV |
-| 12 | 0100 | 0110 | 1.8363 V | 1.8357 V | 1.8367 V | 9.33 mV |
+| 11 | 0011 | 0010 | 1.8270 V | 1.8264 V | 1.8273 V | 9.24 mV |
+| 12 | 0100 | 0110 | 1.8363 V | 1.8357 V | 1.8367 V | 9.32 mV |
 | 13 | 0101 | 0111 | 1.8457 V | 1.8451 V | 1.8461 V | 9.42 mV |
 | 14 | 0110 | 0101 | 1.8552 V | 1.8546 V | 1.8556 V | 9.52 mV |
-| 15 | 0111 | 0100 | 1.8648 V | 1.8642 V | 1.8653 V | 9.61 mV |
+| 15 | 0111 | 0100 | 1.8648 V | 1.8642 V | 1.8653 V | 9.62 mV |
 
 ### Trimming the output
 
