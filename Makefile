@@ -28,6 +28,7 @@ benches: gds
 # The GDS is generated, never committed; PCells come from the kit's KLayout library.
 gds:
 	$(PYTHON) layout/ldo_core.py
+	$(PYTHON) layout/ldo_channel2.py
 
 # MODEL
 # The model bench compiles its own copy in its run folder; this one is for chip-level decks.
@@ -37,6 +38,7 @@ model:
 
 rules: gds
 	$(PYTHON) layout/rules.py build/gds/ldo_core.gds --cell ldo_core
+	$(PYTHON) layout/rules.py build/gds/ldo_channel2.gds --cell ldo_channel2
 
 # Each drawn block on its own, before the core's own checks.
 blocks: gds
@@ -44,6 +46,7 @@ blocks: gds
 
 figure: gds
 	$(PYTHON) layout/plot.py build/gds/ldo_core.gds doc/figures/ldo_core.png --width 1000 --height 500
+	$(PYTHON) layout/plot.py build/gds/ldo_channel2.gds doc/figures/ldo_channel2.png --width 1000 --height 560
 
 # LOGIC
 # The trim logic goes through the flow's own synthesis, so the simulated gates are the ones it places.
@@ -69,7 +72,7 @@ signoff: gds logic
 
 # CORNER CROSSINGS
 # The short benches once at each crossing, outside CI, then doc/crossings.md.
-CROSSINGS := ss_cold_hv ff_hot_lv ss_bcs ff_wcs
+CROSSINGS := ss_cold_hv ff_hot_lv ss_bcs ff_wcs ff_cold_lv
 CROSSING_BENCHES := accuracy operating loop load_step en_trip bias_startup
 
 # The next run of a bench overwrites its folder, so its tables are copied out after every run.

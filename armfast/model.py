@@ -45,6 +45,20 @@ def capacitance(admittance, frequency):
     return complex(admittance).imag / (2 * math.pi * frequency)
 
 
+def fb_capacitance(ratio, r_top, r_bottom, c_ff, frequency):
+    """Capacitance from FB to ground, lumped, from FB / VOUT at one frequency and the known C_ff.
+
+    A lumped divider gives H = (1 / r_top + jw C_ff) / (1 / r_top + 1 / r_bottom + jw (C_ff + C_fb)).
+    The string's own capacitance is distributed, so only the imaginary part is matched.
+    """
+    w = 2 * math.pi * frequency
+    h = complex(ratio)
+    if h == 0:
+        raise FitError(f"divider: FB / VOUT is zero at {frequency:g} Hz")
+    rest = (1 / r_top + 1j * w * c_ff) / h - (1 / r_top + 1 / r_bottom)
+    return _positive(rest.imag / w - c_ff, "capacitance at FB")
+
+
 def pass_law(i_light, vsg_light, gm_light, i_heavy, gm_heavy):
     """Power law I = I_light ((VSG - v0) / (VSG_light - v0))^a through both gm points.
 
@@ -170,26 +184,34 @@ def wire_capacitance(netlist_text, net, exclude=()):
     return total, found
 
 
-def fit(blocks, whole, wires):
-    """Model parameters from the block runs, the whole regulator's settled point and the wires.
+def _pair_capacitance(blocks):
+    return max(-capacitance(value_at(blocks["ac_a"], "i(VFBA)", 1e6), 1e6), 0.0)
 
-    blocks: dict of DC values and AC data sets from the sub-block schematic runs.
-    whole: VOUT, supply and load currents of the whole regulator before the step.
-    wires: extracted wire capacitance on n1 and gate (zero for a schematic core).
-    """
-    ac_amp, ac_cc, ac_out, ac_vin = blocks["ac_a"], blocks["ac_b"], blocks["ac_c"], blocks["ac_d"]
-    dc = blocks["dc"]
+
+def _divider(blocks):
+    """The tapped divider and the capacitance at FB, from the divider's own runs."""
+    ac_amp, ac_vin, dc = blocks["ac_a"], blocks["ac_d"], blocks["dc"]
     p = {}
-
-    # DIVIDER AND OUTPUT CAPACITOR
     ratio = dc["v(fbd)"] / dc["vout_level"]
     r_divider = dc["vout_level"] / _positive(-dc["i(vd)"], "divider current")
     p["r_top"] = r_divider * (1 - ratio)
     p["r_bottom"] = r_divider * ratio
-    # The divider's distributed capacitance is lumped at FB, fitted to its lag at 10 MHz.
-    lag = (ratio / complex(value_at(ac_amp, "v(fbd)", 1e7))).imag / (2 * math.pi * 1e7)
-    c_pair = -capacitance(value_at(ac_amp, "i(VFBA)", 1e6), 1e6)
-    p["c_fb"] = _positive(lag, "divider lag") / (r_divider * ratio * (1 - ratio)) + max(c_pair, 0.0)
+    # The feedforward capacitor is read alone on a second copy of the divider, whose FB pin
+    # reaches nothing else. The divider's distributed capacitance is lumped at FB, fitted to
+    # its phase at 10 MHz.
+    p["c_ff"] = _positive(-capacitance(value_at(ac_vin, "i(VFF)", 1e6), 1e6), "feedforward capacitance")
+    p["c_fb"] = fb_capacitance(value_at(ac_amp, "v(fbd)", 1e7), p["r_top"], p["r_bottom"], p["c_ff"],
+                               1e7) + _pair_capacitance(blocks)
+    return p
+
+
+def _channel(blocks, wires):
+    """Amplifier, current-buffer path, buffer, pass device and output capacitor of one channel."""
+    ac_amp, ac_cc, ac_out, ac_vin = blocks["ac_a"], blocks["ac_b"], blocks["ac_c"], blocks["ac_d"]
+    dc = blocks["dc"]
+    p = {}
+
+    # OUTPUT CAPACITOR
     p["c_out"] = _positive(-capacitance(value_at(ac_amp, "i(VCO)", 1e6), 1e6), "output capacitance")
 
     # ERROR AMPLIFIER
@@ -243,18 +265,49 @@ def fit(blocks, whole, wires):
     p["c_gate_slow"] = 0.5 * (light["c_slow"] + heavy["c_slow"])
     p["r_gate_slow"] = 0.5 * (light["tau"] + heavy["tau"]) / p["c_gate_slow"]
     p["sense_fraction"] = dc["i_sense_heavy"] / heavy["i"]
+    return p
 
-    # SETTLED POINT OF THE WHOLE REGULATOR
-    beta = p["r_bottom"] / (p["r_top"] + p["r_bottom"])
+
+def _settled(p, whole, beta, other):
+    """Offset and quiescent current from the whole regulator before the step.
+
+    other is the pass current that does not reach the load (divider or minimum-load sink).
+    """
     p["offset"] = beta * whole["vout"] - whole["vref"]
-    pass_total = whole["i_load"] + whole["vout"] / (p["r_top"] + p["r_bottom"])
+    pass_total = whole["i_load"] + other
     p["i_quiescent"] = _positive(whole["i_vin"] - pass_total * (1 + p["sense_fraction"]), "quiescent current")
-
     for name, value in p.items():
         _finite(value, name)
     return p
 
 
-def model_card(name, parameters):
-    fields = " ".join(f"{key}={value:.6g}" for key, value in sorted(parameters.items()))
+def fit(blocks, whole, wires):
+    """Channel 1's parameters from the block runs, the whole regulator's settled point and the wires.
+
+    blocks: dict of DC values and AC data sets from the sub-block schematic runs.
+    whole: VOUT, supply and load currents of the whole regulator before the step.
+    wires: extracted wire capacitance on n1 and gate (zero for a schematic core).
+    """
+    p = _divider(blocks) | _channel(blocks, wires)
+    beta = p["r_bottom"] / (p["r_top"] + p["r_bottom"])
+    return _settled(p, whole, beta, whole["vout"] / (p["r_top"] + p["r_bottom"]))
+
+
+def fit_unity(blocks, whole, wires):
+    """Channel 2's parameters: the same blocks at unity feedback, with no divider.
+
+    FB is the output itself, so the pair's input capacitance joins the output capacitor.
+    whole["i_vin"] is the supply current that the channel adds, and whole["i_min_load"] the
+    sink that it carries besides the load.
+    """
+    p = _channel(blocks, wires)
+    p["c_out"] += _pair_capacitance(blocks)
+    p["i_min_load"] = whole["i_min_load"]
+    return _settled(p, whole, 1.0, whole["i_min_load"])
+
+
+def model_card(name, parameters, second=None):
+    """One card for both channels. Channel 2's parameters take the suffix _2."""
+    merged = parameters | {f"{key}_2": value for key, value in (second or {}).items()}
+    fields = " ".join(f"{key}={value:.6g}" for key, value in sorted(merged.items()))
     return f".model {name} armfast_ldo {fields}\n"

@@ -17,6 +17,7 @@ class Subcircuit:
     name: str
     ports: list
     lines: list = field(default_factory=list)
+    defaults: dict = field(default_factory=dict)  # subcircuit parameters and their default values
 
 
 @dataclass
@@ -60,7 +61,8 @@ def parse(text):
             if len(words) < 2:
                 raise NetlistError(f"unnamed .subckt: {line!r}")
             ports = [w.lower() for w in words[2:] if "=" not in w]
-            current = Subcircuit(words[1].lower(), ports)
+            defaults = dict(w.lower().split("=", 1) for w in words[2:] if "=" in w)
+            current = Subcircuit(words[1].lower(), ports, defaults=defaults)
         elif keyword == ".ends":
             if current is None:
                 raise NetlistError(".ends without .subckt")
@@ -90,25 +92,38 @@ def flatten(subcircuits, top, kit_models):
         raise NetlistError(f"no subcircuit {top}")
     devices = []
 
-    def walk(name, net_map, path, prefix):
+    def resolve(value, scope, here):
+        # A value in braces names a subcircuit parameter; no expression is evaluated.
+        if value.startswith("{") and value.endswith("}"):
+            name = value[1:-1].strip()
+            if name not in scope:
+                raise NetlistError(f"{here}: no parameter {name} for {value}")
+            return scope[name]
+        return value
+
+    def walk(name, net_map, path, prefix, scope):
         for line in subcircuits[name].lines:
             if line[0].lower() != "x":
                 continue
             instance, nets, model, params = _instance(line)
             local = [net_map.get(n, f"{prefix}{n}") for n in nets]
             here = f"{path}.{instance}" if path else instance
+            params = {key: resolve(value, scope, here) for key, value in params.items()}
             if model in subcircuits:
                 child = subcircuits[model]
                 if len(child.ports) != len(local):
                     raise NetlistError(f"{here}: {len(local)} nets for {model}'s {len(child.ports)} ports")
-                walk(model, dict(zip(child.ports, local)), here, f"{prefix}{instance}_")
+                if unknown := sorted(set(params) - set(child.defaults)):
+                    raise NetlistError(f"{here}: {model} has no parameter {', '.join(unknown)}")
+                walk(model, dict(zip(child.ports, local)), here, f"{prefix}{instance}_",
+                     child.defaults | params)
             elif model in kit_models:
                 devices.append(Device(here, model, local, params))
             else:
                 raise NetlistError(f"{here}: unknown subcircuit or model {model}")
 
-    ports = subcircuits[top.lower()].ports
-    walk(top.lower(), {p: p for p in ports}, "", "")
+    top_circuit = subcircuits[top.lower()]
+    walk(top.lower(), {p: p for p in top_circuit.ports}, "", "", dict(top_circuit.defaults))
     return devices
 
 

@@ -4,7 +4,7 @@
 .include fixture.inc
 .include select.inc
 Vin vin 0 {vdd}
-XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 ldo_regulator
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vbn ena2 enb2 ldo_regulator
 Ibank bank_sup bank_in DC {iload}
 .control
 op

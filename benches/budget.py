@@ -34,7 +34,7 @@ REGULATOR = """* budget: regulator at the line and load points
 .include {root}/benches/fixture.inc
 .include {root}/benches/select.inc
 Vin vin 0 {{vdd}}
-XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 ldo_regulator
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vbn ena2 enb2 ldo_regulator
 Ibank bank_sup bank_in DC {light}
 .control
 set numdgt=12
@@ -76,11 +76,11 @@ Ven{k} en{k} 0 {{vlogic}}
 Vref{k} vref{k} 0 {{vref}}
 Vsense{k} vsense{k} 0 {vout}
 Vn1{k} n1{k} 0 {n1!r}
-XBIAS{k} vin{k} 0 en{k} ena{k} enb{k} vbp{k} vbn{k} ldo_bias
-XEA{k} vin{k} 0 vbp{k} ena{k} enb{k} vref{k} fb{k} vsense{k} n1{k} ldo_error_amp
+XBIAS{k} vin{k} 0 en{k} 0 ena{k} enb{k} ena2_{k} enb2_{k} vbp{k} vbn{k} ldo_bias
+XEA{k} vin{k} 0 vbn{k} vbpl{k} ena{k} enb{k} vref{k} fb{k} vsense{k} n1{k} ldo_error_amp
 Bservo{k} fb{k} 0 V = v(vref{k}) + {clamp}*tanh(-{gain}*i(Vn1{k})/{clamp})
 Vdiv{k} vdiv{k} 0 {vout}
-XDIV{k} vdiv{k} {taps} 0 ldo_divider"""
+XDIV{k} vdiv{k} dfb{k} {taps} 0 ldo_divider"""
 
 COPY_PRINTS = """let offset_{k} = v(fb{k}) - v(vref{k})
 let current_{k} = i(Vn1{k})

@@ -11,10 +11,10 @@ Ibank bank_sup bank_in DC {iload}
 * BROKEN LOOP
 * The probe sits between the pass drain and everything it drives, so both
 * the divider loop and the Cc loop pass through it.
-XCORE vin 0 vforce vout fb vref en ldo_core
+XCORE vin 0 vforce vout fb vref en 0 vbn ena2 enb2 ldo_core
 Vprobe vforce vout DC 0 AC 0
 Iprobe 0 vforce DC 0 AC 0
-XDIV vout t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ldo_divider
+XDIV vout fb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ldo_divider
 XMUX vin 0 sel0 sel1 sel2 sel3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 fb ldo_trim_mux
 XCOUT vout 0 ldo_cout
 

@@ -1,27 +1,32 @@
 """Model bench: block runs, parameter fit, then the Verilog-A and the transistor load steps.
 
-Runs as a command bench at the corner that signoff sets. The blocks are simulated as
-schematic subcircuits; through $SIGNOFF_NETLIST only ports, labelled nets and wire
-capacitors are read, because an extracted core renumbers its devices.
+Runs as a command bench at the corner that signoff sets, for both outputs. The blocks are
+simulated as schematic subcircuits; through $SIGNOFF_NETLIST only ports, labelled nets and
+wire capacitors are read, because an extracted core renumbers its devices.
 """
 import os
+import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from armfast.measure import MeasureError, edge_response, window_mean  # noqa: E402
-from armfast.model import FitError, fit, model_card, wire_capacitance  # noqa: E402
+from armfast.model import FitError, fit, fit_unity, model_card, wire_capacitance  # noqa: E402
 from armfast.bench import environment, write_spiceinit  # noqa: E402
 from armfast.report import emit  # noqa: E402
 from armfast.waveform import WaveformError, read_wrdata  # noqa: E402
 
-VOUT_LEVEL = 1.8
 STEP = "PWL(0 0.5m 1u 0.5m 1.1u 5m 6.1u 5m 6.2u 0.5m)"
+STEP2 = "PWL(0 0.2m 1u 0.2m 1.1u 2m 6.1u 2m 6.2u 0.2m)"
 SETTLED = (0.8e-6, 0.99e-6)
+AT_ONCE = 3
+MIN_LOAD2 = 2.5e-6  # XMBL of ldo_channel2, which the blocks leave out
 
 BLOCKS = """* model blocks: sub-block schematic runs for the model's parameters
 .include {header}
@@ -32,7 +37,7 @@ BLOCKS = """* model blocks: sub-block schematic runs for the model's parameters
 .include {root}/netlist/ldo_divider.sp
 .include {root}/netlist/ldo_trim_mux.sp
 .include {root}/netlist/ldo_cout.sp
-.param vout_level={vout_level} light=0.5m heavy=5m
+.param vout_level={vout_level} light={light} heavy={heavy}
 Vin vin 0 {{vdd}}
 Ven en 0 {{vlogic}}
 
@@ -42,22 +47,18 @@ Ven en 0 {{vlogic}}
 * ERROR AMPLIFIER
 * N1 is held at the light-load level, on a supply of its own for the VIN coupling.
 VINA vina 0 DC {{vdd}} AC 0
-XBA vina 0 en enaa enba vbpa vbna ldo_bias
-XEAA vina 0 vbpa enaa enba vrefa fba vsensea n1a ldo_error_amp
+XBA vina 0 {bias_a} vbpa vbna ldo_bias
+XEAA vina 0 vbna vbpla enaa enba vrefa fba vsensea n1a ldo_error_amp{amplifier}
 VREFA vrefa 0 {{vref}}
 VFBA fba 0 DC {{vref}} AC 0
 VSNA vsensea 0 DC {{vout_level}} AC 0
 EN1A n1ad 0 slf 0 1
 VN1A n1a n1ad DC 0 AC 0
 
-* DIVIDER AND OUTPUT CAPACITOR
-* The tap selector sits at code 8, its select lines low, as in every locked row.
-XDIV voutd td0 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 0 ldo_divider
-XMUXD vin 0 0 0 0 0 td0 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 fbd ldo_trim_mux
-VD voutd 0 DC {{vout_level}} AC 0
-XCO vco 0 ldo_cout
+* OUTPUT CAPACITOR
+XCO vco 0 ldo_cout{capacitor}
 VCO vco 0 DC 0 AC 0
-
+{divider}
 .control
 set num_threads=1
 set wr_singlescale
@@ -74,9 +75,23 @@ echo "i_n1_min = $&i_n1_min"
 .end
 """
 
-LOAD_FIXTURE = """XB{s} vin 0 en ena{s} enb{s} vbp{s} vbn{s} ldo_bias
-XBUF{s} vin 0 vbp{s} ena{s} n1{s} gate{s} ldo_buffer
-XPASS{s} vin gate{s} vout{s} gate{s} ldo_pass
+DIVIDER = """
+* DIVIDER
+* The tap selector sits at code 8, its select lines low, as in every locked row.
+XDIV voutd fbd td0 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 0 ldo_divider
+XMUXD vin 0 0 0 0 0 td0 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 fbd ldo_trim_mux
+VD voutd 0 DC {{vout_level}} AC 0
+
+* FEEDFORWARD CAPACITOR
+* A second divider with VOUT grounded: its FB pin reaches only the capacitor.
+XDIVF 0 ffd {float_taps} 0 ldo_divider
+VFF ffd 0 DC 0 AC 0
+"""
+
+# The buffer takes the bias unit VBP here, which has the same ratio as the amplifier's own leg in the core.
+LOAD_FIXTURE = """XB{s} vin 0 {bias} vbp{s} vbn{s} ldo_bias
+XBUF{s} vin 0 vbp{s} ena{s} n1{s} gate{s} ldo_buffer{buffer}
+XPASS{s} vin gate{s} vout{s} gate{s} ldo_pass{pass_array}
 VO{S} vout{s} 0 DC {{vout_level}} AC 0
 BS{S} s{s} 0 V = 1.0 + 1e5 * (i(VO{S}) - {load})
 RS{S} s{s} s{s}f 1meg
@@ -92,18 +107,8 @@ AC_RUNS = {
               "v(fbd)")),
     "ac_b": (("VSNA", "IGL", "IGH"), ("i(VN1A)", "v(xeaa.sb)", "i(VSNA)", "v(gatel)", "v(gateh)")),
     "ac_c": (("VN1A", "VOL", "VOH"), ("i(VN1A)", "i(VOL)", "v(gatel)", "i(VOH)", "v(gateh)")),
-    "ac_d": (("VINA",), ("i(VN1A)",)),
+    "ac_d": (("VINA", "VFF"), ("i(VN1A)", "i(VFF)")),
 }
-
-
-def ac_control():
-    lines = []
-    for name, (sources, vectors) in AC_RUNS.items():
-        lines += [f"alter {source} acmag=1" for source in sources]
-        lines += ["ac dec 1 1k 100meg", f"wrdata {name}.dat {' '.join(vectors)}"]
-        lines += [f"alter {source} acmag=0" for source in sources]
-    return "\n".join(lines)
-
 
 # DC values of the block run, each echoed under its own name.
 DC_VALUES = {
@@ -116,37 +121,97 @@ DC_VALUES = {
     "sense_heavy": "@n.xpassh.xmsns1.nsg13_hv_pmos[ids] + @n.xpassh.xmsns2.nsg13_hv_pmos[ids]",
 }
 
+# Channel 2 has no divider, so its deck leaves out these sources and vectors.
+DIVIDER_ONLY = {"VD", "VFF", "v(fbd)", "i(VFF)", "i(vd)"}
+
+
+def ac_runs(divider):
+    return {name: tuple(tuple(item for item in part if divider or item not in DIVIDER_ONLY) for part in run)
+            for name, run in AC_RUNS.items()}
+
+
+def dc_values(divider):
+    return {name: value for name, value in DC_VALUES.items() if divider or name not in DIVIDER_ONLY}
+
+
+def ac_control(divider, suffix):
+    lines = []
+    for name, (sources, vectors) in ac_runs(divider).items():
+        lines += [f"alter {source} acmag=1" for source in sources]
+        lines += ["ac dec 1 1k 100meg", f"wrdata {name}{suffix}.dat {' '.join(vectors)}"]
+        lines += [f"alter {source} acmag=0" for source in sources]
+    return "\n".join(lines)
+
+
 STEP_DECK = """* model: {title}
 .include {header}
 {dut}
 .param en0={{vlogic}} ten=1u
 .include {root}/benches/fixture.inc
 Vin vin 0 {{vdd}}
-Ibank bank_sup bank_in {step}
+{loads}
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) i(Vin) i(Vbankm)
+save {vectors}
 tran 1n 11u
-wrdata {name}.dat v(vout) i(Vin) i(Vbankm)
+wrdata {name}.dat {vectors}
 .endc
 .end
 """
 
+LOADS = "Ibank bank_sup bank_in {step}"
+
+# VOUT holds 0.5 mA while VOUT2 steps.
+LOADS2 = """.include {root}/benches/fixture2.inc
+Ven2 en2 0 {{vlogic}}
+Ibank bank_sup bank_in DC 0.5m
+Ibank2 bank_sup bank2_in {step}"""
+
 TRANSISTORS = """.include {netlist}
 .include {root}/netlist/ldo_regulator.sp
 .include {root}/benches/select.inc
-XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 ldo_regulator"""
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vbn ena2 enb2 ldo_regulator"""
+
+# ldo_dual takes ldo_core and ldo_channel2 from the sign-off netlist.
+TRANSISTORS2 = """.include {netlist}
+.include {root}/netlist/ldo_dual.sp
+.include {root}/benches/select.inc
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 en2 vout2 ldo_dual"""
 
 MODEL = """.include armfast_ldo.card
-NDUT vin 0 vout vref en 0 0 0 0 armfast_ldo_fit"""
+NDUT vin 0 vout vref en 0 0 0 0 {en2} vout2 armfast_ldo_fit"""
+
+
+@dataclass(frozen=True)
+class Channel:
+    tag: str          # file and figure suffix
+    output: str
+    level: float      # regulated output, V
+    light: str
+    heavy: str
+    step: str
+    cell: str         # the drawn cell that holds the channel's amplifier, buffer and pass array
+    capacitor: tuple  # schematic and instance of the output capacitor
+    bias: str         # EN, EN2 and enable outputs of ldo_bias; the channel takes ena and enb
+    divider: bool
+    loads: str
+    transistors: str
+    en2: str
+
+
+CHANNELS = (
+    Channel("", "vout", 1.8, "0.5m", "5m", STEP, "ldo_core", ("ldo_regulator", "XCOUT"),
+            "en 0 ena{s} enb{s} ena2{s} enb2{s}", True, LOADS, TRANSISTORS, "0"),
+    Channel("2", "vout2", 1.2, "0.2m", "2m", STEP2, "ldo_channel2", ("ldo_dual", "XCOUT2"),
+            "0 en ena1{s} enb1{s} ena{s} enb{s}", False, LOADS2, TRANSISTORS2, "en2"),
+)
 
 
 def fail(message):
     raise SystemExit(f"model: {message}")
-
 
 
 def header_parameter(header, name):
@@ -158,6 +223,45 @@ def header_parameter(header, name):
             except ValueError:
                 fail(f"the header's {name} is not a number: {line!r}")
     fail(f"the header sets no {name}")
+
+
+def sizes(cell, instance):
+    """The parameters that a schematic gives one instance, as a suffix for the deck's own instance."""
+    schematic = ROOT / "netlist" / f"{cell}.sp"
+    for line in schematic.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0].upper() == instance.upper():
+            return "".join(f" {word}" for word in words if "=" in word)
+    fail(f"{schematic.name} has no instance {instance}")
+
+
+def subcircuit(text, name):
+    """The body of one subcircuit in a netlist, or None."""
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b", text)
+    return match[0] if match else None
+
+
+def blocks_deck(channel, header, vref):
+    prints = []
+    for name, expression in dc_values(channel.divider).items():
+        prints.append(f"let dc_{len(prints)} = {expression}")
+        prints.append(f'echo "{name} = $&dc_{len(prints) - 1}"')
+    loads = "\n".join(LOAD_FIXTURE.format(s=side, S=side.upper(), load=load, bias=channel.bias.format(s=side),
+                                          buffer=sizes(channel.cell, "XBUF"), pass_array=sizes(channel.cell, "XPASS"))
+                      for side, load in (("l", "light"), ("h", "heavy")))
+    divider = DIVIDER.format(float_taps=" ".join(f"tf{code}" for code in range(16))) if channel.divider else ""
+    return BLOCKS.format(header=header, root=ROOT, vout_level=channel.level, light=channel.light,
+                         heavy=channel.heavy, bias_a=channel.bias.format(s="a"),
+                         amplifier=sizes(channel.cell, "XEA"), capacitor=sizes(*channel.capacitor),
+                         divider=divider, dc_prints="\n".join(prints),
+                         ac_runs=ac_control(channel.divider, channel.tag), loads=loads,
+                         fb_low=f"{vref - 0.3:.4f}", fb_high=f"{vref + 0.3:.4f}")
+
+
+def step_deck(channel, title, name, header, dut):
+    vectors = f"v({channel.output}) i(Vin) i(Vbank{channel.tag}m)"
+    return STEP_DECK.format(title=title, header=header, root=ROOT, name=name, vectors=vectors, dut=dut,
+                            loads=channel.loads.format(root=ROOT, step=channel.step))
 
 
 def start(run, deck_name, text):
@@ -179,6 +283,14 @@ def finish(run, deck_name, job):
         if line.lstrip().lower().startswith("error"):
             fail(f"{deck_name}: {line.strip()}")
     return text
+
+
+def run_all(run, decks):
+    """Run the decks, AT_ONCE at a time, and hand back their logs by deck name."""
+    with ThreadPoolExecutor(max_workers=AT_ONCE) as pool:
+        jobs = {name: pool.submit(lambda name, text: finish(run, name, start(run, name, text)), name, text)
+                for name, text in decks.items()}
+        return {name: job.result() for name, job in jobs.items()}
 
 
 def echoed(text, names):
@@ -203,15 +315,51 @@ def read(run, name, vectors):
         fail(f"{name}: {error}")
 
 
-def undershoot(data, where):
-    time, vout = data["time"], data["v(vout)"]
+def excursions(channel, data, where):
+    time, vout = data["time"], data[f"v({channel.output})"]
     try:
         before = window_mean(time, vout, *SETTLED)
-        if not 1.6 <= before <= 2.0:
-            fail(f"{where}: VOUT {before:.4f} V before the step is not a regulated output")
+        if abs(before - channel.level) > 0.2:
+            fail(f"{where}: {channel.output.upper()} {before:.4f} V before the step is not a regulated output")
         return edge_response(time, vout, 1.0e-6, 6.1e-6).dip, edge_response(time, vout, 6.1e-6, 11.0e-6).peak
     except MeasureError as error:
         fail(f"{where}: {error}")
+
+
+def block_results(run, channel, log, vdd, vref):
+    dc = echoed(log, list(dc_values(channel.divider)) + ["i_n1_max", "i_n1_min"])
+    if abs(dc["v(vrefs)"] - vref) > 1e-3:
+        fail(f"the amplifier's soft start sits at {dc['v(vrefs)']:.4f} V, not at VREF")
+    dc.update({"vdd": vdd, "vout_level": channel.level,
+               "i_up_light": abs(dc["up_light"]) + abs(dc["sense_light"]),
+               "i_up_heavy": abs(dc["up_heavy"]) + abs(dc["sense_heavy"]),
+               "i_sense_heavy": abs(dc["sense_heavy"])})
+    blocks = {"dc": dc}
+    for name, (_, vectors) in ac_runs(channel.divider).items():
+        blocks[name] = read(run, f"{name}{channel.tag}.dat", vectors)
+    return blocks
+
+
+def settled(channel, data, vref, where):
+    time = data["time"]
+    try:
+        return {"vout": window_mean(time, data[f"v({channel.output})"], *SETTLED),
+                "i_vin": -window_mean(time, data["i(Vin)"], *SETTLED),
+                "i_load": window_mean(time, data[f"i(Vbank{channel.tag}m)"], *SETTLED), "vref": vref}
+    except MeasureError as error:
+        fail(f"{where}: {error}")
+
+
+def wires_of(channel, core):
+    """Extracted wire capacitance on the channel's n1 and gate. A schematic has none; an extraction must
+    have them on both nets."""
+    found = {net: wire_capacitance(core, net) for net in ("n1", "gate")}
+    if any(seen for _, seen in found.values()) and not all(seen for _, seen in found.values()):
+        fail(f"{channel.cell} has wire capacitors, but none on {[n for n, (_, seen) in found.items() if not seen]}")
+    wires = {net: total for net, (total, _) in found.items()}
+    wires["n1_vin"] = wires["n1"] - wire_capacitance(core, "n1", exclude=("vin",))[0]
+    wires["gate_vout"] = wires["gate"] - wire_capacitance(core, "gate", exclude=(channel.output,))[0]
+    return wires
 
 
 def main():
@@ -219,6 +367,7 @@ def main():
     header, netlist = environment("model", "SIGNOFF_HEADER"), environment("model", "SIGNOFF_NETLIST")
     vdd = float(environment("model", "SIGNOFF_VDD"))
     vref = header_parameter(header, "vref")
+    first, second = CHANNELS
 
     # MODEL BUILD
     osdi = run / "armfast_ldo.osdi"
@@ -231,76 +380,69 @@ def main():
         fail("openvaf could not compile model/armfast_ldo.va; see openvaf.log")
     write_spiceinit(run, f"osdi '{osdi}'\n")
 
-    # BLOCK RUNS AND THE TRANSISTOR LOAD STEP
-    prints = []
-    for name, expression in DC_VALUES.items():
-        prints.append(f"let dc_{len(prints)} = {expression}")
-        prints.append(f'echo "{name} = $&dc_{len(prints) - 1}"')
-    blocks_job = start(run, "blocks.sp", BLOCKS.format(header=header, root=ROOT, vout_level=VOUT_LEVEL,
-                                                       dc_prints="\n".join(prints), ac_runs=ac_control(),
-                                                       loads="\n".join(
-                                                           LOAD_FIXTURE.format(s=side, S=side.upper(), load=load)
-                                                           for side, load in (("l", "light"), ("h", "heavy"))),
-                                                       fb_low=f"{vref - 0.3:.4f}", fb_high=f"{vref + 0.3:.4f}"))
-    transistor_job = start(run, "transistors.sp", STEP_DECK.format(
-        title="transistor load step", header=header, root=ROOT, step=STEP, name="transistors",
-        dut=TRANSISTORS.format(netlist=netlist, root=ROOT)))
-    blocks_log = finish(run, "blocks.sp", blocks_job)
-    finish(run, "transistors.sp", transistor_job)
-
-    dc = echoed(blocks_log, list(DC_VALUES) + ["i_n1_max", "i_n1_min"])
-    if abs(dc["v(vrefs)"] - vref) > 1e-3:
-        fail(f"the amplifier's soft start sits at {dc['v(vrefs)']:.4f} V, not at VREF")
-    dc.update({"vdd": vdd, "vout_level": VOUT_LEVEL,
-               "i_up_light": abs(dc["up_light"]) + abs(dc["sense_light"]),
-               "i_up_heavy": abs(dc["up_heavy"]) + abs(dc["sense_heavy"]),
-               "i_sense_heavy": abs(dc["sense_heavy"])})
-    blocks = {"dc": dc}
-    for name, (_, vectors) in AC_RUNS.items():
-        blocks[name] = read(run, f"{name}.dat", vectors)
-
-    transistors = read(run, "transistors.dat", ["v(vout)", "i(Vin)", "i(Vbankm)"])
-    time = transistors["time"]
-    try:
-        whole = {"vout": window_mean(time, transistors["v(vout)"], *SETTLED),
-                 "i_vin": -window_mean(time, transistors["i(Vin)"], *SETTLED),
-                 "i_load": window_mean(time, transistors["i(Vbankm)"], *SETTLED), "vref": vref}
-    except MeasureError as error:
-        fail(f"transistor run: {error}")
-
-    # WIRES OF THE CORE
-    # A schematic core has no wire capacitors; an extracted one must have them on both nets.
+    # CELLS OF THE SIGN-OFF NETLIST
     text = Path(netlist).read_text()
-    found = {net: wire_capacitance(text, net) for net in ("n1", "gate")}
-    if any(seen for _, seen in found.values()) and not all(seen for _, seen in found.values()):
-        fail(f"the core netlist has wire capacitors, but none on {[n for n, (_, seen) in found.items() if not seen]}")
-    wires = {net: total for net, (total, _) in found.items()}
-    wires["n1_vin"] = wires["n1"] - wire_capacitance(text, "n1", exclude=("vin",))[0]
-    wires["gate_vout"] = wires["gate"] - wire_capacitance(text, "gate", exclude=("vout",))[0]
+    cores = {channel.tag: subcircuit(text, channel.cell) for channel in CHANNELS}
+    if missing := [channel.cell for channel in CHANNELS if cores[channel.tag] is None]:
+        fail(f"$SIGNOFF_NETLIST holds no {', '.join(missing)}: the bench's cell must list "
+             f"{' and '.join(channel.cell for channel in CHANNELS)}")
 
-    # FIT AND THE MODEL'S LOAD STEP
+    # BLOCK RUNS AND THE TRANSISTOR LOAD STEPS
+    # The transistor runs are the longest, so they start first.
+    decks = {f"transistors{channel.tag}.sp": step_deck(channel, f"transistor load step on {channel.output.upper()}",
+                                                       f"transistors{channel.tag}", header,
+                                                       channel.transistors.format(netlist=netlist, root=ROOT))
+             for channel in CHANNELS}
+    decks |= {f"blocks{channel.tag}.sp": blocks_deck(channel, header, vref) for channel in CHANNELS}
+    logs = run_all(run, decks)
+
+    blocks = {channel.tag: block_results(run, channel, logs[f"blocks{channel.tag}.sp"], vdd, vref)
+              for channel in CHANNELS}
+    transistors = {channel.tag: read(run, f"transistors{channel.tag}.dat",
+                                     [f"v({channel.output})", "i(Vin)", f"i(Vbank{channel.tag}m)"])
+                   for channel in CHANNELS}
+    whole = {channel.tag: settled(channel, transistors[channel.tag], vref, f"transistor run on {channel.output}")
+             for channel in CHANNELS}
+
+    # Channel 2 is credited with the supply current that it adds to channel 1's at the same load.
+    whole[second.tag]["i_vin"] -= whole[first.tag]["i_vin"]
+    whole[second.tag]["i_min_load"] = MIN_LOAD2
+
+    # FIT AND THE MODEL'S LOAD STEPS
+    wires = {channel.tag: wires_of(channel, cores[channel.tag]) for channel in CHANNELS}
     try:
-        parameters = fit(blocks, whole, wires)
+        parameters = fit(blocks[first.tag], whole[first.tag], wires[first.tag])
+        parameters2 = fit_unity(blocks[second.tag], whole[second.tag], wires[second.tag])
     except FitError as error:
         fail(f"parameter fit: {error}")
-    (run / "armfast_ldo.card").write_text(model_card("armfast_ldo_fit", parameters))
-    model_job = start(run, "model.sp", STEP_DECK.format(
-        title="Verilog-A load step", header=header, root=ROOT, step=STEP, name="model", dut=MODEL))
-    finish(run, "model.sp", model_job)
-    model = read(run, "model.dat", ["v(vout)", "i(Vin)", "i(Vbankm)"])
+    (run / "armfast_ldo.card").write_text(model_card("armfast_ldo_fit", parameters, parameters2))
+    run_all(run, {f"model{channel.tag}.sp": step_deck(channel, f"Verilog-A load step on {channel.output.upper()}",
+                                                      f"model{channel.tag}", header, MODEL.format(en2=channel.en2))
+                  for channel in CHANNELS})
+    model = {channel.tag: read(run, f"model{channel.tag}.dat",
+                               [f"v({channel.output})", "i(Vin)", f"i(Vbank{channel.tag}m)"])
+             for channel in CHANNELS}
 
-    dip_transistors, peak_transistors = undershoot(transistors, "transistor load step")
-    dip_model, peak_model = undershoot(model, "model load step")
-    if dip_transistors <= 0:
-        fail("the transistor load step shows no undershoot")
+    shoots = {}
+    for channel in CHANNELS:
+        dip_transistors, peak_transistors = excursions(channel, transistors[channel.tag],
+                                                       f"transistor load step on {channel.output}")
+        dip_model, peak_model = excursions(channel, model[channel.tag], f"model load step on {channel.output}")
+        if dip_transistors <= 0:
+            fail(f"the transistor load step on {channel.output} shows no undershoot")
+        shoots[channel.tag] = dip_transistors, dip_model, peak_transistors, peak_model
 
     # FIGURES
-    emit("undershoot_transistor_mv", dip_transistors * 1e3)
-    emit("undershoot_model_mv", dip_model * 1e3)
-    emit("undershoot_error_pct", abs(dip_model - dip_transistors) / dip_transistors * 100)
-    emit("overshoot_transistor_mv", peak_transistors * 1e3)
-    emit("overshoot_model_mv", peak_model * 1e3)
-    emit("vout_model_v", window_mean(model["time"], model["v(vout)"], *SETTLED))
+    for channel in CHANNELS:
+        tag = channel.tag
+        dip_transistors, dip_model, peak_transistors, peak_model = shoots[tag]
+        emit(f"undershoot{tag}_transistor_mv", dip_transistors * 1e3)
+        emit(f"undershoot{tag}_model_mv", dip_model * 1e3)
+        emit(f"undershoot{tag}_error_pct", abs(dip_model - dip_transistors) / dip_transistors * 100)
+        emit(f"overshoot{tag}_transistor_mv", peak_transistors * 1e3)
+        emit(f"overshoot{tag}_model_mv", peak_model * 1e3)
+        emit(f"{channel.output}_model_v", window_mean(model[tag]["time"], model[tag][f"v({channel.output})"],
+                                                       *SETTLED))
     emit("gm1_us", parameters["gm1"] * 1e6)
     emit("cc_pf", parameters["c_c"] * 1e12)
     emit("c_n1_pf", (parameters["c_n1"] + parameters["c_n1_vin"]) * 1e12)
@@ -313,6 +455,14 @@ def main():
     emit("divider_ratio", parameters["r_bottom"] / (parameters["r_top"] + parameters["r_bottom"]))
     emit("offset_mv", parameters["offset"] * 1e3)
     emit("iq_ua", parameters["i_quiescent"] * 1e6)
+    emit("gm1_2_us", parameters2["gm1"] * 1e6)
+    emit("cc2_pf", parameters2["c_c"] * 1e12)
+    emit("r_ob2_light_ohm", 1 / parameters2["g_ob_light"])
+    emit("r_ob2_heavy_ohm", 1 / parameters2["g_ob_heavy"])
+    emit("pass_exponent2", parameters2["pass_exponent"])
+    emit("c_out2_pf", parameters2["c_out"] * 1e12)
+    emit("offset2_mv", parameters2["offset"] * 1e3)
+    emit("iq2_ua", parameters2["i_quiescent"] * 1e6)
 
 
 if __name__ == "__main__":

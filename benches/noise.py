@@ -34,6 +34,18 @@ CORE_ROLES = {
     "xbias.xman": "enable inverter A pull-down",
     "xbias.xmbp": "enable inverter B pull-up",
     "xbias.xmbn": "enable inverter B pull-down",
+    **{f"xbias.xmqp{index}": "EN2 receiver pull-up stack" for index in range(1, 9)},
+    "xbias.xmqn": "EN2 receiver pull-down",
+    "xbias.xmcp": "EN2 inverter A pull-up",
+    "xbias.xmcn": "EN2 inverter A pull-down",
+    "xbias.xmdp": "EN2 inverter B pull-up",
+    "xbias.xmdn": "EN2 inverter B pull-down",
+    "xbias.xmgp1": "bias enable NAND pull-up (EN)",
+    "xbias.xmgp2": "bias enable NAND pull-up (EN2)",
+    "xbias.xmgn1": "bias enable NAND pull-down (EN)",
+    "xbias.xmgn2": "bias enable NAND pull-down (EN2)",
+    "xbias.xmhp": "bias enable inverter pull-up",
+    "xbias.xmhn": "bias enable inverter pull-down",
     "xbias.xmp1": "bias core PMOS diode",
     "xbias.xmp2": "bias core PMOS mirror",
     "xbias.xmn1": "bias core NMOS diode",
@@ -45,6 +57,10 @@ CORE_ROLES = {
     "xbias.xmss": "bias start-up sink",
     "xbias.xmsd": "bias start-up clear switch",
     "xbias.xmsi": "bias start-up injector",
+    "xea.xmld": "bias leg PMOS diode",
+    "xea.xmls": "bias leg switch",
+    "xea.xmln": "bias leg NMOS unit",
+    "xea.xmlh": "bias leg hold switch",
     "xea.xmb1": "sink bias mirror",
     "xea.xmnb": "sink bias diode",
     "xea.xmb2": "NMOS cascode bias mirror",
@@ -91,6 +107,7 @@ CORE_ROLES = {
 }
 TOP_ROLES = {
     "xdiv.xrt": "divider top resistor",
+    "xdiv.xcff": "divider feedforward capacitor",
     **{f"xdiv.xrs{index:02d}": "divider string segment" for index in range(16)},
     **{f"xdiv.xrbs{index}": "divider bottom resistor, segment unit" for index in range(1, 9)},
     "xdiv.xrb1": "divider bottom resistor, long unit",
@@ -125,7 +142,7 @@ DECK = """* noise: output noise at 5 mA, 10 Hz to 1 MHz
 .include {root}/benches/fixture.inc
 .include {root}/benches/select.inc
 Vin vin 0 {{vdd}}
-XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 ldo_regulator
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vbn ena2 enb2 ldo_regulator
 Ibank bank_sup bank_in DC {{iload}}
 .option sparse
 .control

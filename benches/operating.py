@@ -30,7 +30,7 @@ DECK = """* operating: devices of the core at the operating point
 .include {root}/benches/fixture.inc
 .include {root}/benches/select.inc
 Vin vin 0 {{vdd}}
-XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 ldo_regulator
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vbn ena2 enb2 ldo_regulator
 Ibank bank_sup bank_in DC {{iload}}
 .control
 op

@@ -18,15 +18,37 @@ RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 # A settled output outside this window means the core sat in its zero state
 # or never regulated, and no transient figure taken from it is meaningful.
 SANE_VOUT = (1.6, 2.0)
+SANE_VOUT2 = (1.0, 1.4)
+
+# The second output settles to a tighter band than the first.
+BAND_VOUT2 = 0.012
 
 
 def load(name, *vectors):
     return read_wrdata(RUN / name, vectors)
 
 
-def require_regulating(value, where):
-    if not SANE_VOUT[0] <= value <= SANE_VOUT[1]:
-        raise MeasureError(f"{where}: VOUT {value:.4f} V is not a regulated output")
+def require_regulating(value, where, sane=SANE_VOUT, name="VOUT"):
+    if not sane[0] <= value <= sane[1]:
+        raise MeasureError(f"{where}: {name} {value:.4f} V is not a regulated output")
+
+
+def vref_current(data, t0, t1):
+    """Largest current drawn through the reference's 10 kOhm over [t0, t1]."""
+    time = data["time"]
+    inside = (time >= t0) & (time <= t1)
+    if inside.sum() < 10:
+        raise MeasureError(f"window {t0:g}..{t1:g} holds too few points")
+    return float(((data["v(vref_src)"] - data["v(vref)"])[inside] / 10e3).max())
+
+
+def shift(time, v, t0, t1, pre=0.4e-6):
+    """Largest excursion of v over [t0, t1] from its mean just before t0."""
+    before = window_mean(time, v, t0 - pre, t0 - 10e-9)
+    inside = (time >= t0) & (time <= t1)
+    if inside.sum() < 10:
+        raise MeasureError(f"window {t0:g}..{t1:g} holds too few points")
+    return before, float(np.abs(v[inside] - before).max())
 
 
 def regulate():
@@ -111,6 +133,15 @@ def quiescent():
     emit("iq_ua", (supply - load_current) * 1e6)
 
 
+def quiescent2():
+    data = load("quiescent2.dat", "v(vout2)", "i(vin)", "i(vbank2m)")
+    time = data["time"]
+    require_regulating(window_mean(time, data["v(vout2)"], 5e-6, 10e-6), "quiescent2", SANE_VOUT2, "VOUT2")
+    supply = -window_mean(time, data["i(vin)"], 5e-6, 10e-6)
+    load_current = window_mean(time, data["i(vbank2m)"], 5e-6, 10e-6)
+    emit("iq_ua", (supply - load_current) * 1e6)
+
+
 # The timeline of benches/trim.sp: reset ends at 1.2 us, each write names its start,
 # the end of its window, its direction and the codes it must move.
 TRIM_RESET_WINDOW = (1.3e-6, 2.2e-6)
@@ -148,8 +179,80 @@ def trim():
         raise MeasureError(f"trim: {error}") from error
 
 
+def out2_psrr():
+    data = load("psrr.dat", "v(vout2)", "v(vin)")
+    frequency = data["frequency"].real
+    ratio = data["v(vout2)"] / data["v(vin)"]
+    emit("psrr_10k_db", psrr_db(frequency, ratio, 10e3))
+    emit("psrr_1m_db", psrr_db(frequency, ratio, 1e6))
+
+
+def out2_startup():
+    data = load("out2_startup.dat", "v(vout)", "v(vout2)", "i(vin)", "i(vbank2m)", "v(vref_src)", "v(vref)")
+    time, vout, vout2 = data["time"], data["v(vout)"], data["v(vout2)"]
+
+    # EN2 crosses its midpoint 5 ns into the edge at 1 us and falls at 25 us
+    enable = 1e-6 + 5e-9
+    result = start_response(time, vout2, enable, enable + 20e-6, final=(22e-6, 24.9e-6))
+    require_regulating(result.v_final, "out2_startup final value", SANE_VOUT2, "VOUT2")
+    emit("error_pct", result.error_pct)
+    emit("overshoot_pct", result.overshoot_pct)
+    emit("vref_current_ua", vref_current(data, enable, enable + 20e-6) * 1e6)
+
+    # VOUT while the other channel starts and stops
+    vout_before, rising = shift(time, vout, 1e-6, 25e-6)
+    require_regulating(vout_before, "out2_startup before EN2")
+    emit("vout_shift_mv", rising * 1e3)
+    emit("vout_shift_mv", shift(time, vout, 25e-6, 30e-6)[1] * 1e3)
+
+    # Channel 2's own supply current, settled with EN2 low and high
+    supply_off = -window_mean(time, data["i(vin)"], 0.5e-6, 0.99e-6)
+    supply_on = -window_mean(time, data["i(vin)"], 23e-6, 24.9e-6)
+    load2 = window_mean(time, data["i(vbank2m)"], 23e-6, 24.9e-6)
+    emit("iq2_ua", (supply_on - supply_off - load2) * 1e6)
+
+
+def cross_load():
+    data = load("cross_load.dat", "v(vout)", "v(vout2)", "v(xdut.xch2.n1)")
+    time, vout, vout2 = data["time"], data["v(vout)"], data["v(vout2)"]
+
+    # VOUT2 while VOUT steps, VOUT while VOUT2 steps
+    vout2_before, moved2 = shift(time, vout2, 1e-6, 11e-6)
+    require_regulating(vout2_before, "cross_load before the VOUT step", SANE_VOUT2, "VOUT2")
+    emit("vout2_shift_mv", moved2 * 1e3)
+    vout_before, moved = shift(time, vout, 11e-6, 21e-6)
+    require_regulating(vout_before, "cross_load before the VOUT2 step")
+    emit("vout_shift_mv", moved * 1e3)
+
+    # VOUT2 step response
+    rising = edge_response(time, vout2, 11e-6, 16.1e-6, band=BAND_VOUT2)
+    falling = edge_response(time, vout2, 16.1e-6, 21e-6, band=BAND_VOUT2)
+    emit("undershoot_mv", rising.dip * 1e3)
+    emit("overshoot_mv", falling.peak * 1e3)
+    emit("settle_us", rising.settle * 1e6)
+    emit("settle_us", falling.settle * 1e6)
+    emit("n1_min_v", float(data["v(xdut.xch2.n1)"][time >= 11e-6].min()))
+
+
+def cross_enable():
+    data = load("cross_enable.dat", "v(vout)", "v(vout2)", "v(vref_src)", "v(vref)")
+    time, vout, vout2 = data["time"], data["v(vout)"], data["v(vout2)"]
+    require_regulating(window_mean(time, vout, 0.5e-6, 0.99e-6), "cross_enable before EN falls")
+    require_regulating(window_mean(time, vout, 33e-6, 35e-6), "cross_enable after EN rises")
+
+    # VOUT2 while channel 1 stops at 1 us and starts again at 11 us
+    vout2_before, falling = shift(time, vout2, 1e-6, 11e-6)
+    require_regulating(vout2_before, "cross_enable before EN falls", SANE_VOUT2, "VOUT2")
+    emit("vout2_shift_mv", falling * 1e3)
+    emit("vout2_shift_mv", shift(time, vout2, 11e-6, 35e-6)[1] * 1e3)
+
+    # Channel 1's soft start charging from VREF after EN rises
+    emit("vref_current_ua", vref_current(data, 11e-6, 35e-6) * 1e6)
+
+
 BENCHES = {function.__name__: function
-           for function in (regulate, load_step, loop, psrr, startup, quiescent, trim)}
+           for function in (regulate, load_step, loop, psrr, startup, quiescent, quiescent2, trim,
+                            out2_psrr, out2_startup, cross_load, cross_enable)}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -4,7 +4,7 @@
 .include fixture.inc
 .include logic.inc
 Vin vin 0 {vdd}
-XDUT vin 0 vout vref en vddl rstn clk trim0 trim1 trim2 trim3 armfast_ldo
+XDUT vin 0 vout vref en vddl rstn clk trim0 trim1 trim2 trim3 0 vout2 armfast_ldo
 Ibank bank_sup bank_in DC {iload}
 * The logic's standard cells converge at ss and -20 C only with 1 TOhm shunts on every
 * node, which draw picoamperes against the 160 uA read here.

@@ -4,7 +4,7 @@
 .include ../netlist/armfast_ldo.sp
 .include fixture.inc
 Vin vin 0 {vdd}
-XDUT vin 0 vout vref en vddl rstn clk trim0 trim1 trim2 trim3 armfast_ldo
+XDUT vin 0 vout vref en vddl rstn clk trim0 trim1 trim2 trim3 0 vout2 armfast_ldo
 Ibank bank_sup bank_in DC {iload}
 
 * TRIM LOGIC DRIVES
@@ -26,8 +26,11 @@ Rtrim3 trim3_src trim3 1k
 * The kit's standard cells at transistor level stop with 'timestep too small' at clock
 * edges unless the Gear order is held at 2 and each time point may take more iterations.
 * Their operating point at ss and -20 C converges only with 1 TOhm shunts on every node
-* (1 pA/V, far below any current the benches read).
-.options method=gear maxord=2 reltol=1e-4 itl4=100 chgtol=1e-16 rshunt=1e12
+* (1 pA/V, far below any current the benches read). At ss and -20 C the run stopped
+* at the first TRIM edge with the default abstol and vntol, so both are ten times tighter.
+* With the soft-start resistor on VREF it stopped again at ss and -20 C, at the clock edge
+* at 4.5 us, and ran to the end with the truncation-error factor trtol at 3 instead of 7.
+.options method=gear maxord=2 reltol=1e-4 abstol=1e-13 vntol=1e-7 itl4=100 chgtol=1e-16 trtol=3 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

@@ -37,7 +37,7 @@ DECK = """* trim search: the regulator at every code
 .param en0={{vlogic}} ten=1u
 .include {root}/benches/fixture.inc
 Vin vin 0 {{vdd}}
-XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 ldo_regulator
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vbn ena2 enb2 ldo_regulator
 Ibank bank_sup bank_in DC {load}
 
 * SELECT LINES
@@ -47,6 +47,7 @@ Ibank bank_sup bank_in DC {load}
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(vout) v(sel0) v(sel1) v(sel2) v(sel3)
 tran 5n {stop}
 wrdata trim_search.dat v(vout) v(sel0) v(sel1) v(sel2) v(sel3)

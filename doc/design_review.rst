@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design from the requirements and the plan alone, by reading and hand calculation, with no simulation. A second reading of the plan later added one more case (SR1). The table keeps each finding with the run or test that covers it. Status is taken from ``signoff run signoff/ldo.toml`` on the extracted core (ldo_core as drawn, with the divider and output capacitor as schematic) at tt, ss_cold and ff_hot, unless the row says otherwise.
+The plan was reviewed before design from the requirements and the plan alone, by reading and hand calculation, with no simulation. A second reading of the plan later added one more case (SR1). The table keeps each finding with the run or test that covers it. Status is taken from ``signoff run signoff/ldo.toml`` in the clean-clone CI run of commit 174444c, on the extracted core (ldo_core as drawn, with the divider and output capacitor as schematic) at tt, ss_cold and ff_hot, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -18,31 +18,31 @@ The plan was reviewed before design from the requirements and the plan alone, by
      - serious
      - Follower in its own n-well tied to the gate node, pass sized for VSG of at most 1.07 V there, wide-swing output branch.
      - accuracy prints v_n1_v (own row n1_headroom) and operating the sink and cascode margins (sink_saturation, cascode_saturation); load_step prints n1_min_v (n1_headroom_step).
-     - met: N1 at least 0.573 V, sink margin at least 53 mV
+     - met: N1 at least 0.573 V, sink margin at least 54 mV
    * - DR2
      - The Cc loop through VOUT, Cc, cascode, N1, follower, gate and pass has negative phase margin with the planned poles.
      - serious
      - Re-planned with SR1: the poles inside the Cc loop are set against the real crossover at each load.
      - loop bench, Tian's probe at the VOUT force pin, 0.5 and 5 mA, every corner (phase_margin); load_step waveforms.
-     - met: 55.1 deg worst
+     - met: 51.2 deg worst
    * - DR3
      - With the old light-load gate pole the UGF is capped near 5 MHz and the undershoot is 240 to 400 mV.
      - serious
      - Gate node fed with 90 uA plus the sense current; loop re-planned (SR1).
      - load_step every corner (undershoot, overshoot, settling); quiescent at tt.
-     - met: 69.0 mV, 159.9 uA
+     - met: 58.2 mV, 167.1 uA
    * - DR4
      - A shunt mirror biased by the sense current sinks more than the static pull-up supplies, the follower cuts off and the gate runs away.
      - serious
      - The sense finger feeds the gate node from VIN, so the sense current adds to the pull-up; the shunt mirror only sinks (K = 3).
      - operating prints follower_ua (own row follower_current) and accuracy v_gate_v; load_step overshoot at ff_hot.
-     - met: follower at least 15.7 uA
+     - met: follower at least 16.2 uA
    * - DR5
      - An ideal current sink on VOUT before enable drags VOUT to the drain breakdown.
      - serious
      - The column-bank load is an sg13_hv NMOS mirror fed by the stepped current.
      - startup and regulate print vout_off_v and vout_min_v (own rows vout_before_enable, vout_lowest, regulate_before_enable, regulate_lowest).
-     - met: within 3.2 uV of 0 V before EN, lowest -2.7 mV
+     - met: within 3.2 uV of 0 V before EN, lowest -3.3 mV
    * - DR6
      - At ss, -20 C a balanced EN inverter trips above vlogic and the regulator never enables.
      - serious
@@ -78,19 +78,19 @@ The plan was reviewed before design from the requirements and the plan alone, by
      - moderate
      - The extra N1 capacitance is tied to VIN instead of VSS, so N1 and the gate follow VIN at high frequency.
      - psrr prints gate_track_1m_db (own row gate_tracking_1m, reported).
-     - met: 32.0 dB at 1 MHz, gate within 0.12 dB of VIN
+     - met: 39.8 dB at 1 MHz, gate within 0.11 dB of VIN
    * - DR12
      - A 0.5 um rppd divider unit has a ratio sigma of 0.078 %.
      - moderate
      - Divider units 1 um wide.
      - budget prints the divider term.
-     - met: ratio sigma 0.036 % over 40 schematic copies, 1.9 mV at the output (3 sigma), budget bench in signoff run signoff/ldo.toml
+     - met: ratio sigma 0.034 % over 40 schematic copies, 1.8 mV at the output (3 sigma), budget bench by ``signoff sim`` at each corner after the repair of its net names (the bench stopped in the CI run)
    * - SR1
      - Broken at VOUT the loop gain is p2 (s + w_u) / s^2 times the gate and cascode poles and crosses near p2, so poles budgeted at 6 w_u give about 27 deg at 0.5 mA and about 6 deg at 5 mA. The small-signal estimate in doc/loop_estimate.py gives 20 deg and below 0 for the planned values.
      - serious
      - gm1 cut to about 24 uS so Cc is 0.4 pF, C_N1 near 0.3 pF (0.14 pF of it a cap_cmim to VIN) for p2 near 2 w_u at 0.5 mA, cascodes in weak inversion at 18.75 uA so gm_c / Cc is about 160 MHz, 90 uA plus the sense current in the gate node. See the design note "Loop re-plan for phase margin at both loads".
      - locked row phase_margin at 0.5 and 5 mA on the loop bench, every corner.
-     - met: 55.1 deg worst (ss_cold, 5 mA) after the re-balance of RV1
+     - met: 51.2 deg worst (ss_cold, 5 mA) after the re-balance of RV1
 
 Checked and found sound in the first review: the VREF source impedance, start-up limited by Cc (since replaced by a soft start, see the design note "Start-up overshoot of 24 %"), the offset allocation and the capacitor area.
 
@@ -114,36 +114,36 @@ The landed schematic was read again block by block and re-run at the corners and
      - serious
      - Two sense fingers (1:50) widen the window; C_N1 re-balanced on the extracted core (0.16 pF). See the design note "Layout loads on the loop and the C_N1 balance".
      - phase_margin on the extracted core in CI; loop at the crossings (doc/crossings.md).
-     - met: 55.1 deg worst on the extracted core
+     - met: 51.2 deg worst on the extracted core
    * - RV2
      - A single sense finger cannot be common-centroid, so a gradient across the array moves the sense ratio and the buffer's current.
      - serious
      - Two sense fingers of the array's unit, point-symmetric about its centre, dummies at both ends of both rows.
      - LVS of the core; operating prints the sense current over the load (own rows sense_share and sense_share_mismatch).
-     - met: 1.99 to 2.13 % over corners and loads, 1.97 to 2.19 % over 20 samples at tt
+     - met: 1.99 to 2.13 % over corners and loads, 1.96 to 2.14 % over 20 samples at tt
    * - RV3
      - ff devices with wcs passives at 85 C and VIN 3.0 V gave an undershoot of 80.9 mV, so the stretch row missed at a crossing.
      - moderate
      - Recorded; the extracted core is judged at the three corners.
      - make crossings (doc/crossings.md).
-     - met at every crossing on the extracted core: undershoot 79.0 mV at ff_wcs against the 80 mV stretch row, phase margin at least 54.3 deg
+     - met at every crossing on the extracted core, in the crossings record made before the second output: undershoot 79.0 mV at ff_wcs against the 80 mV stretch row, phase margin at least 54.3 deg
    * - RV4
      - The output spread over mismatch has a sigma near 8.6 mV, dominated by the folding sinks' current mismatch over gm1.
      - moderate
      - Kept; the error budget must show the term.
      - vout_mismatch at every corner; the budget bench.
-     - met: 1.779 to 1.815 V, sigma 8.1 to 8.5 mV over 80 samples a corner; the budget bench in signoff run signoff/ldo.toml prints the offset term, 22.9 to 23.6 mV at the output (3 sigma, 40 schematic copies of the amplifier), above the plan's 20 mV allocation, with a total of 25.9 to 26.0 mV against 45 mV
+     - met: 1.784 to 1.818 V, sigma 7.7 to 7.9 mV over 80 samples a corner; the budget bench prints the offset term, 18.3 to 18.8 mV at the output (3 sigma, 40 schematic copies of the amplifier, ``signoff sim`` at each corner), above the plan's 20 mV allocation, with a total of 25.9 to 26.0 mV against 45 mV
    * - RV5
      - Output noise of 196 to 222 uVrms, with the folding sinks and the PMOS mirror first.
      - moderate
      - Reported, not binding; the noise bench names its three largest contributors at 100 kHz.
      - noise bench.
-     - 197 to 222 uVrms on the extracted core (signoff run signoff/ldo.toml); at 100 kHz the folding sinks give 20 % each of the density squared and the PMOS mirror 16 % a side, with the soft-start resistor third at ff_hot
+     - 218 to 250 uVrms on the extracted core; at 100 kHz the soft-start resistor, now 2.0 MOhm so that the soft start draws under 1 uA from VREF, gives 40 to 49 % of the density squared and the folding sinks 12 to 14 % each
 
 Review of the later modes
 -------------------------
 
-The plan's section on the later modes (the four-bit trim and the second output) was reviewed by reading and hand calculation, with small numerical checks of the plan's own loop and RC equations and no circuit simulation. The trim is built; the second output is not, so its findings stay open.
+The plan's section on the later modes (the four-bit trim and the second output) was reviewed by reading and hand calculation, with small numerical checks of the plan's own loop and RC equations and no circuit simulation. Both are built. The second output's status below is taken from the clean-clone CI run of commit 174444c (``signoff run signoff/ldo.toml`` with ldo_core and ldo_channel2 extracted, at tt, ss_cold and ff_hot), unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -160,25 +160,25 @@ The plan's section on the later modes (the four-bit trim and the second output) 
      - serious
      - The logic drives SEL = gray(code) xor 1100 straight from its registers, so each step moves one line. Each receiver has two inverters, so both sides of a selector switch on fast edges; with the receiver's weak node on the switch gates, a falling line left FB floating for about 50 ns (design note on the trim switches).
      - trim, the whole circuit with its logic at transistor level, every corner (rows trim_transient_step, trim_transient_steps_up, trim_transient_steps_down, trim_transient_excursion); logic checks that each step moves one line (row logic_failures).
-     - met: every step 8.67 to 9.35 mV, one a period (4 and 8 periods), at most 6.8 mV beyond the plateaus; 0 failures in the logic bench
+     - met: every step 8.67 to 9.35 mV, one a period (4 and 8 periods), at most 0.88 mV beyond the plateaus (ss_cold from its deck re-run by hand after the repair of its time step, design note on the trim transient); 0 failures in the logic bench
    * - LM2
      - With a shared bias a disabled channel draws about 48 uA, so the quiescent row reads near 208 uA.
      - serious
-     - Each channel takes its bias through its own switched leg.
-     - quiescent with the second channel present and disabled.
-     - open: the second output is not built
+     - Each channel, the first too, takes its bias through a leg of its own: a PMOS diode fed from the shared VBN by an NMOS that the channel's own enable switches, pulled to VIN while that enable is low (ldo_error_amp). The bias runs while EN or EN2 is high.
+     - quiescent (row quiescent: channel 1 at 0.5 mA, channel 2 present with EN2 low) and quiescent2 (row vout2_quiescent: channel 2 at 0.2 mA with EN low, channel 1 present), both at tt, on the whole circuit with the trim logic.
+     - met: 167.1 uA against 180 uA, and 98.7 uA against 100 uA
    * - LM3
      - A soft start that connects 4 pF through 400 kOhm to the shared VREF dips the other output by 11 to 16 mV.
      - serious
-     - Each soft start draws at most 1 uA from VREF.
-     - cross-regulation rows of the second output.
-     - open: the second output is not built
+     - Each soft start, the first too, is 2.0 MOhm of rhigh (1.33 MOhm at ff_hot) with 0.78 pF, still 1.6 us. The switch sits between the resistor and the capacitor, so the resistor's stray capacitance stays at VREF and every charge from VREF passes through the resistor; with the switch at VREF's end the first runs read a 13.8 uA spike (design note "Second output: failures and fixes").
+     - rows soft_start_vref_current (cross_enable, after EN) and vout2_soft_start_vref_current (out2_startup, after EN2), the peak current through the reference's 10 kOhm; cross-regulation rows cross_vout_on_en2 and cross_vout2_on_en; the start-up rows of both channels re-run.
+     - met: at most 0.870 uA (ff_hot); VOUT moved by at most 5.0 mV by EN2, VOUT2 by at most 6.9 mV by EN
    * - LM4
      - The new rows at today's run times take CI near 34 minutes against 30, before the extra MOS of a 16-switch decoder slows every run.
      - serious
      - A tree of 30 NMOS switches and four receivers of six MOS (54 MOS); the trim search steps the codes from one operating point in a short transient; the logic at transistor level only where it acts or the whole circuit is asked for (trim, regulate, quiescent); each row costed from measured run times.
      - whole CI time recorded in the README; bench run times in the datasheet.
-     - met: the clean-clone CI run of commit f86ed71 took 28.0 minutes on 8 cores (spec check of ldo.toml 1,531 s); the logic at transistor level was removed from the regulate bench, where it took 849 s a run
+     - open (signoff/pending, ci_time): the clean-clone CI run of commit f86ed71 took 28.0 minutes on 8 cores (spec check of ldo.toml 1,531 s), but on the machine of the second output's runs the clean-clone CI run of commit 678eb29 took 68.2 minutes (spec check of ldo.toml 3,741 s). The start-up bench of commit 878fb65 runs 124 to 155 s a transient there against 55 s in its own CI run, so ngspice runs about 2.3 times slower, and the locked rows alone need over 31 minutes; the second output's benches, about 6,000 run-seconds, stay in CI. Run times per bench are in the datasheet
    * - LM5
      - A TRIM change inside the setup window can load a word with mixed bits, a jump of up to 7 codes.
      - moderate
@@ -191,3 +191,31 @@ The plan's section on the later modes (the four-bit trim and the second output) 
      - TRIM is two's complement, target = TRIM xor 1000, so all zeros ask for code 8.
      - logic bench with TRIM at zero after reset (row logic_failures); Icarus reset test (row logic_unknown_outputs); trim, which holds code 8 with TRIM at zero until the first write.
      - met: code 8 held with TRIM at zero in the logic bench and the trim transient, 0 unknown outputs after reset
+
+Review of the built trim
+------------------------
+
+The landed trim was read as netlists and rows, CI was run on a clean clone, and further cases were simulated on the extracted core at the three corners and the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+     - Status
+   * - TR1
+     - With only the system's directories on PATH, the system's Python 3.13 refuses pip installs (externally-managed-environment) and CI stops before any test.
+     - serious
+     - .ci/run installs python3-venv with apt, makes a virtual environment under build/venv from /usr/bin/python3, installs the Python packages into it, puts it first on PATH and runs the Makefile with its interpreter. The system's Python is left unchanged.
+     - a clean-clone CI run with PATH set to the system's directories and an empty HOME.
+     - met: the clean-clone CI run of commit 678eb29 with PATH holding only the system's directories and an empty HOME passed (README, section Use)
+   * - TR2
+     - The divider's source resistance and the tap selector, with the capacitance at FB, deepen the phase dip below the crossover to -180.1 deg at ff_hot, 0.5 mA, while the loop gain is still far above 1, so the loop is only conditionally stable.
+     - serious
+     - A 0.25 pF cap_cmim from VOUT to FB in the divider puts a zero near the divider's pole (design note "Phase dip below the crossover", with the cause found by driving FB ideally and the capacitor swept from 0.10 to 0.30 pF).
+     - loop rows loop_low_phase (code 8) and loop_low_phase_end_codes (codes 0 and 15), at least -175 deg at 0.5 and 5 mA, every corner; loop at the crossings, including ff devices with bcs passives at -20 C and VIN 2.5 V (ff_cold_lv).
+     - met: lowest -169.5 deg at ff_hot, code 0, 0.5 mA; channel 2 -168.4 deg at ff_hot, 0.2 mA (row vout2_loop_low_phase). The zero-load margin at ff_hot rose from -0.9 to 8.9 deg (channel 2: 13.2 deg) and stays a printed stretch row

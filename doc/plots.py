@@ -61,10 +61,11 @@ class Runs:
         for name in names:
             cells = self.folder(bench, name) / "cells.spice"
             try:
-                head = cells.read_text().splitlines()[:3]
+                lines = cells.read_text().splitlines()
             except OSError as error:
                 raise PlotError(f"{cells}: cannot read ({error.strerror})") from error
-            titles = [line for line in head if line.startswith("* ldo_core")]
+            # A bench that holds both channels lists ldo_channel2 first.
+            titles = [line for line in lines if line.startswith("* ldo_core")]
             if not titles:
                 raise PlotError(f"{cells}: no ldo_core title line")
             netlists.add("extracted ldo_core" if "extracted" in titles[0] else "schematic ldo_core")

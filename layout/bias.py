@@ -5,22 +5,31 @@ import gdstk
 
 from buffer import extend
 from geometry import (GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, Placed, cuts, guard_ring,
-                      mos_entry, mos_name, ntap, pin, place, poly_contact, rect, strip_via, via_stack)
+                      merged_spans, mos_entry, mos_name, ntap, pin, place, poly_contact, rect, strip_via, via_stack)
 
-STACK = ("p", 0.3, 10, 1)          # XMRP1-8 and XMSP1-8
+STACK = ("p", 0.3, 10, 1)          # XMRP1-8, XMSP1-8 and XMQP1-8
 PMOS_MIRROR = ("p", 30, 2, 10)     # XMP1 and XMP2 in 3 um fingers, a dummy at each end
 NMOS_UNIT = ("n", 4, 2, 1)         # XMN1 and the mirror's dummies
 NMOS_PAIR = ("n", 8, 2, 2)         # half of XMN2
 LOGIC = {
-    "MAP": ("p", 1, 0.5, 1),
-    "MBP_MOP": ("p", 2, 0.5, 2),   # both gates on ENA, sharing the VIN strip
+    "MAP_GP1": ("p", 2, 0.5, 2),   # both gates on enx, sharing the VIN strip
+    "MHP_MOP": ("p", 2, 0.5, 2),   # both gates on ona, sharing the VIN strip
+    "MBP": ("p", 1, 0.5, 1),
+    "MCP": ("p", 1, 0.5, 1),
+    "MGP2": ("p", 1, 0.5, 1),
+    "MDP": ("p", 1, 0.5, 1),
     "MRN": ("n", 0.5, 2, 1),
     "MAN": ("n", 0.5, 0.5, 1),
     "MBN": ("n", 0.5, 0.5, 1),
     "MSD": ("n", 0.5, 0.5, 1),
+    "MQN": ("n", 0.5, 2, 1),
+    "MCN": ("n", 0.5, 0.5, 1),
+    "MDN": ("n", 0.5, 0.5, 1),
     "MON": ("n", 1, 0.5, 1),
     "MSS": ("n", 1, 2, 1),
     "MSI": ("n", 1, 1, 1),
+    "MHN": ("n", 0.5, 0.5, 1),
+    "MGN": ("n", 2, 0.5, 2),       # XMGN2 on the VSS side, XMGN1 on the ona side
 }
 # XRB: five segments of 15.99 um give the same effective length as one of 85 um in
 # the kit's model, (b + 1) l + 1.27 um per bend.
@@ -43,8 +52,8 @@ LINE_PITCH = 0.55
 RAIL = 2.0
 PAD = 0.145
 
-BUS = ["VBN", "VBP", "st", "ENB", "ENA", "enx", "EN"]
-PORTS = ["VBN", "VBP", "ENB", "ENA", "EN"]
+BUS = ["VBN", "VBP", "st", "onb", "ona", "ENB", "ENA", "enx", "EN", "enx2", "ENA2", "ENB2", "EN2"]
+PORTS = ["VBN", "VBP", "ENB", "ENA", "EN", "ENA2", "ENB2", "EN2"]
 
 
 def gate_pad(cell, x0, x1, edge, up=True):
@@ -142,7 +151,7 @@ def draw(kit):
     stack = kit.mos(mos_name(*STACK))
     columns = []
     x = EDGE + WELL
-    for split in (False, True):
+    for split in (False, True, False):
         devices = []
         y = stack_y
         for k in range(8):
@@ -164,21 +173,26 @@ def draw(kit):
         via_stack(cell, (centre - 0.3, ring_top, centre + 0.3, ring_top + RING), METAL1, METAL2)
         columns.append(devices)
         x = devices[0].activ[2] + GROUP_GAP
-    receiver, startup = columns
+    receiver, startup, receiver2 = columns
     stack_top = startup[7].activ[3]
 
     # CHANNEL
-    # ENB onto XMSP8's own gate, then enx, st and VBP on Metal2 tracks to the bus.
+    # onb onto XMSP8's own gate, then enx, st, enx2 and VBP on Metal2 tracks to the bus.
     switch_gate = startup[7].gates[0]
-    enb_pad = (switch_gate[0] + 3.6, stack_top + 0.18, switch_gate[0] + 5.6, stack_top + 0.62)
-    poly_contact(cell, enb_pad)
-    tracks = {"ENB": (enb_pad[0] + 0.02, stack_top + 0.2, enb_pad[2] - 0.02, stack_top + 0.6)}
-    via_stack(cell, tracks["ENB"], METAL1, METAL2)
-    for net, devices, y0 in (("enx", receiver, 0.85), ("st", startup, 1.4)):
+    onb_pad = (switch_gate[0] + 3.6, stack_top + 0.18, switch_gate[0] + 5.6, stack_top + 0.62)
+    poly_contact(cell, onb_pad)
+    tracks = {"onb": (onb_pad[0] + 0.02, stack_top + 0.2, onb_pad[2] - 0.02, stack_top + 0.6)}
+    via_stack(cell, tracks["onb"], METAL1, METAL2)
+    for net, devices, y0 in (("enx", receiver, 0.85), ("st", startup, 1.4), ("enx2", receiver2, 1.95)):
         output = devices[7].strips[1]
         extend(cell, output, stack_top + y0 + 0.3)
         tracks[net] = strip_landing(cell, output, stack_top + y0, stack_top + y0 + 0.3)
-    mirror_y = stack_top + 2.6
+
+    # The PMOS logic column right of the bus sets the mirror's height: a pair on the lower
+    # tie row, four single devices, and a pair under the upper tie row whose pad, below it,
+    # keeps 0.4 um from the last single's pad.
+    singles_y = [stack_y + 2.2 + 2.2 * k for k in range(4)]
+    mirror_y = max(stack_top + 2.6, singles_y[-1] + 1.0)
 
     # PMOS MIRROR
     # Fingers d A A B B B B A A d, A = XMP1 (VBP), B = XMP2 (VBN); sources and dummies on VIN.
@@ -216,21 +230,26 @@ def draw(kit):
     rect(cell, METAL3, vbn_x, vbn_bar[1] + 0.02, vbn_x + 0.4, vbn_track[0] + 0.4)
 
     # LOGIC COLUMNS
-    # Left of the bus XMON, XMSS and XMSI with their sources on a VSS spine; right of it
-    # XMRN, XMAN, XMBN and XMSD with their sources on the ring, and XMAP and XMBP/XMOP in
-    # the well. Every other terminal reaches its bus line on a Metal2 stub.
+    # Left of the bus XMON, XMSS, XMSI, XMHN and the NAND pair XMGN1/XMGN2 with their sources
+    # on a VSS spine; right of it the receivers' pull-downs and inverters and XMSD with their
+    # sources on the ring, and the PMOS logic in the well. Every other terminal reaches its
+    # bus line on a Metal2 stub.
     left_x = spine[1] + 0.6
     landings = []
     left = {}
-    for name, y in (("MSI", nmos_top - 1.2), ("MSS", nmos_top - 3.4), ("MON", nmos_top - 5.6)):
+    for name, y in (("MSI", nmos_top - 1.2), ("MSS", nmos_top - 3.4), ("MON", nmos_top - 5.6),
+                    ("MHN", nmos_top - 7.8), ("MGN", nmos_top - 10.0)):
         left[name] = Placed(cell, kit.mos(mos_name(*LOGIC[name])), left_x, y)
-    bus_x0 = max(device.activ[2] for device in left.values()) + 0.6
+    bus_x0 = max([device.activ[2] for device in left.values()] + [receiver2[0].activ[2], mirror.activ[2]]) + 0.6
     lines = {net: (bus_x0 + k * LINE_PITCH, bus_x0 + k * LINE_PITCH + LINE) for k, net in enumerate(BUS)}
     right_x = lines[BUS[-1]][1] + 0.6
     right = {}
     for name, y in (("MRN", nmos_top - 0.7), ("MAN", nmos_top - 2.4), ("MBN", nmos_top - 4.1),
-                    ("MSD", nmos_top - 5.8)):
+                    ("MSD", nmos_top - 5.8), ("MQN", nmos_top - 7.5), ("MCN", nmos_top - 9.2),
+                    ("MDN", nmos_top - 10.9)):
         right[name] = Placed(cell, kit.mos(mos_name(*LOGIC[name])), right_x, y)
+    if min(device.activ[1] for device in (*left.values(), *right.values())) < ring_y0 + RING + 0.9:
+        raise SystemExit("ldo_bias: the logic columns reach the bottom of the ring")
     ring = (EDGE, ring_y0, right["MRN"].activ[2] + 0.7 + RING, ring_top + RING)
     guard_ring(cell, ring, RING)
     rect(cell, METAL1, spine[0], ring_y0 + RING, spine[1], ring_top)
@@ -239,11 +258,11 @@ def draw(kit):
         strip = device.strips[side]
         rect(cell, METAL1, min(strip[0], target), strip[1], max(strip[2], target), strip[3])
 
-    def top_gate(device):
-        gate = device.gates[0]
+    def top_gate(device, finger=0):
+        gate = device.gates[finger]
         return gate_pad(cell, gate[0], gate[2], device.activ[3])
 
-    for name in ("MSS", "MON"):
+    for name in ("MSS", "MON", "MHN", "MGN"):
         jumper(left[name], 0, spine[1])
     for device in right.values():
         jumper(device, 1, ring[2] - RING)
@@ -256,24 +275,37 @@ def draw(kit):
             y0 = y1 - 0.35
         return strip_landing(cell, device.strips[index], y0, y1)
 
-    msi, mss, mon = left["MSI"], left["MSS"], left["MON"]
+    msi, mss, mon, mhn, mgn = (left[name] for name in ("MSI", "MSS", "MON", "MHN", "MGN"))
     landings += [("VBN", level(msi, 0, "low")), ("VBP", level(msi, 1, "high")), ("st", top_gate(msi)),
                  ("st", level(mss, 1, "all")), ("VBN", top_gate(mss)),
-                 ("VBN", level(mon, 1, "all")), ("ENB", top_gate(mon))]
+                 ("VBN", level(mon, 1, "all")), ("onb", top_gate(mon)),
+                 ("onb", level(mhn, 1, "all")), ("ona", top_gate(mhn)),
+                 ("ona", level(mgn, 2, "all")), ("enx2", top_gate(mgn, 0)),
+                 ("enx", gate_pad(cell, mgn.gates[1][0], mgn.gates[1][2], mgn.activ[1], up=False))]
     for name, drain, gate in (("MRN", "enx", "EN"), ("MAN", "ENA", "enx"), ("MBN", "ENB", "ENA"),
-                              ("MSD", "st", "ENB")):
+                              ("MSD", "st", "onb"), ("MQN", "enx2", "EN2"), ("MCN", "ENA2", "enx2"),
+                              ("MDN", "ENB2", "ENA2")):
         device = right[name]
         landings += [(drain, level(device, 0, "all")), (gate, top_gate(device))]
 
-    # PMOS logic: XMBP/XMOP above the lower tie row, XMAP below the upper one.
-    shared = Placed(cell, kit.mos(mos_name(*LOGIC["MBP_MOP"])), right_x, stack_y)
+    # PMOS LOGIC
+    # XMHP/XMOP above the lower tie row and XMAP/XMGP1 below the upper one reach VIN through
+    # their shared strips, and the single devices between them reach a VIN spine on their right.
+    # The singles are ordered so that no stub to a low bus line meets a track from the stacks.
+    shared = Placed(cell, kit.mos(mos_name(*LOGIC["MHP_MOP"])), right_x, stack_y)
     extend(cell, shared.strips[1], low_tap_y + TAP)
-    landings += [("ENB", level(shared, 0, "low")), ("VBP", level(shared, 2, "high")),
-                 ("ENA", gate_pad(cell, shared.gates[0][0], shared.gates[1][2], shared.activ[3]))]
-    inverter = Placed(cell, kit.mos(mos_name(*LOGIC["MAP"])), right_x, mirror_top - 1.0)
+    landings += [("onb", level(shared, 0, "low")), ("VBP", level(shared, 2, "high")),
+                 ("ona", gate_pad(cell, shared.gates[0][0], shared.gates[1][2], shared.activ[3]))]
+    inverter = Placed(cell, kit.mos(mos_name(*LOGIC["MAP_GP1"])), right_x, mirror_top - 1.0)
     extend(cell, inverter.strips[1], high_tap_y)
-    landings += [("ENA", level(inverter, 0, "all")),
-                 ("enx", gate_pad(cell, inverter.gates[0][0], inverter.gates[0][2], inverter.activ[1], up=False))]
+    landings += [("ENA", level(inverter, 0, "high")), ("ona", level(inverter, 2, "low")),
+                 ("enx", gate_pad(cell, inverter.gates[0][0], inverter.gates[1][2], inverter.activ[1], up=False))]
+    spine_x = max(shared.activ[2], inverter.activ[2]) + 0.4
+    for name, y, drain, gate in (("MBP", singles_y[0], "ENB", "ENA"), ("MDP", singles_y[1], "ENB2", "ENA2"),
+                                 ("MCP", singles_y[2], "ENA2", "enx2"), ("MGP2", singles_y[3], "ona", "enx2")):
+        device = Placed(cell, kit.mos(mos_name(*LOGIC[name])), right_x, y)
+        jumper(device, 1, spine_x)
+        landings += [(drain, level(device, 0, "all")), (gate, top_gate(device))]
     landings += [(net, box) for net, box in tracks.items()]
 
     # BUS
@@ -286,12 +318,7 @@ def draw(kit):
         spans[net].append([box[1], box[3]])
     reach = {net: [] for net in BUS}
     for net, line in lines.items():
-        merged = []
-        for y0, y1 in sorted(spans[net]):
-            if merged and y0 <= merged[-1][1]:
-                merged[-1][1] = max(merged[-1][1], y1)
-            else:
-                merged.append([y0, y1])
+        merged = merged_spans(spans[net])
         for y0, y1 in merged:
             cuts(cell, (line[0], y0, line[1], y1), METAL2, METAL3)
         reach[net] = [merged[0][0], merged[-1][1]]
@@ -302,12 +329,13 @@ def draw(kit):
             pin(cell, net, METAL3, (line[0], 0, line[1], 1.0))
 
     # WELL, TIES AND IMPLANT
-    width = ring[2] + EDGE
-    well_x1 = max(shared.activ[2], inverter.activ[2], mirror.activ[2]) + WELL
+    well_x1 = max(spine_x + 0.3, mirror.activ[2]) + WELL
+    width = max(ring[2], well_x1) + EDGE
     low_tap = (EDGE + WELL, low_tap_y, well_x1 - WELL, low_tap_y + TAP)
     high_tap = (EDGE + WELL, high_tap_y, well_x1 - WELL, high_tap_y + TAP)
     for box in (low_tap, high_tap):
         ntap(cell, box, well=False)
+    rect(cell, METAL1, spine_x, low_tap[3] - 0.1, spine_x + 0.3, high_tap[1] + 0.1)
     well = (EDGE, well_y0, well_x1, high_tap[3] + WELL)
     rect(cell, NWELL, *well)
     rect(cell, PSD, EDGE + WELL - 0.18, stack_y - 0.4, well_x1 - WELL + 0.18, mirror_top + 0.4)

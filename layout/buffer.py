@@ -4,7 +4,9 @@ import gdstk
 from geometry import (METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, Placed, cuts, guard_ring,
                       mos_entry, mos_name, ntap, pin, poly_contact, rect, strip_via, via_stack)
 
-PULL_UP = ("p", 108, 2, 18)        # one row, half of XMU
+PULL_UP_WIDTH = 216                # XMU, total width in um
+PULL_UP_FINGERS = 36               # XMU, in two rows
+PULL_UP_LENGTH = 2
 FOLLOWER = ("p", 48, 0.45, 8)      # XMF
 MIRROR = ("n", 16, 0.5, 8)         # XMD and XMS, 2 um fingers
 MIRROR_DUMMY = ("n", 2, 0.5, 1)
@@ -25,7 +27,20 @@ STRAP = 1.5                # Metal3 bus and strap width
 PAD = 0.145                # half width of a Metal1 via pad on a strip
 
 
-ENTRIES = {mos_name(*d): mos_entry(*d) for d in (PULL_UP, FOLLOWER, MIRROR, MIRROR_DUMMY, DISABLE)}
+def pull_up_row(width, fingers):
+    """One row of XMU, half its width and fingers."""
+    if fingers % 2:
+        raise SystemExit(f"ldo_buffer: XMU needs an even finger count for two rows, not {fingers}")
+    half = width // 2 if width % 2 == 0 else width / 2
+    return ("p", half, PULL_UP_LENGTH, fingers // 2)
+
+
+def entries(up_width=PULL_UP_WIDTH, up_fingers=PULL_UP_FINGERS):
+    devices = (pull_up_row(up_width, up_fingers), FOLLOWER, MIRROR, MIRROR_DUMMY, DISABLE)
+    return {mos_name(*d): mos_entry(*d) for d in devices}
+
+
+ENTRIES = entries()
 
 
 def centre(box):
@@ -37,8 +52,8 @@ def extend(cell, strip, y):
     rect(cell, METAL1, strip[0], min(strip[1], y), strip[2], max(strip[3], y))
 
 
-def draw(kit):
-    cell = gdstk.Cell("ldo_buffer")
+def draw(kit, name="ldo_buffer", up_width=PULL_UP_WIDTH, up_fingers=PULL_UP_FINGERS):
+    cell = gdstk.Cell(name)
 
     # SHUNT MIRROR
     # Eight 2 um fingers, drains on the even strips: XMS on the outer four, XMD on the
@@ -103,14 +118,14 @@ def draw(kit):
     rect(cell, METAL2, tie_x, mirror_bar[0], tie_x + 0.6, follower_tap[3])
 
     # PULL-UP AND DISABLE
-    # Two rows of 18 fingers in the VIN well, the upper one mirrored so that both rows'
-    # gates meet on the VBP bar in the channel. XMEN stands at the left end of the lower row.
+    # Two rows of half the fingers each in the VIN well, the upper one mirrored so that both
+    # rows' gates meet on the VBP bar in the channel. XMEN stands at the left end of the lower row.
     well_x0 = ring[2] + WELL
     tap_y0 = GATE_BAR + 0.3
     row_y = tap_y0 + TAP + TAP_GAP
     disable = Placed(cell, kit.mos(mos_name(*DISABLE)), well_x0 + WELL, row_y)
     row_x = disable.activ[2] + GROUP_GAP
-    pull_up = kit.mos(mos_name(*PULL_UP))
+    pull_up = kit.mos(mos_name(*pull_up_row(up_width, up_fingers)))
     lower = Placed(cell, pull_up, row_x, row_y)
     upper_y = lower.activ[3] + CHANNEL
     upper = Placed(cell, pull_up, row_x, upper_y, mirror=True)
@@ -154,8 +169,9 @@ def draw(kit):
     # and the mirror's drain bar.
     bus = (row_x, 0.0, row_x + STRAP, upper_bar[1])
     rect(cell, METAL3, *bus)
-    rect(cell, METAL2, disable.strips[1][0] - 0.1, lower_bar[0], lower.strips[-2][2] + 0.2, lower_bar[1])
-    rect(cell, METAL2, bus[0], upper_bar[0], upper.strips[-2][2] + 0.2, upper_bar[1])
+    last_drain = lower.strips[-1] if len(lower.strips) % 2 == 0 else lower.strips[-2]
+    rect(cell, METAL2, disable.strips[1][0] - 0.1, lower_bar[0], last_drain[2] + 0.2, lower_bar[1])
+    rect(cell, METAL2, bus[0], upper_bar[0], last_drain[2] + 0.2, upper_bar[1])
     rect(cell, METAL2, mirror.strips[0][0] - 0.1, mirror_bar[0], bus[2], mirror_bar[1])
     for y0, y1 in (lower_bar, upper_bar, mirror_bar):
         cuts(cell, (bus[0], y0, bus[2], y1), METAL2, METAL3)

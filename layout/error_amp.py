@@ -8,28 +8,37 @@ from geometry import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, MET
 CELL = "ldo_error_amp"
 
 
-MOS = [("p", 6, 2, 1), ("p", 2, 2, 1), ("p", 1, 3, 1), ("p", 1, 0.5, 1), ("p", 2, 0.5, 1), ("p", 100, 4, 10),
-       ("p", 20, 0.5, 2), ("p", 10, 0.5, 1), ("p", 24, 1, 4), ("p", 6, 1, 1),
-       ("n", 48, 6, 6), ("n", 8, 6, 2), ("n", 0.6, 3, 1), ("n", 1, 0.5, 1), ("n", 2, 0.5, 1), ("n", 40, 0.5, 4),
-       ("n", 10, 0.5, 1)]
+MOS = [("p", 6, 2, 1), ("p", 2, 2, 1), ("p", 12, 2, 2), ("p", 1, 3, 1), ("p", 1, 0.5, 1), ("p", 2, 0.5, 1),
+       ("p", 100, 4, 10), ("p", 20, 0.5, 2), ("p", 10, 0.5, 1), ("p", 24, 1, 4), ("p", 6, 1, 1),
+       ("n", 48, 6, 6), ("n", 8, 6, 2), ("n", 4, 2, 1), ("n", 0.6, 3, 1), ("n", 1, 0.5, 1), ("n", 2, 0.5, 1),
+       ("n", 40, 0.5, 4), ("n", 10, 0.5, 1)]
 
 
 def cap_name(side):
     return f"cmim_w{side:g}_l{side:g}"
 
 
-CAPS = {"XCC": 16.3, "XCN1": 10, "XCRC": 26, "XCSS": 52}    # square plates, side in um
-RESISTOR = "rhigh_w1_l20.3_b13"
+CAPS = {"XCRC": 26, "XCSS": 22.8}  # square plates, side in um
+CC_SIDE = 16.3
+CN1_SIDE = 10
+RESISTOR = "rhigh_w0.5_l20.3_b29"
 
-ENTRIES = {mos_name(*m): mos_entry(*m) for m in MOS}
-ENTRIES.update({cap_name(s): ["cmim", {"w": f"{s:g}u", "l": f"{s:g}u"}] for s in CAPS.values()})
-# Fourteen stripes of 20.3 um at the kit's default spacing give the model's 300 um of
-# effective length; a 0.4 um spacing leaves pSD and EXTBlock notches at the lower bends.
-ENTRIES[RESISTOR] = ["rhigh", {"w": "1u", "l": "20.3u", "b": "13"}]
+
+def entries(cc_side=CC_SIDE, cn1_side=CN1_SIDE):
+    found = {mos_name(*m): mos_entry(*m) for m in MOS}
+    sides = list(CAPS.values()) + [cc_side, cn1_side]
+    found.update({cap_name(s): ["cmim", {"w": f"{s:g}u", "l": f"{s:g}u"}] for s in sides})
+    # Thirty stripes of 20.3 um at the kit's default spacing fill the corner beside XCRC; a
+    # wider spacing leaves pSD and EXTBlock notches at the lower bends.
+    found[RESISTOR] = ["rhigh", {"w": "0.5u", "l": "20.3u", "b": "29"}]
+    return found
+
+
+ENTRIES = entries()
 
 # FLOORPLAN
 # Soft-start capacitors on the left, the amplifier core in the middle, Cc and C_N1 on the right.
-WIDTH = 122.0
+# The block's width follows Cc, whose right rim keeps 0.9 um from the edge.
 HEIGHT = 82.0
 RAIL = 2.0
 CORE = 57.0                # x of the core's reference line, the mirror's left Activ edge
@@ -61,7 +70,7 @@ T_RDYA = 7.7
 T_VREFR = 8.45
 T_VREF = 9.33
 T_VIN = (11.5, 24.5)
-T_VBP = 12.6
+T_VBPL = 12.6
 T_VBPC = 13.91
 T_VBNC = 18.13
 T_SA_PAIR = 24.0
@@ -69,6 +78,8 @@ T_SB_PAIR = 26.8
 T_FB = 28.2
 T_TAIL = 30.53
 T_ENA = 33.0
+T_VBN = 34.4
+T_LEG = 36.11
 T_SA = 34.6
 T_A = 37.0
 T_PA = 38.2
@@ -383,6 +394,26 @@ def draw_logic(cell, kit):
 
     trunk(cell, X(T_VREFS), 34.0, sum(VREFS_BAR) / 2)
     drop(cell, X(T_VREFS), sum(VREFS_BAR) / 2, METAL2, METAL3)
+    # The switch's right strip is vrefs too, on the VREF track below the vrefs bar.
+    trunk(cell, X(T_VREF), 34.0, sum(VREFS_BAR) / 2)
+    drop(cell, X(T_VREF), sum(VREFS_BAR) / 2, METAL2, METAL3)
+
+    # BIAS LEG, NMOS
+    # XMLN stands on XMLS with its source strip over XMLS's drain; both gates leave upwards.
+    leg_switch = Placed(cell, kit.mos("nmos_w2_l0.5_ng1"), X(32.7), LOGIC_N)          # XMLS
+    unit_x = leg_switch.strips[1][0] - 0.07
+    unit = Placed(cell, kit.mos("nmos_w4_l2_ng1"), unit_x, LOGIC_N + 3.0)             # XMLN
+    extend(cell, leg_switch, 0, ring_top - 0.2, LOGIC_N)
+    extend(cell, leg_switch, 1, leg_switch.activ[3] - 0.1, unit.activ[1] + 0.1)
+    pad = gate_pad(cell, leg_switch, 0, 0, "top", inset=0.06)
+    centre = (pad[1] + pad[3]) / 2
+    gate_x = snap((pad[0] + pad[2]) / 2)
+    drop(cell, gate_x, centre, METAL1, METAL2)
+    rect(cell, METAL2, X(T_ENA) - 0.2, pad[1], gate_x + 0.2, pad[3])
+    drop(cell, X(T_ENA), centre, METAL2, METAL3)
+    pad = gate_pad(cell, unit, 0, 0, "top", inset=0.15)
+    lift(cell, X(T_VBN), (pad[1] + pad[3]) / 2, METAL1, METAL3)
+    strip_lift(cell, unit, 1, unit.activ[1] + 1.0, METAL3)
 
     # WELL TONGUE
     rect(cell, NWELL, X(1.68), 36.15, X(8.1), VIN_WELL_BOTTOM + 0.5)
@@ -481,7 +512,7 @@ def draw_pmos(cell, kit):
         extend(cell, device, index, device.activ[3] - 0.1, top_tie)
     vbp = (unit_vbne.gates[0][0], BIAS - 0.58, unit_tail.gates[0][2], BIAS - 0.18)
     poly_contact(cell, vbp)
-    lift(cell, X(T_VBP), (vbp[1] + vbp[3]) / 2, METAL1, METAL3)
+    lift(cell, X(T_VBPL), (vbp[1] + vbp[3]) / 2, METAL1, METAL3)
 
     bar_via(cell, unit_vbne, 0, 76.2, 76.8)
     rect(cell, METAL2, X(T_VBNE) - 0.2, 76.2, X(0.95), 76.8)
@@ -499,6 +530,26 @@ def draw_pmos(cell, kit):
     drop(cell, X(32.19), centre, METAL1, METAL2)
     rect(cell, METAL2, X(31.99), pad[1] - 0.02, X(T_ENA) + 0.2, pad[3] + 0.02)
     drop(cell, X(T_ENA), centre, METAL2, METAL3)
+
+    # BIAS LEG, PMOS
+    # XMLD has its own gate bar, joined to the VBPL bar on Metal2, and XMLH's drain reaches it in Metal1.
+    diode = Placed(cell, kit.mos("pmos_w12_l2_ng2"), X(34.2), BIAS)              # XMLD
+    leg_hold = Placed(cell, kit.mos("pmos_w1_l0.5_ng1"), X(40.0), BIAS)         # XMLH
+    for device, index in ((diode, 0), (diode, 2), (leg_hold, 1)):
+        extend(cell, device, index, device.activ[3] - 0.1, top_tie)
+    leg_bar = (diode.gates[0][0], BIAS - 0.58, diode.gates[1][2], BIAS - 0.18)
+    poly_contact(cell, leg_bar)
+    extend(cell, diode, 1, leg_bar[3] - 0.02, BIAS + 0.1)
+    bar_y = (leg_bar[1] + leg_bar[3]) / 2
+    extend(cell, leg_hold, 0, leg_bar[1] + 0.02, BIAS + 0.1)
+    rect(cell, METAL1, leg_bar[2] - 0.1, leg_bar[1] + 0.02, leg_hold.strips[0][2], leg_bar[3] - 0.02)
+    lift(cell, X(T_LEG), bar_y, METAL1, METAL3)
+    drop(cell, X(30.0), bar_y, METAL1, METAL2)
+    rect(cell, METAL2, X(30.0) - 0.2, bar_y - 0.2, X(T_LEG) + 0.2, bar_y + 0.2)
+    pad = gate_pad(cell, leg_hold, 0, 0, "top", inset=0.06)
+    gate_x = snap((pad[0] + pad[2]) / 2)
+    drop(cell, gate_x, (pad[1] + pad[3]) / 2, METAL1, METAL2)
+    rect(cell, METAL2, X(T_ENA) - 0.2, pad[1], gate_x + 0.2, pad[3])
 
     # VIN
     for rel in T_VIN:
@@ -536,9 +587,10 @@ def terminals(cell):
 
 def draw_soft_start(cell, kit):
     X = x_of
-    place(cell, kit[cap_name(CAPS["XCSS"])], 1.6, 1.2)
+    side = CAPS["XCSS"]
+    place(cell, kit[cap_name(side)], 1.6, 1.2)
     place(cell, kit[cap_name(CAPS["XCRC"])], 1.6, 55.0)
-    rect(cell, METAL5, 1.0, 53.8, 28.2, 54.4)
+    rect(cell, METAL5, 1.0, side + 1.8, 2.0, 54.4)
     rect(cell, METAL5, 1.0, 0.2, 54.2, 1.2)
     cuts(cell, (1.2, 0.2, 54.0, 1.0), METAL4, METAL5)
 
@@ -558,39 +610,64 @@ def draw_soft_start(cell, kit):
         rect(cell, METAL1, box[0], box[1] - 0.2, box[2], box[3])
         lift(cell, snap((box[0] + box[2]) / 2), snap(box[3] - 0.2), METAL1, METAL4)
     vrefr_x, vrefr_y = snap((ends[0][0] + ends[0][2]) / 2), snap(ends[0][3] - 0.2)
-    vrefs_x, vrefs_y = snap((ends[1][0] + ends[1][2]) / 2), snap(ends[1][3] - 0.2)
+    vref_x, vref_y = snap((ends[1][0] + ends[1][2]) / 2), snap(ends[1][3] - 0.2)
 
     # VREFR
     rect(cell, METAL4, vrefr_x - 0.2, VREFR_LINE[0], vrefr_x + 0.2, vrefr_y + 0.2)
     rect(cell, METAL4, vrefr_x - 0.2, VREFR_LINE[0], X(T_VREFR) + 0.2, VREFR_LINE[1])
     drop(cell, X(T_VREFR), sum(VREFR_LINE) / 2, METAL3, METAL4)
 
+    # VREF
+    # The resistor's right end takes VREF on a Metal4 line to the VREF trunk, so the resistor
+    # sits at VREF while the switch is open.
+    rect(cell, METAL4, vref_x - 0.2, 54.6, vref_x + 0.2, vref_y + 0.2)
+    rect(cell, METAL4, vref_x - 0.2, 54.6, X(T_VREF) + 0.2, 55.2)
+    drop(cell, X(T_VREF), 54.9, METAL3, METAL4)
+
     # VREFS
-    top_plate(cell, (51.0, 52.8, 52.64, 56.4), (51.2, 54.6, 52.44, 56.4), (51.82, 55.7))
-    rect(cell, METAL4, vrefs_x - 0.2, 54.6, VREFS_LEFT + 0.4, vrefs_y + 0.2)
-    drop(cell, 51.82, 54.9, METAL4, METAL5)
-    drop(cell, VREFS_LEFT, 54.9, METAL3, METAL4)
-    trunk(cell, VREFS_LEFT, sum(VREFS_BAR) / 2, 54.9)
+    # XCSS's top plate leaves at its upper right corner on a Metal4 line to the vrefs riser.
+    corner_x, corner_y = 1.6 + side, 1.2 + side
+    top_plate(cell, (corner_x - 2.6, corner_y - 0.4, corner_x - 0.96, corner_y + 3.2),
+              (corner_x - 2.4, corner_y + 1.4, corner_x - 1.16, corner_y + 3.2), (corner_x - 1.78, corner_y + 2.5))
+    plate_y = corner_y + 1.7
+    rect(cell, METAL4, corner_x - 2.4, plate_y - 0.3, VREFS_LEFT + 0.4, plate_y + 0.3)
+    drop(cell, corner_x - 1.78, plate_y, METAL4, METAL5)
+    drop(cell, VREFS_LEFT, plate_y, METAL3, METAL4)
+    trunk(cell, VREFS_LEFT, plate_y, sum(VREFS_BAR) / 2)
     drop(cell, VREFS_LEFT, sum(VREFS_BAR) / 2, METAL2, METAL3)
 
 
 # COMPENSATION
 # Cc on the sb bar's end beside the sinks, C_N1 at the height of the N1 trunk; the N1
 # port is taken off C_N1's far rim so that the plate itself carries N1 to the edge.
+# Cc's top plate leaves over its upper rim, so the VSENSE line rises with its side.
 N1_LINE = (39.55, 40.05)
-VSENSE_LINE = (20.75, 21.25)
+CC_BOTTOM = 3.2
 
 
-def draw_compensation(cell, kit):
+def block_width(cc_side):
+    return snap(CC_RIM + 1.5 + cc_side)
+
+
+def vsense_line(cc_side):
+    top = CC_BOTTOM + cc_side
+    return (snap(top + 1.25), snap(top + 1.75))
+
+
+def draw_compensation(cell, kit, cc_side, cn1_side):
     X = x_of
-    place(cell, kit[cap_name(CAPS["XCC"])], CC_RIM + 0.6, 3.2)
-    top_plate(cell, (112.0, 19.0, 113.64, 23.2), (112.2, 20.7, 113.44, 23.2), (112.82, 22.5))
-    rect(cell, METAL4, 112.4, VSENSE_LINE[0], 113.24, VSENSE_LINE[1])
-    rect(cell, METAL3, 112.4, VSENSE_LINE[0], WIDTH, VSENSE_LINE[1])
-    drop(cell, 112.82, sum(VSENSE_LINE) / 2, METAL3, METAL5)
+    width = block_width(cc_side)
+    place(cell, kit[cap_name(cc_side)], CC_RIM + 0.6, CC_BOTTOM)
+    top = CC_BOTTOM + cc_side
+    top_plate(cell, (112.0, top - 0.5, 113.64, top + 3.7), (112.2, top + 1.2, 113.44, top + 3.7),
+              (112.82, top + 3.0))
+    line = vsense_line(cc_side)
+    rect(cell, METAL4, 112.4, line[0], 113.24, line[1])
+    rect(cell, METAL3, 112.4, line[0], width, line[1])
+    drop(cell, 112.82, sum(line) / 2, METAL3, METAL5)
 
     # The top plate's strap and the far-rim drop follow the plate's side, so C_N1 can be re-sized.
-    side = CAPS["XCN1"]
+    side = cn1_side
     place(cell, kit[cap_name(side)], CC_RIM + 0.6, 35.6)
     y = sum(N1_LINE) / 2
     rim = CC_RIM + side + 1.2
@@ -598,7 +675,7 @@ def draw_compensation(cell, kit):
     drop(cell, X(T_N1), y, METAL3, METAL4)
     drop(cell, CC_RIM + 0.3, y, METAL4, METAL5)
     rect(cell, METAL4, rim - 0.55, N1_LINE[0], rim - 0.05, N1_LINE[1])
-    rect(cell, METAL3, rim - 0.55, N1_LINE[0], WIDTH, N1_LINE[1])
+    rect(cell, METAL3, rim - 0.55, N1_LINE[0], width, N1_LINE[1])
     drop(cell, rim - 0.3, y, METAL3, METAL5)
 
     island = 36.8 + side
@@ -610,34 +687,37 @@ def draw_compensation(cell, kit):
 
 # TOP CELL
 
-def draw(kit):
+def draw(kit, name=CELL, cc_side=CC_SIDE, cn1_side=CN1_SIDE):
     X = x_of
-    cell = gdstk.Cell(CELL)
-    rect(cell, METAL4, 0, 0, WIDTH, RAIL)
-    rect(cell, METAL4, 0, HEIGHT - RAIL, WIDTH, HEIGHT)
+    width = block_width(cc_side)
+    cell = gdstk.Cell(name)
+    rect(cell, METAL4, 0, 0, width, RAIL)
+    rect(cell, METAL4, 0, HEIGHT - RAIL, width, HEIGHT)
     rect(cell, THICKGATEOX, RING[0] - 0.4, RING[1] - 0.4, X(46.6), HEIGHT - 0.4)
     draw_nmos(cell, kit)
     draw_pair(cell, kit)
     draw_logic(cell, kit)
     draw_pmos(cell, kit)
     draw_soft_start(cell, kit)
-    draw_compensation(cell, kit)
+    draw_compensation(cell, kit, cc_side, cn1_side)
 
     # LONG TRUNKS
     trunks = [(T_VBNE, 10.95, 76.5), (T_ENB, 34.88, HEIGHT - 0.2), (T_RDY, 35.9, 74.5),
               (T_RDYA, 35.9, sum(RDYA_LINE) / 2), (T_VREFR, 34.0, sum(VREFR_LINE) / 2),
-              (T_VREF, 34.0, HEIGHT - 0.2), (T_VBP, 73.12, HEIGHT - 0.2), (T_VBPC, 28.6, sum(VBPC_LINE) / 2),
+              (T_VREF, 54.9, HEIGHT - 0.2), (T_VBPL, 73.12, HEIGHT - 0.2), (T_VBPC, 28.6, sum(VBPC_LINE) / 2),
               (T_VBNC, sum(VBNC_LINE) / 2, 76.5), (T_TAIL, sum(PAIR_BARS[PAIR_LOW]["T"]) / 2, 76.5),
-              (T_ENA, 54.18, HEIGHT - 0.2), (T_A, sum(DRAIN_N) / 2, MIRROR - 0.38), (T_N1, sum(DRAIN_N) / 2, 53.3)]
+              (T_ENA, 35.88, HEIGHT - 0.2), (T_VBN, 40.88, HEIGHT - 0.2),
+              (T_LEG, 37.5, 73.12), (T_A, sum(DRAIN_N) / 2, MIRROR - 0.38), (T_N1, sum(DRAIN_N) / 2, 53.3)]
     for x, y0, y1 in trunks:
         trunk(cell, X(x), y0, y1)
 
     # PORTS
-    pin(cell, "VSS", METAL4, (0, 0, WIDTH, RAIL))
-    pin(cell, "VIN", METAL4, (0, HEIGHT - RAIL, WIDTH, HEIGHT))
-    for name, x in (("VBP", T_VBP), ("ENA", T_ENA), ("ENB", T_ENB), ("VREF", T_VREF)):
+    pin(cell, "VSS", METAL4, (0, 0, width, RAIL))
+    pin(cell, "VIN", METAL4, (0, HEIGHT - RAIL, width, HEIGHT))
+    for name, x in (("VBPL", T_VBPL), ("VBN", T_VBN), ("ENA", T_ENA), ("ENB", T_ENB), ("VREF", T_VREF)):
         pin(cell, name, METAL3, (X(x) - 0.2, HEIGHT - 0.8, X(x) + 0.2, HEIGHT))
     pin(cell, "FB", METAL3, (X(T_FB) - 0.2, 0, X(T_FB) + 0.2, 0.8))
-    pin(cell, "VSENSE", METAL3, (WIDTH - 0.8, VSENSE_LINE[0], WIDTH, VSENSE_LINE[1]))
-    pin(cell, "N1", METAL3, (WIDTH - 0.8, N1_LINE[0], WIDTH, N1_LINE[1]))
+    line = vsense_line(cc_side)
+    pin(cell, "VSENSE", METAL3, (width - 0.8, line[0], width, line[1]))
+    pin(cell, "N1", METAL3, (width - 0.8, N1_LINE[0], width, N1_LINE[1]))
     return cell

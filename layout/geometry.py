@@ -79,6 +79,17 @@ def cut_array(cell, layer, box, size, space, margin_x, margin_y):
             rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+def merged_spans(spans):
+    """Overlapping or touching [y0, y1] spans joined, in order."""
+    merged = []
+    for y0, y1 in sorted(spans):
+        if merged and y0 <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], y1)
+        else:
+            merged.append([y0, y1])
+    return merged
+
+
 # VIAS
 def via_stack(cell, box, lower, upper):
     """Via cuts filling box between two metals, with both metals drawn over box.

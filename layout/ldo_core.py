@@ -9,7 +9,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from geometry import (BUILD, METAL1, METAL2, METAL3, METAL4, METAL5, Kit, moved, pin, place,  # noqa: E402
-                      ports, rect, via_stack, write)
+                      merged_spans, ports, rect, via_stack, write)
 
 BLOCKS = {"ldo_pass": "pass_array", "ldo_error_amp": "error_amp", "ldo_buffer": "buffer",
           "ldo_bias": "bias"}
@@ -18,10 +18,10 @@ WIRE = 0.4                 # signal wires between the blocks
 STRAP = 3.0                # Metal5 supply straps in the channel
 
 
-def collect(modules):
+def collect(entry_sets):
     entries = {}
-    for module in modules:
-        for name, entry in module.ENTRIES.items():
+    for found in entry_sets:
+        for name, entry in found.items():
             if name in entries and entries[name] != entry:
                 raise SystemExit(f"ldo_core: PCell {name} is asked for with two sets of parameters")
             entries[name] = entry
@@ -95,42 +95,47 @@ def assemble(cells):
     rect(core, METAL3, amplifier_n1[0], y - WIRE / 2, buffer_n1[2], y + WIRE / 2)
 
     # BIAS AND ENABLE LINES
-    # Each leaves the bias downwards on Metal3, crosses to its own Metal2 track in the
-    # channel on Metal4, and climbs to a band over the amplifier. Tracks further left
-    # turn lower in the band, so no two Metal2 runs cross.
-    # The branches run left in the gap over the buffer, the EN line right at about the same height.
+    # ENB, ENA and VBN leave the bias downwards on Metal3, cross to their own Metal2 track in
+    # the channel on Metal4, and climb to a band over the amplifier. VBPL runs from the
+    # amplifier down its own track to the buffer. Tracks further left turn lower in the band,
+    # so no two Metal2 runs cross. VBN and the lines for the second channel also run right to
+    # the core's edge in the same gap, each at a height that no crossing line uses.
     gap = buffer.box[3]
-    tracks = {"ENB": (123.0, top - 7.0, gap + 3.24), "ENA": (124.0, top - 6.0, gap + 2.24),
-              "VBP": (125.0, top - 5.0, gap + 1.24)}
-    lowest = {"ENA": centre(buffer.port("ENA"))[1], "VBP": centre(buffer.port("VBP"))[1]}
+    tracks = {"ENB": (123.0, top - 7.0, gap + 3.3), "ENA": (124.0, top - 6.0, gap + 2.6),
+              "VBPL": (125.0, top - 5.0, None), "VBN": (126.0, top - 4.0, gap + 4.0)}
+    buffer_ports = {"ENA": "ENA", "VBPL": "VBP"}
     for name, (x, band, branch) in tracks.items():
-        # The bias ports sit at a 0.55 um pitch, so their stubs and vias keep the ports' width.
-        source = bias.port(name)
-        sx, narrow = centre(source)[0], source[2] - source[0]
-        vline(core, METAL3, sx, source[3], branch, width=narrow)
-        via(core, sx, branch, METAL3, METAL4, width=narrow)
-        hline(core, METAL4, sx, x, branch)
-        via(core, x, branch, METAL2, METAL4)
-        bottom = lowest.get(name, branch)
+        if branch is not None:
+            # The bias ports sit at a 0.55 um pitch, so their stubs and vias keep the ports' width.
+            source = bias.port(name)
+            sx, narrow = centre(source)[0], source[2] - source[0]
+            vline(core, METAL3, sx, source[3], branch, width=narrow)
+            via(core, sx, branch, METAL3, METAL4, width=narrow)
+            hline(core, METAL4, x, right if name == "VBN" else sx, branch)
+            via(core, x, branch, METAL2, METAL4)
+        bottom = branch
+        if name in buffer_ports:
+            port = buffer.port(buffer_ports[name])
+            bottom = centre(port)[1]
+            hline(core, METAL2, x, centre(port)[0], bottom)
+            via(core, centre(port)[0], bottom, METAL2, METAL3)
         vline(core, METAL2, x, bottom, band)
         target = amplifier.port(name)
         tx = centre(target)[0]
         hline(core, METAL2, x, tx, band)
         via(core, tx, band, METAL2, METAL3)
         vline(core, METAL3, tx, target[1], band)
-        if name in lowest:
-            port = buffer.port(name)
-            hline(core, METAL2, x, centre(port)[0], bottom)
-            via(core, centre(port)[0], bottom, METAL2, METAL3)
+    pin(core, "VBN", METAL4, (right - 1.0, gap + 4.0 - WIRE / 2, right, gap + 4.0 + WIRE / 2))
 
-    # ENABLE IN
-    source = bias.port("EN")
-    sx, narrow = centre(source)[0], source[2] - source[0]
-    en_y = buffer.box[3] + 1.2
-    vline(core, METAL3, sx, source[3], en_y, width=narrow)
-    via(core, sx, en_y, METAL3, METAL4, width=narrow)
-    hline(core, METAL4, sx, right, en_y)
-    pin(core, "EN", METAL4, (right - 1.0, en_y - WIRE / 2, right, en_y + WIRE / 2))
+    # ENABLES
+    for name, height in (("EN", 1.2), ("ENA2", 1.9), ("ENB2", 2.6), ("EN2", 3.3)):
+        source = bias.port(name)
+        sx, narrow = centre(source)[0], source[2] - source[0]
+        y = gap + height
+        vline(core, METAL3, sx, source[3], y, width=narrow)
+        via(core, sx, y, METAL3, METAL4, width=narrow)
+        hline(core, METAL4, sx, right, y)
+        pin(core, name, METAL4, (right - 1.0, y - WIRE / 2, right, y + WIRE / 2))
 
     # AMPLIFIER INPUTS
     vref = amplifier.port("VREF")
@@ -150,32 +155,48 @@ def assemble(cells):
     # array's substrate ring joins VSS through a stack on its left side.
     vss_strap = (127.0, 0.5, 127.0 + STRAP, top - 0.5)
     vin_strap = (131.0, 0.5, 131.0 + STRAP, top - 0.5)
-    rect(core, METAL5, *vss_strap)
-    rect(core, METAL5, *vin_strap)
-    for block, net, strap in ((amplifier, "VSS", vss_strap), (buffer, "VSS", vss_strap),
-                              (bias, "VSS", vss_strap), (amplifier, "VIN", vin_strap),
-                              (buffer, "VIN", vin_strap), (bias, "VIN", vin_strap),
-                              (pass_cell, "VIN", vin_strap)):
-        rail = block.port(net)
-        x0, x1 = min(rail[0], strap[0]), max(rail[2], strap[2])
-        rect(core, METAL4, x0, rail[1], x1, rail[3])
-        via_stack(core, (strap[0], rail[1], strap[2], rail[3]), METAL4, METAL5)
-    # The pass array's whole current would load its 2 um Metal4 stub past the kit's 2 mA/um,
-    # so a Metal5 bar in parallel carries VIN from the strap to the array's first bus.
-    pass_vin = pass_cell.port("VIN")
-    rect(core, METAL5, vin_strap[2], pass_vin[1], pass_vin[0] + 3.0, pass_vin[3])
-    via_stack(core, (pass_vin[0], pass_vin[1], pass_vin[0] + 3.0, pass_vin[3]), METAL4, METAL5)
-    ring_x = pass_cell.box[0] + 0.3
-    ring_y = pass_cell.box[1] + 15.0
-    via_stack(core, (ring_x - 0.3, ring_y - 1.0, ring_x + 0.3, ring_y + 1.0), METAL1, METAL4)
-    rect(core, METAL4, vss_strap[0], ring_y - 1.0, ring_x + 0.3, ring_y + 1.0)
-    via_stack(core, (vss_strap[0], ring_y - 1.0, vss_strap[2], ring_y + 1.0), METAL4, METAL5)
-
-    # PORTS
-    pin(core, "VSS", METAL5, (vss_strap[0], vss_strap[3] - 3.0, vss_strap[2], vss_strap[3]))
-    pin(core, "VIN", METAL5, (vin_strap[0], vin_strap[3] - 3.0, vin_strap[2], vin_strap[3]))
+    strap_supplies(core, vss_strap, vin_strap,
+                   ((amplifier, "VSS"), (buffer, "VSS"), (bias, "VSS"), (amplifier, "VIN"), (buffer, "VIN"),
+                    (bias, "VIN"), (pass_cell, "VIN")), pass_cell)
     pin(core, "VOUT", METAL4, pass_cell.port("VOUT"))
     return core
+
+
+def strap_supplies(cell, vss_strap, vin_strap, rails, pass_block):
+    """The two Metal5 straps, each block's Metal4 rail run onto its strap, the pass array's VIN
+    bar and substrate tie, and the VIN and VSS pins at the straps' tops.
+
+    rails: (block, net) pairs, net "VSS" or "VIN".
+    """
+    rect(cell, METAL5, *vss_strap)
+    rect(cell, METAL5, *vin_strap)
+    straps = {"VSS": vss_strap, "VIN": vin_strap}
+    landings = {}
+    for block, net in rails:
+        rail, strap = block.port(net), straps[net]
+        x0, x1 = min(rail[0], strap[0]), max(rail[2], strap[2])
+        rect(cell, METAL4, x0, rail[1], x1, rail[3])
+        landings.setdefault(strap, []).append([rail[1], rail[3]])
+
+    # Rails that meet on a strap share one Via4 array, so that two arrays never crowd each other.
+    for strap, spans in landings.items():
+        for y0, y1 in merged_spans(spans):
+            via_stack(cell, (strap[0], y0, strap[2], y1), METAL4, METAL5)
+
+    # The pass array's whole current would load its 2 um Metal4 stub past the kit's 2 mA/um,
+    # so a Metal5 bar in parallel carries VIN from the strap to the array's first bus.
+    pass_vin = pass_block.port("VIN")
+    rect(cell, METAL5, vin_strap[2], pass_vin[1], pass_vin[0] + 3.0, pass_vin[3])
+    via_stack(cell, (pass_vin[0], pass_vin[1], pass_vin[0] + 3.0, pass_vin[3]), METAL4, METAL5)
+    ring_x = pass_block.box[0] + 0.3
+    ring_y = pass_block.box[1] + 15.0
+    via_stack(cell, (ring_x - 0.3, ring_y - 1.0, ring_x + 0.3, ring_y + 1.0), METAL1, METAL4)
+    rect(cell, METAL4, vss_strap[0], ring_y - 1.0, ring_x + 0.3, ring_y + 1.0)
+    via_stack(cell, (vss_strap[0], ring_y - 1.0, vss_strap[2], ring_y + 1.0), METAL4, METAL5)
+
+    # PORTS
+    pin(cell, "VSS", METAL5, (vss_strap[0], vss_strap[3] - 3.0, vss_strap[2], vss_strap[3]))
+    pin(cell, "VIN", METAL5, (vin_strap[0], vin_strap[3] - 3.0, vin_strap[2], vin_strap[3]))
 
 
 def main():
@@ -188,7 +209,7 @@ def main():
         raise SystemExit(f"ldo_core: no block {sorted(unknown)}")
     modules = [importlib.import_module(BLOCKS[name]) for name in names]
     stem = "pcells" if not arguments.blocks else "pcells_" + "_".join(names)
-    kit = Kit(collect(modules), stem=stem)
+    kit = Kit(collect(module.ENTRIES for module in modules), stem=stem)
     cells = {}
     for module in modules:
         cell = module.draw(kit)

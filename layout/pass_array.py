@@ -3,14 +3,15 @@ import math
 
 import gdstk
 
-from geometry import (METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, cuts, guard_ring, mos_entry,
-                      mos_name, ntap, pin, place, poly_contact, rect, strip_via, via_stack)
+from geometry import (GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, cuts, guard_ring,
+                      mos_entry, mos_name, ntap, pin, place, poly_contact, rect, strip_via, via_stack)
 
 UNIT = 10                  # finger width, um
 LENGTH = 0.45
 GROUP_GAP = 0.6            # Activ space between finger groups
 CHANNEL = 0.7              # Activ space between the rows, holding the shared gate poly
-ROW = [("dummy", 2), ("pass", 24), ("sense", 1), ("pass", 26), ("dummy", 2)]
+FINGERS = 100              # pass fingers of XMP
+SENSE = 10                 # sense finger width, um
 
 # Metal2 bars across a row, from its outer edge (y = 0) to the gate channel (y = 10)
 BARS = [("VIN", 0.6, 2.0), ("VOUT", 2.6, 4.0), ("VIN", 6.0, 7.4), ("VOUT", 8.0, 9.4)]
@@ -26,7 +27,25 @@ def device_name(count):
     return mos_name("p", UNIT * count, LENGTH, count)
 
 
-ENTRIES = {device_name(n): mos_entry("p", UNIT * n, LENGTH, n) for n in sorted({n for _, n in ROW})}
+def row_plan(fingers):
+    """Groups of one row, left to right: half the pass fingers, split one short of the
+    middle on the left so that the sense finger sits just left of the row's centre."""
+    half = fingers // 2
+    left = half // 2 - 1
+    return [("dummy", 2), ("pass", left), ("sense", 1), ("pass", half - left), ("dummy", 2)]
+
+
+def group_device(kind, count, sense):
+    if kind == "sense":
+        return mos_name("p", sense, LENGTH, 1), mos_entry("p", sense, LENGTH, 1)
+    return device_name(count), mos_entry("p", UNIT * count, LENGTH, count)
+
+
+def entries(fingers=FINGERS, sense=SENSE):
+    return dict(group_device(kind, count, sense) for kind, count in row_plan(fingers))
+
+
+ENTRIES = entries()
 
 
 def strip_net(kind, index):
@@ -36,13 +55,13 @@ def strip_net(kind, index):
     return "VOUT" if kind == "pass" else "ISNS"
 
 
-def draw_row(kit):
+def draw_row(kit, name, fingers, sense):
     """One row, gate poly ends up at y = 10.18, strips wired to the Metal2 bars."""
-    row = gdstk.Cell("ldo_pass_row")
+    row = gdstk.Cell(f"{name}_row")
     groups = []
     x = 0.0
-    for kind, count in ROW:
-        device = kit.mos(device_name(count))
+    for kind, count in row_plan(fingers):
+        device = kit.mos(group_device(kind, count, sense)[0])
         shift = x - device.activ[0]
         place(row, device.cell, shift, 0)
         strips = [(s[0] + shift, s[1], s[2] + shift, s[3]) for s in device.strips]
@@ -51,9 +70,16 @@ def draw_row(kit):
         x += device.activ[2] - device.activ[0] + GROUP_GAP
     width = x - GROUP_GAP
 
+    # A sense finger narrower than the unit stands on the row's outer edge, under its
+    # pad as before, and its gate runs on over the field to the channel's poly bar.
+    for group in groups:
+        if group["kind"] == "sense" and sense < UNIT:
+            gate = group["gates"][0]
+            rect(row, GATPOLY, gate[0], gate[3] - 0.1, gate[2], UNIT + 0.3)
+
     # STRIP VIAS
-    # A strip takes vias to every bar of its net; a sense drain takes a pad between
-    # the bars instead, carried up to Metal3.
+    # A strip takes vias to every bar of its net that it reaches; a sense drain takes a
+    # pad between the bars instead, carried up to Metal3.
     for group in groups:
         for index, strip in enumerate(group["strips"]):
             net = strip_net(group["kind"], index)
@@ -64,7 +90,7 @@ def draw_row(kit):
                 via_stack(row, (centre - 0.4, y0, centre + 0.4, y1), METAL2, METAL3)
                 continue
             for bar_net, y0, y1 in BARS:
-                if bar_net == net:
+                if bar_net == net and y1 <= strip[3]:
                     strip_via(row, strip, y0 + 0.1, y1 - 0.1)
 
     # METAL2 BARS
@@ -74,9 +100,9 @@ def draw_row(kit):
     return row, groups, width
 
 
-def draw(kit):
-    row, groups, width = draw_row(kit)
-    cell = gdstk.Cell("ldo_pass")
+def draw(kit, name="ldo_pass", fingers=FINGERS, sense=SENSE):
+    row, groups, width = draw_row(kit, name, fingers, sense)
+    cell = gdstk.Cell(name)
     height = 2 * UNIT + CHANNEL
 
     # ROWS

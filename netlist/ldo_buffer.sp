@@ -1,9 +1,9 @@
 * Dynamically biased shunt-feedback buffer from N1 to the pass gate
-.subckt ldo_buffer VIN VSS VBP ENA N1 GATE
+.subckt ldo_buffer VIN VSS VBP ENA N1 GATE up_w=216u up_ng=36
 
 * STATIC PULL-UP
 * The sense fingers add I_load / 50 into GATE outside this block, so the pull-up grows with the load.
-XMU GATE VBP VIN VIN sg13_hv_pmos w=216u l=2u ng=36         ; 18 unit PMOS, 90 uA at tt
+XMU GATE VBP VIN VIN sg13_hv_pmos w={up_w} l=2u ng={up_ng}   ; 12 um units of 2 fingers, 18 units and 90 uA at tt by default
 
 * FOLLOWER
 * Own n-well tied to GATE, so no body effect and N1 sits one VSG below the gate.

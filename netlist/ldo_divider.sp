@@ -1,5 +1,11 @@
-* rppd feedback divider, 16-tap string, 2/3 at code 8
-.subckt ldo_divider VOUT T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VSS
+* rppd feedback divider, 16-tap string, 2/3 at code 8, with its feedforward capacitor
+.subckt ldo_divider VOUT FB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VSS
+
+* FEEDFORWARD CAPACITOR
+* The divider's 80 kOhm and the tap selector, with the capacitance at FB, lag the FB path near
+* 3 MHz, where the loop's phase at 0.5 mA fell below -180 deg with its gain still near 25 dB.
+* Cff from VOUT to FB cancels that pole and leads the FB path.
+XCFF VOUT FB cap_cmim w=13u l=13u ; 0.25 pF, zero near 5 MHz with the 120 kOhm above FB
 
 * The bottom resistor is two top units and eight segment units, so R_below(8) is
 * exactly twice R_above(8) whatever the sheet, end and contact terms of the kit do.

@@ -1,11 +1,19 @@
 * PMOS-input folded cascode with current-buffer compensation into SB
-.subckt ldo_error_amp VIN VSS VBP ENA ENB VREF FB VSENSE N1
+.subckt ldo_error_amp VIN VSS VBN VBPL ENA ENB VREF FB VSENSE N1 cc_side=16.3u cn1_side=10u
+
+* BIAS LEG
+* The channel's own copy of VBP, fed from the shared VBN and switched by ENA, so a
+* disabled channel draws nothing while the bias runs for the other one.
+XMLD VBPL VBPL VIN VIN sg13_hv_pmos w=12u l=2u ng=2         ; as the unit XMP1, so every ratio below is unchanged
+XMLN VBPL VBN leg VSS sg13_hv_nmos w=4u l=2u ng=1           ; as the unit XMN1, 5 uA
+XMLS leg ENA VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1          ; switch under the unit, where it has the full VIN of drive
+XMLH VBPL ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1         ; holds VBPL at VIN while ENA is low
 
 * LOCAL BIAS
-* Half-unit mirrors of VBP feed the sink diode and both cascode bias diodes.
-XMB1 vbne VBP VIN VIN sg13_hv_pmos w=6u l=2u ng=1           ; 2.5 uA, half of the unit PMOS
+* Half-unit mirrors of VBPL feed the sink diode and both cascode bias diodes.
+XMB1 vbne VBPL VIN VIN sg13_hv_pmos w=6u l=2u ng=1          ; 2.5 uA, half of the unit PMOS
 XMNB vbne vbne VSS VSS sg13_hv_nmos w=4u l=6u ng=1          ; sink replica, 0.625 uA/um like the sinks
-XMB2 vbnc VBP VIN VIN sg13_hv_pmos w=6u l=2u ng=1           ; 2.5 uA
+XMB2 vbnc VBPL VIN VIN sg13_hv_pmos w=6u l=2u ng=1          ; 2.5 uA
 XMNC vbnc vbnc VSS VSS sg13_hv_nmos w=0.6u l=3u ng=1        ; VGS near 1.1 V puts the sinks 0.35 V above VSS
 XMB3 vbpc vbne VSS VSS sg13_hv_nmos w=4u l=6u ng=1          ; 2.5 uA
 XMPC VIN vbpc vbpc VIN sg13_hv_pmos w=1u l=3u ng=1          ; VSG near 1.3 V keeps the top sources 0.45 V in saturation
@@ -14,7 +22,7 @@ XMPC VIN vbpc vbpc VIN sg13_hv_pmos w=1u l=3u ng=1          ; VSG near 1.3 V kee
 * A bias current charges 1 pF, so ready rises about 2 us after the bias flows.
 * Until then N1 is held at VIN (pass off), because the folding sinks come up
 * before the large mirror and would otherwise drag N1 and the gate down.
-XMRC rdy VBP VIN VIN sg13_hv_pmos w=2u l=2u ng=1            ; one sixth of the unit, about 0.8 uA
+XMRC rdy VBPL VIN VIN sg13_hv_pmos w=2u l=2u ng=1           ; one sixth of the unit, about 0.8 uA
 XCRC rdy VSS cap_cmim w=26u l=26u                             ; 1 pF
 XMRD rdy ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1          ; cleared while disabled
 XMI1P rdyb rdy VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1        ; minimum inverters, they drive only gates
@@ -32,14 +40,18 @@ XMHA a ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 * SOFT START
 * VREF reaches the pair through a 1.6 us RC that is held at 0 V until ready, so
 * the output follows a ramp instead of slewing at I_tail / Cc and overshooting.
-XMSW VREF rdya vrefr VSS sg13_hv_nmos w=2u l=0.5u ng=1      ; open until ready, so VREF is never loaded
-XRSS vrefr vrefs VSS rhigh w=1u l=20.3u b=13                  ; about 400 kOhm, in 14 stripes of 20.3 um
-XCSS vrefs VSS cap_cmim w=52u l=52u                           ; 4 pF
+* The switch sits at the capacitor's end, so the resistor and its stray capacitance
+* stay at VREF while the switch is open, and at ready VREF gives at most VREF / R,
+* under 1 uA. rhigh is 35% low at ff_hot, so 2.0 MOhm at tt keeps 1.33 MOhm there
+* (0.9 uA), and 0.78 pF holds the time constant at 1.6 us.
+XRSS VREF vrefr VSS rhigh w=0.5u l=20.3u b=29                 ; 2.0 MOhm, in 30 stripes of 20.3 um
+XMSW vrefr rdya vrefs VSS sg13_hv_nmos w=2u l=0.5u ng=1     ; open until ready, so the discharge never loads VREF
+XCSS vrefs VSS cap_cmim w=22.8u l=22.8u                       ; 0.78 pF
 XMDS vrefs rdyb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1       ; discharges the ramp until ready
 
 * INPUT PAIR
 * FB drives side A, so N1 rises with FB and the follower keeps the loop negative.
-XMT tail VBP VIN VIN sg13_hv_pmos w=6u l=2u ng=1            ; 2.5 uA tail, VDSAT 0.2 V leaves the pair room at VIN 2.5 V
+XMT tail VBPL VIN VIN sg13_hv_pmos w=6u l=2u ng=1           ; 2.5 uA tail, VDSAT 0.2 V leaves the pair room at VIN 2.5 V
 XM1 sa FB tail tail sg13_hv_pmos w=24u l=1u ng=4            ; weak inversion, gm/ID 19 (tt tables), gm1 about 24 uS; 96 um2 for offset
 XM2 sb vrefs tail tail sg13_hv_pmos w=24u l=1u ng=4
 
@@ -62,7 +74,7 @@ XMQB N1 vbpc pb VIN sg13_hv_pmos w=20u l=0.5u ng=2
 
 * COMPENSATION
 * Cc from VSENSE into the low-impedance source of cascode B; C_N1 to VIN lets the gate follow VIN at high frequency.
-XCC VSENSE sb cap_cmim w=16.3u l=16.3u                        ; Cc 0.4 pF, w_u = 2/3 gm1 / Cc near 6 MHz
-XCN1 VIN N1 cap_cmim w=10u l=10u                              ; 0.16 pF, balanced on the extracted core between ff_hot 0.5 mA and ss_cold 5 mA
+XCC VSENSE sb cap_cmim w={cc_side} l={cc_side}                ; Cc 0.4 pF at 16.3 um, w_u = 2/3 gm1 / Cc near 6 MHz
+XCN1 VIN N1 cap_cmim w={cn1_side} l={cn1_side}                ; 0.16 pF at 10 um, balanced on the extracted core between ff_hot 0.5 mA and ss_cold 5 mA
 
 .ends ldo_error_amp

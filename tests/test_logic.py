@@ -199,7 +199,7 @@ def test_model_output_follows_the_selected_tap(osdi, tmp_path, code, logic_high)
     sel = sel_of(code)
     lines = "\n".join(f"Vsel{bit} sel{bit} 0 {logic_high * (sel >> bit & 1)}" for bit in range(4))
     deck = (f"* model trim\n{lines}\nVin vin 0 2.8\nVref vref 0 1.2\nVen en 0 1.2\nRload vout 0 1.8k\n"
-            "Ndut vin 0 vout vref en sel0 sel1 sel2 sel3 dut\n.model dut armfast_ldo\n"
+            "Ndut vin 0 vout vref en sel0 sel1 sel2 sel3 0 vout2 dut\n.model dut armfast_ldo\n"
             '.control\nset num_threads=1\nop\necho "r_vout = $&v(vout)"\n.endc\n.end\n')
     (tmp_path / "deck.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text(f"osdi '{osdi}'\n")

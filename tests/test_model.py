@@ -1,12 +1,13 @@
 import math
+import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from armfast.model import (FitError, amplifier_poles, current_buffer_path, fit, gate_network, model_card,
-                           pass_current, pass_law, value_at, wire_capacitance)
+from armfast.model import (FitError, amplifier_poles, current_buffer_path, fb_capacitance, fit, fit_unity,
+                           gate_network, model_card, pass_current, pass_law, value_at, wire_capacitance)
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCIES = np.array([1e3, 1e4, 1e5, 1e6, 1e7, 1e8])
@@ -82,6 +83,30 @@ def test_gate_network_refuses_a_rising_capacitance():
         gate_network(1.4e-12, 2.5e-12, 3.0e-12, 1e6, 1e7)
 
 
+# DIVIDER
+
+def divider_ratio(f, r_top, r_bottom, c_fb, c_ff):
+    s = 2j * math.pi * f
+    return (1 / r_top + s * c_ff) / (1 / r_top + 1 / r_bottom + s * (c_fb + c_ff))
+
+
+@pytest.mark.parametrize("c_ff", [0.0, 0.25e-12, 1e-12])
+def test_fb_capacitance_is_recovered(c_ff):
+    ratio = divider_ratio(1e7, 120e3, 240e3, 0.08e-12, c_ff)
+    assert fb_capacitance(ratio, 120e3, 240e3, c_ff, 1e7) == pytest.approx(0.08e-12, rel=1e-9)
+
+
+def test_fb_capacitance_moves_with_a_wrong_capacitor():
+    ratio = divider_ratio(1e7, 120e3, 240e3, 0.08e-12, 0.25e-12)
+    assert fb_capacitance(ratio, 120e3, 240e3, 0.5e-12, 1e7) > 2 * 0.08e-12
+
+
+def test_fb_capacitance_refuses_a_lead_that_no_capacitance_at_fb_explains():
+    # the capacitor left out of a divider that has one leaves a negative C_fb
+    with pytest.raises(FitError):
+        fb_capacitance(divider_ratio(1e7, 120e3, 240e3, 0.02e-12, 0.25e-12), 120e3, 240e3, 0.0, 1e7)
+
+
 # CURRENT-BUFFER PATH
 
 def cc_path(f, c_c, g_sb, gm_c, c_sb):
@@ -139,7 +164,8 @@ def test_wire_capacitance_sums_the_wires_of_one_net():
 
 KNOWN = {"gm1": 20e-6, "mirror": 15e6, "common": 90e6, "r_out1": 50e6, "c_amp": 0.2e-12, "c_vin": 0.15e-12,
          "c_follower": 0.02e-12, "c_c": 0.4e-12, "g_sb": 0.5e-3, "gm_c": 0.45e-3, "c_sb": 0.1e-12,
-         "c_out": 100e-12, "beta": 2 / 3, "r_divider": 360e3, "divider_tau": 6e-9, "c_pair": 0.03e-12,
+         "c_out": 100e-12, "beta": 2 / 3, "r_divider": 360e3, "c_divider": 0.08e-12, "c_ff": 0.25e-12,
+         "c_pair": 0.03e-12,
          "exponent": 2.5, "v0": 0.5, "vsg_light": 0.7, "vdd": 2.8, "vout_level": 1.8}
 LOADS = {"l": {"i": 0.5e-3, "gain": 0.9, "g_ob": 1.4e-3, "gds": 30e-6, "c_fast": 1.4e-12, "c_slow": 1.6e-12,
                "tau": 100e-9, "c_gd": 0.17e-12, "n1": 1.43},
@@ -160,10 +186,11 @@ def synthetic_blocks():
     ac_a = {"frequency": FREQUENCIES,
             "i(VN1A)": k["gm1"] * gm_ratio(FREQUENCIES, k["mirror"], k["common"]),
             "i(VXL)": -s * k["c_follower"], "i(VXH)": -s * k["c_follower"], "i(VCO)": -s * k["c_out"],
-            "i(VFBA)": -s * k["c_pair"], "v(fbd)": k["beta"] / (1 + s * k["divider_tau"])}
+            "i(VFBA)": -s * k["c_pair"], "v(fbd)": divider_ratio(FREQUENCIES, k["r_divider"] / 3, 2 * k["r_divider"] / 3,
+                                              k["c_divider"], k["c_ff"])}
     ac_b = {"frequency": FREQUENCIES, "i(VN1A)": i_n1_cc, "v(xeaa.sb)": v_sb, "i(VSNA)": -i_cc}
     ac_c = {"frequency": FREQUENCIES, "i(VN1A)": -(1 / k["r_out1"] + s * k["c_amp"])}
-    ac_d = {"frequency": FREQUENCIES, "i(VN1A)": s * k["c_vin"]}
+    ac_d = {"frequency": FREQUENCIES, "i(VN1A)": s * k["c_vin"], "i(VFF)": -s * k["c_ff"]}
     dc = {"vdd": k["vdd"], "vout_level": k["vout_level"], "v(fbd)": k["beta"] * k["vout_level"],
           "i(vd)": -k["vout_level"] / k["r_divider"], "i_n1_max": 2.5e-6, "i_n1_min": -2.4e-6,
           "i_up_light": 98e-6, "i_up_heavy": 188e-6, "i_sense_heavy": 100e-6}
@@ -198,8 +225,8 @@ def test_fit_recovers_a_synthetic_regulator():
     assert p["c_out"] == pytest.approx(k["c_out"], rel=1e-6)
     assert p["r_top"] == pytest.approx(k["r_divider"] / 3)
     assert p["r_bottom"] == pytest.approx(2 * k["r_divider"] / 3)
-    r_thevenin = k["r_divider"] * 2 / 9
-    assert p["c_fb"] == pytest.approx(k["divider_tau"] / r_thevenin + k["c_pair"], rel=1e-3)
+    assert p["c_ff"] == pytest.approx(k["c_ff"], rel=1e-6)
+    assert p["c_fb"] == pytest.approx(k["c_divider"] + k["c_pair"], rel=1e-6)
     assert p["pass_exponent"] == pytest.approx(k["exponent"], rel=1e-6)
     assert p["pass_v0"] == pytest.approx(k["v0"], rel=1e-6)
     assert p["g_ob_light"] == pytest.approx(LOADS["l"]["g_ob"], rel=1e-3)
@@ -235,6 +262,56 @@ def test_model_card_lists_every_parameter():
     assert card == ".model fit armfast_ldo c_c=4e-13 gm1=2.35e-05\n"
 
 
+# SECOND OUTPUT
+
+WHOLE2 = {"vout": 1.2004, "vref": 1.2, "i_load": 0.2e-3, "i_vin": 0.29e-3, "i_min_load": 2.5e-6}
+
+
+def unity_blocks():
+    blocks, _, wires = synthetic_blocks()
+    for name in ("v(fbd)", "i(vd)"):
+        blocks["dc"].pop(name)
+    blocks["ac_a"].pop("v(fbd)")
+    blocks["ac_d"].pop("i(VFF)")
+    return blocks, dict(WHOLE2), wires
+
+
+def test_fit_unity_needs_no_divider_and_reads_the_settled_point_at_unity_feedback():
+    p = fit_unity(*unity_blocks())
+    assert not {"r_top", "r_bottom", "c_ff", "c_fb"} & set(p)
+    assert p["offset"] == pytest.approx(0.4e-3)
+    assert p["c_out"] == pytest.approx(KNOWN["c_out"] + KNOWN["c_pair"], rel=1e-6)
+    assert p["i_min_load"] == 2.5e-6
+    assert p["i_quiescent"] == pytest.approx(0.29e-3 - (0.2e-3 + 2.5e-6) * 1.02)
+
+
+def test_fit_unity_shares_the_channel_fit_with_fit():
+    first = fit(*synthetic_blocks())
+    second = fit_unity(*unity_blocks())
+    for key in set(first) & set(second) - {"offset", "i_quiescent", "c_out"}:
+        assert second[key] == pytest.approx(first[key], rel=1e-12), key
+
+
+def test_fit_unity_refuses_a_supply_current_below_the_load():
+    blocks, whole, wires = unity_blocks()
+    whole["i_vin"] = 0.1e-3
+    with pytest.raises(FitError):
+        fit_unity(blocks, whole, wires)
+
+
+def test_model_card_gives_the_second_channel_the_suffix():
+    card = model_card("fit", {"gm1": 2.35e-5}, {"gm1": 2.1e-5, "c_out": 5e-11})
+    assert card == ".model fit armfast_ldo c_out_2=5e-11 gm1=2.35e-05 gm1_2=2.1e-05\n"
+
+
+def test_card_of_both_fits_names_only_parameters_of_the_model():
+    declared = set(re.findall(r"parameter real (\w+)", (ROOT / "model/armfast_ldo.va").read_text()))
+    card = model_card("fit", fit(*synthetic_blocks()), fit_unity(*unity_blocks()))
+    names = {field.split("=")[0] for field in card.split()[3:]}
+    assert names <= declared
+    assert {name[:-2] for name in declared if name.endswith("_2")} - declared == {"i_min_load"}
+
+
 # EQUATIONS OF THE VERILOG-A MODEL
 
 CARD = {"gm1": 20e-6, "i_limit": 2.5e-6, "r_out1": 1e6, "v_n1_rest": 1.43, "c_n1": 0.06e-12, "c_n1_vin": 0.16e-12,
@@ -247,12 +324,16 @@ CARD = {"gm1": 20e-6, "i_limit": 2.5e-6, "r_out1": 1e6, "v_n1_rest": 1.43, "c_n1
         "c_gs_light": 1.2e-12, "c_gs_heavy": 1.4e-12, "c_gd": 0.2e-12, "c_gate_slow": 1.6e-12, "r_gate_slow": 62e3,
         "c_out": 100e-12, "i_quiescent": 145e-6, "i_off": 2e-9, "soft_start_tau": 1.6e-6}
 VOUT_IDEAL = (1.2 + CARD["offset"]) * 1.5
+SECOND = {key: value for key, value in CARD.items() if key not in ("r_top", "r_bottom", "c_fb")} | {
+    "offset": -0.5e-3, "c_c": 0.73e-12, "load_light": 0.2e-3, "load_heavy": 2e-3, "i_up_light": 33e-6,
+    "i_up_heavy": 108e-6, "sense_fraction": 0.042, "c_out": 50e-12, "i_quiescent": 75e-6, "i_off": 3e-9,
+    "i_min_load": 2.5e-6}
 
 
-def simulate(osdi, tmp_path, body, control, card=None):
+def simulate(osdi, tmp_path, body, control, card=None, second=None):
     parameters = {**CARD, **(card or {})}
     deck = tmp_path / "deck.sp"
-    deck.write_text("* model equations\n" + model_card("dut", parameters) + body
+    deck.write_text("* model equations\n" + model_card("dut", parameters, {**SECOND, **(second or {})}) + body
                     + f"\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
     (tmp_path / ".spiceinit").write_text(f"osdi '{osdi}'\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
@@ -266,32 +347,35 @@ def simulate(osdi, tmp_path, body, control, card=None):
     return values
 
 
-SUPPLIES = "Vin vin 0 {vin}\nVref vref 0 1.2\nVen en 0 {en}\nNdut vin 0 vout vref en 0 0 0 0 dut\n"
+SUPPLIES = ("Vin vin 0 {vin}\nVref vref 0 1.2\nVen en 0 {en}\nVen2 en2 0 {en2}\n"
+            "Ndut vin 0 vout vref en 0 0 0 0 en2 vout2 dut\n")
 
 
 def test_output_sits_at_the_reference_over_beta_and_draws_the_quiescent_current(osdi, tmp_path):
     vin = VOUT_IDEAL + 1.0
-    body = SUPPLIES.format(vin=vin, en=1.2) + "Iload vout 0 0.5m\n"
+    body = SUPPLIES.format(vin=vin, en=1.2, en2=0) + "Iload vout 0 0.5m\n"
     values = simulate(osdi, tmp_path, body, 'op\necho "r_vout = $&v(vout)"\necho "r_iin = $&i(Vin)"',
                       {"r_out1": 1e12, "vsd_rest": 1.0})
     assert values["r_vout"] == pytest.approx(VOUT_IDEAL, abs=1e-5)
     i_pass = 0.5e-3 + VOUT_IDEAL / 360e3
     pull_up = CARD["g_up"] * CARD["vsg_light"]
-    expected = CARD["i_quiescent"] + i_pass * (1 + CARD["sense_fraction"]) + pull_up
+    expected = CARD["i_quiescent"] + i_pass * (1 + CARD["sense_fraction"]) + pull_up + SECOND["i_off"]
     assert -values["r_iin"] == pytest.approx(expected, rel=2e-4)
 
 
 def test_disabled_regulator_holds_the_output_low_and_leaks_only(osdi, tmp_path):
-    body = SUPPLIES.format(vin=2.8, en=0.0) + "Rload vout 0 10k\n"
-    values = simulate(osdi, tmp_path, body, 'op\necho "r_vout = $&v(vout)"\necho "r_iin = $&i(Vin)"')
+    body = SUPPLIES.format(vin=2.8, en=0.0, en2=0.0) + "Rload vout 0 10k\n"
+    values = simulate(osdi, tmp_path, body, 'op\necho "r_vout = $&v(vout)"\necho "r_vout2 = $&v(vout2)"\n'
+                      'echo "r_iin = $&i(Vin)"')
     assert abs(values["r_vout"]) < 1e-3
-    assert -values["r_iin"] == pytest.approx(CARD["i_off"], rel=0.05)
+    assert abs(values["r_vout2"]) < 1e-3
+    assert -values["r_iin"] == pytest.approx(CARD["i_off"] + SECOND["i_off"], rel=0.05)
 
 
 def test_low_frequency_output_resistance_follows_the_loop_gain(osdi, tmp_path):
     # Gain and level held equal at both loads, so the gate follows N1 by follower_gain alone.
     vin = VOUT_IDEAL + 1.0
-    body = SUPPLIES.format(vin=vin, en=1.2) + "Iload vout 0 DC 0.5m AC 1\n"
+    body = SUPPLIES.format(vin=vin, en=1.2, en2=0) + "Iload vout 0 DC 0.5m AC 1\n"
     held = {"vsd_rest": 1.0, "follower_gain_heavy": CARD["follower_gain_light"],
             "gate_offset_heavy": CARD["gate_offset_light"], "lambda_heavy": CARD["lambda_light"]}
     values = simulate(osdi, tmp_path, body, 'ac lin 1 1 1\nlet z = mag(v(vout))\necho "r_z = $&z"', held)
@@ -306,7 +390,7 @@ def test_low_frequency_output_resistance_follows_the_loop_gain(osdi, tmp_path):
 
 def test_output_follows_the_soft_start_ramp(osdi, tmp_path):
     vin = 2.8
-    body = (SUPPLIES.format(vin=vin, en="PWL(0 0 1u 0 1.001u 1.2)") + "Rload vout 0 3.6k\n")
+    body = (SUPPLIES.format(vin=vin, en="PWL(0 0 1u 0 1.001u 1.2)", en2=0) + "Rload vout 0 3.6k\n")
     tau = CARD["soft_start_tau"]
     control = (f"tran 2n {1e-6 + 6 * tau}\n"
                f'meas tran r_at_tau find v(vout) at={1e-6 + tau}\n'
@@ -314,3 +398,26 @@ def test_output_follows_the_soft_start_ramp(osdi, tmp_path):
     values = simulate(osdi, tmp_path, body + ".options method=gear reltol=1e-4\n", control)
     assert values["r_final"] == pytest.approx(VOUT_IDEAL, rel=0.01)
     assert values["r_at_tau"] / values["r_final"] == pytest.approx(1 - math.exp(-1), abs=0.05)
+
+
+def test_second_output_sits_at_the_reference_at_unity_feedback(osdi, tmp_path):
+    body = SUPPLIES.format(vin=2.8, en=0.0, en2=1.2) + "Iload vout2 0 0.2m\n"
+    values = simulate(osdi, tmp_path, body, 'op\necho "r_vout2 = $&v(vout2)"\necho "r_iin = $&i(Vin)"',
+                      second={"r_out1": 1e12, "vsd_rest": 1.6})
+    assert values["r_vout2"] == pytest.approx(1.2 + SECOND["offset"], abs=1e-5)
+    i_pass = 0.2e-3 + SECOND["i_min_load"]
+    pull_up = SECOND["g_up"] * SECOND["vsg_light"]
+    expected = SECOND["i_quiescent"] + i_pass * (1 + SECOND["sense_fraction"]) + pull_up + CARD["i_off"]
+    assert -values["r_iin"] == pytest.approx(expected, rel=2e-4)
+
+
+def test_disabled_second_output_holds_vout2_low_and_leaves_the_first_alone(osdi, tmp_path):
+    control = 'op\necho "r_vout = $&v(vout)"\necho "r_vout2 = $&v(vout2)"'
+    loads = "Iload vout 0 0.5m\nRload2 vout2 0 6k\n"
+    alone = simulate(osdi, tmp_path, SUPPLIES.format(vin=2.8, en=1.2, en2=0) + loads, control,
+                     second={"r_out1": 1e12})
+    both = simulate(osdi, tmp_path, SUPPLIES.format(vin=2.8, en=1.2, en2=1.2) + loads, control,
+                    second={"r_out1": 1e12})
+    assert abs(alone["r_vout2"]) < 1e-3
+    assert both["r_vout2"] == pytest.approx(1.2 + SECOND["offset"], abs=1e-5)
+    assert alone["r_vout"] == pytest.approx(both["r_vout"], abs=1e-9)

@@ -77,3 +77,36 @@ def test_garbled_netlist_fails(text, message):
 def test_missing_top_fails():
     with pytest.raises(NetlistError, match="no subcircuit"):
         flatten(parse(SCHEMATIC), "ldo_core", KIT)
+
+
+# SUBCIRCUIT PARAMETERS
+
+PARAMETERISED = """
+.subckt cap_pair A B side=10u
+XC1 A B cap_cmim w={side} l={side}
+XC2 A B cap_cmim w=5u l={side}
+.ends
+.subckt top A B
+XP1 A B cap_pair
+XP2 A B cap_pair side=22u
+.ends
+"""
+
+
+def test_flatten_takes_defaults_and_instance_parameters():
+    devices = {d.path: d for d in flatten(parse(PARAMETERISED), "top", {"cap_cmim"})}
+    assert devices["xp1.xc1"].params == {"w": "10u", "l": "10u"}
+    assert devices["xp2.xc1"].params == {"w": "22u", "l": "22u"}
+    assert devices["xp2.xc2"].params == {"w": "5u", "l": "22u"}
+
+
+def test_flatten_refuses_an_unknown_parameter():
+    text = PARAMETERISED.replace("XP2 A B cap_pair side=22u", "XP2 A B cap_pair width=22u")
+    with pytest.raises(NetlistError, match="no parameter width"):
+        flatten(parse(text), "top", {"cap_cmim"})
+
+
+def test_flatten_refuses_a_value_naming_no_parameter():
+    text = PARAMETERISED.replace("w={side} l={side}", "w={size} l={side}")
+    with pytest.raises(NetlistError, match="no parameter size"):
+        flatten(parse(text), "top", {"cap_cmim"})

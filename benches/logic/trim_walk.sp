@@ -42,7 +42,7 @@ Vref vref_source 0 1.2
 Rref vref_source vref 10k
 Ven en 0 1.2
 Rload vout 0 1.8k
-Ndut vin 0 vout vref en sel0 sel1 sel2 sel3 regulator
+Ndut vin 0 vout vref en sel0 sel1 sel2 sel3 0 vout2 regulator
 .model regulator armfast_ldo
 
 .options method=gear reltol=1e-4

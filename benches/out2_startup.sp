@@ -1,0 +1,26 @@
+* out2_startup: EN2 rises and falls while VOUT carries 5 mA, VIN through 1 Ohm
+.param en0={vlogic} ten=1u
+.include ../netlist/ldo_dual.sp
+.include fixture.inc
+.include fixture2.inc
+.include select.inc
+Vin vin_src 0 {vdd}
+Rin vin_src vin 1
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 en2 vout2 ldo_dual
+Ibank bank_sup bank_in DC 5m
+Ibank2 bank_sup bank2_in DC {iload2}
+
+* EN2 DRIVE
+* The run starts from the operating point with EN2 low, rises at 1 us and falls at 25 us.
+Ven2 en2_src 0 PWL(0 0 1u 0 1.01u {vlogic} 25u {vlogic} 25.01u 0)
+Ren2 en2_src en2 1k
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vout2) v(vref_src) v(vref) i(Vin) i(Vbank2m)
+tran 5n 30u
+wrdata out2_startup.dat v(vout) v(vout2) v(vref_src) v(vref) i(Vin) i(Vbank2m)
+.endc
+.end

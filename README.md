@@ -23,7 +23,25 @@ EN┤const-gm ├─┤PMOS-in folded  ├───┤PMOS follower  ├──�
                   └─────────────┘                  └───────────┘          │
 ```
 
-ldo_core holds the bias, error amplifier, buffer and pass array, and it is drawn (doc/layout.md): a gdstk script places the kit's KLayout PCells and wires them, and the core is DRC and LVS clean. ldo_regulator adds the tapped divider, the tap selector with its select receivers (ldo_trim_mux) and the output capacitor, which stay schematic, and ties VSENSE to VOUT at the capacitor. The top level armfast_ldo adds the trim logic, whose gate netlist `make logic` builds from the RTL.
+A second output, VOUT2 at 1.2 V for 0.2 to 2 mA into 50 pF of on-chip cap_cmim, has its own enable EN2 and shares the bias and VREF. Its channel, ldo_channel2, is the same amplifier, buffer and pass array at its own sizes (subcircuit parameters, not copies), with VOUT2 fed straight back to the amplifier, so it has no divider and no trim. The bias runs while EN or EN2 is high. Each channel takes its bias through a leg that its own enable switches, so a disabled channel draws nothing from the shared bias, and each runs its own ready delay and a soft start that draws under 1 uA from VREF.
+
+```
+          ┌───────────────────────────── ldo_dual ─────────────────────────────┐
+ VIN ─────┤  ldo_regulator                                                     │
+ VREF ────┤  ┌─────────────────────────── ldo_core (drawn) ───┐                │
+ EN ──────┼──┤ ldo_bias: EN and EN2 receivers, const-gm,      │  divider,      ├── VOUT   1.8 V
+ EN2 ─────┼──┤ one switched leg a channel; channel 1          │  tap selector, │   0.5 to 5 mA
+ SEL0..3 ─┼──┤ (amplifier, buffer, pass array)                │  100 pF        │
+          │  └──────┬─────────────────────────────────────────┘                │
+          │         │ VBN, ENA2, ENB2                                          │
+          │  ┌──────┴───────── ldo_channel2 (drawn) ──────────┐                │
+          │  │ amplifier at unity feedback, buffer, pass      │  50 pF         ├── VOUT2  1.2 V
+          │  │ array of 24 fingers, 4 pF on VBN, 2.5 uA sink  │  (ldo_cout)    │   0.2 to 2 mA
+          │  └────────────────────────────────────────────────┘                │
+          └────────────────────────────────────────────────────────────────────┘
+```
+
+ldo_core holds the bias, error amplifier, buffer and pass array, and it is drawn (doc/layout.md): a gdstk script places the kit's KLayout PCells and wires them, and the core is DRC and LVS clean. ldo_regulator adds the tapped divider, the tap selector with its select receivers (ldo_trim_mux) and the output capacitor, which stay schematic, and ties VSENSE to VOUT at the capacitor. ldo_channel2 is drawn by the same block scripts, and ldo_dual joins the two with the 50 pF capacitor of VOUT2. The top level armfast_ldo adds the trim logic, whose gate netlist `make logic` builds from the RTL. ldo_dual takes ldo_core and ldo_channel2 as leaf cells, so a deck includes netlist/ldo_core.sp and netlist/ldo_channel2.sp (or their extracted netlists) before netlist/armfast_ldo.sp.
 
 | Pin | Level | Notes |
 |---|---|---|
@@ -36,59 +54,66 @@ ldo_core holds the bias, error amplifier, buffer and pass array, and it is drawn
 | RSTN | VDDL logic | low resets the code to 8 |
 | CLK | VDDL logic | 0.5 to 2 MHz, 1 MHz nominal; the code steps once a period |
 | TRIM0 to TRIM3 | VDDL logic | requested trim, two's complement from -8 to +7 codes, held static by the chip's register bank |
+| EN2 | 1.2 V logic | high enables the second output, received on VIN |
+| VOUT2 | 1.2 V | 0.2 to 2 mA, 50 pF on chip |
 
 ## Results
 
-Every figure below comes from the extracted layout of ldo_core (Magic's wiring capacitance, no wire resistance), with the divider, the tap selector, the capacitor and the top levels as schematic, and was made by `make test` in the clean-clone CI run of commit f86ed71, which runs `signoff run signoff/ldo.toml` over the corners tt, ss_cold and ff_hot with the fixed-seed mismatch runs, and `signoff run signoff/ldo_core.toml`, which judges the drawn core for DRC, LVS and the undershoot row. Device figures inside the core come from benches/operating.py, which finds each device of the extracted netlist by its nets. Three rows mix sources and say so: the model row compares the Verilog-A model with the extracted core, the budget's mismatch terms come from schematic runs of the amplifier and the divider and its regulation terms from the extracted core, and the trim transient and the quiescent current run the trim logic as the kit's standard cells from their SPICE netlists (no layout). Every row of the specification runs at code 8, the reset code.
+Every figure below comes from the extracted layouts of ldo_core and ldo_channel2 (Magic's wiring capacitance, no wire resistance), with the divider, the tap selector, the capacitors and the top levels as schematic, and was made by `make test` in the clean-clone CI run of commit 174444c, which runs `signoff run signoff/ldo.toml` over the corners tt, ss_cold and ff_hot with the fixed-seed mismatch runs, `signoff run signoff/ldo_channel2.toml`, which judges the drawn channel 2 for DRC and LVS, and `signoff run signoff/ldo_core.toml`, which judges the drawn core for DRC, LVS and the undershoot row. In that run the trim transient at ss_cold stopped and the error budget's bench failed on a clash of net names; both are repaired, and their figures come from the `signoff sim` runs named in the datasheet. Device figures inside the core come from benches/operating.py, which finds each device of the extracted netlist by its nets. Three rows mix sources and say so: the model rows compare the Verilog-A model with the extracted channels, the budget's mismatch terms come from schematic runs of the amplifier and the divider and its regulation terms from the extracted core, and the trim transient and the quiescent currents run the trim logic as the kit's standard cells from their SPICE netlists (no layout). Every row runs at code 8, the reset code. The rows of VOUT run ldo_regulator, the first output alone, except the quiescent current and the trim transient, which run the whole armfast_ldo with channel 2 present and EN2 low; the benches of VOUT2 and of cross-regulation run ldo_dual. VOUT2's limits are the project's own rows for the second output.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| Output through enable, start-up and load steps | 1.755 to 1.845 V | 1.7971 V | ss_cold |
-| Output over line, load and corners | 1.755 to 1.845 V | 1.7983 V | ss_cold, 2.5 V, 5 mA |
-| Output over line, load, corners and mismatch (20 samples a corner) | 1.755 to 1.845 V | 1.7789 to 1.8159 V | ss_cold and ff_hot |
-| Undershoot, 0.5 to 5 mA in 100 ns | at most 150 mV (stretch 80) | 74.7 mV | ss_cold |
-| Overshoot, 5 to 0.5 mA in 100 ns | at most 150 mV | 78.1 mV | ss_cold |
-| Settling to 18 mV after each edge | at most 2 us | 0.21 us | ss_cold |
-| Phase margin, Tian's method, 0.5 and 5 mA | at least 45 deg | 55.2 deg | ss_cold, 5 mA |
-| PSRR at 10 kHz, 5 mA | at least 40 dB | 60.8 dB | ss_cold |
-| PSRR at 1 MHz, 5 mA (stretch) | at least 20 dB | 39.5 dB | tt |
-| Start-up error 20 us after EN, with mismatch | at most 1 % | 0.25 % | ss_cold, 5 mA |
-| Start-up overshoot, with mismatch | at most 5 % | below 0.001 % | every corner and sample |
-| Bias within 5 % after EN | at most 10 us | 3.0 us | ss_cold |
-| Quiescent current at 0.5 mA, trim logic present and in reset | at most 180 uA | 159.9 uA | tt |
-| Output noise, 10 Hz to 1 MHz (reported) | none | 211 uVrms | tt |
-| Model undershoot against the transistors | at most 20 % | 8.1 % | ff_hot |
-| Error budget, linear sum of the 3-sigma and regulation terms (stretch) | at most 45 mV | 24.7 mV | ss_cold |
-| Core area (reported) | none | 20,483 um2 | drawn ldo_core |
-| EN trip point (own row) | 0.45 to 0.95 V | 0.577 to 0.779 V | ff_hot 2.5 V, ss_cold 3.0 V |
+| Row | VOUT limit | VOUT worst | VOUT2 limit | VOUT2 worst |
+|---|---|---|---|---|
+| Output over line, load and corners | 1.755 to 1.845 V | 1.7983 V (ss_cold, 2.5 V, 5 mA) | 1.170 to 1.230 V | 1.1988 V (ss_cold, 2.5 V, 2 mA) |
+| Output over line, load, corners and mismatch | 1.755 to 1.845 V | 1.7838 to 1.8182 V (20 samples a corner) | 1.170 to 1.230 V | 1.1903 to 1.2079 V (10 samples a corner) |
+| Output through enable, start-up and load steps | 1.755 to 1.845 V | 1.7981 V (ss_cold) | | |
+| Undershoot, full load step in 100 ns | at most 150 mV (stretch 80) | 58.2 mV (ss_cold) | at most 100 mV | 63.1 mV (ss_cold) |
+| Overshoot, full load step down in 100 ns | at most 150 mV | 69.1 mV (ss_cold) | at most 100 mV | 75.8 mV (ss_cold) |
+| Settling after each edge | to 18 mV in 2 us | 0.14 us | to 12 mV in 2 us | 0.16 us |
+| Phase margin, Tian's method, light and full load | at least 45 deg | 51.2 deg (ss_cold, 5 mA) | at least 45 deg | 50.3 deg (ss_cold, 2 mA) |
+| Lowest phase below the crossover (own row) | at least -175 deg | -168.8 deg (ff_hot, 0.5 mA) | at least -175 deg | -168.4 deg (ff_hot, 0.2 mA) |
+| PSRR at 10 kHz, full load | at least 40 dB | 53.0 dB (ss_cold) | at least 40 dB | 55.0 dB (ss_cold) |
+| PSRR at 1 MHz, 5 mA (stretch) | at least 20 dB | 39.8 dB (ss_cold) | | |
+| Start-up error 20 us after the enable, with mismatch | at most 1 % | 0.13 % (ss_cold) | at most 1 % | 0.063 % (ss_cold) |
+| Start-up overshoot, with mismatch | at most 5 % | below 0.001 % | at most 5 % | 0.22 % (ss_cold) |
+| Soft-start current from VREF (own row) | at most 1 uA | 0.87 uA (ff_hot) | at most 1 uA | 0.87 uA (ff_hot) |
+| Bias within 5 % after EN | at most 10 us | 0.24 us | | |
+| Quiescent current at light load, tt, the other channel present and disabled | at most 180 uA (0.5 mA, trim logic in reset) | 167.1 uA | at most 100 uA (0.2 mA, bias included) | 98.7 uA |
+| Output noise, 10 Hz to 1 MHz (reported) | none | 233 uVrms (tt) | | |
+| Model undershoot against the transistors | at most 20 % | 7.5 % (ff_hot) | at most 20 % | 2.5 % (ss_cold) |
+| Error budget, linear sum (stretch) | at most 45 mV | 21.1 mV (each corner, `signoff sim` after the bench's repair) | | |
+| Area (reported) | none | 20,483 um2 (drawn ldo_core, with the bias) | none | 21,245 um2 (drawn ldo_channel2) |
+| EN trip point (own row) | 0.45 to 0.95 V | 0.577 to 0.779 V | | |
+
+Cross-regulation, with VIN fed through 1 Ohm, every corner (own rows, each at most 10 mV): a 0.5 to 5 mA step on VOUT moves VOUT2 by at most 0.23 mV, a 0.2 to 2 mA step on VOUT2 moves VOUT by at most 0.09 mV, EN2 rising and falling moves VOUT at 5 mA by at most 5.0 mV, and EN falling and rising moves VOUT2 at 2 mA by at most 6.9 mV.
 
 The trim rows are the project's own. The trim search steps the whole regulator through the 16 codes at 0.5 mA, and the trim transient runs the whole circuit with the logic at transistor level.
 
 | Trim row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Each step, code c to c + 1, with 20 mismatch samples a corner | 0.25 to 0.75 % of VOUT | 0.452 to 0.545 % | every corner |
-| Code 15 above code 8 | at least 3.3 % | 3.620 % | ss_cold |
-| Code 0 below code 8 | at least 3.5 % | 3.833 % | ss_cold |
-| Best code against 1.8 V, nominal and 20 mismatch samples a corner | within 5 mV | 4.57 mV | tt, one sample |
+| Each step, code c to c + 1, with 20 mismatch samples a corner | 0.25 to 0.75 % of VOUT | 0.453 to 0.548 % | every corner |
+| Code 15 above code 8 | at least 3.3 % | 3.618 % | ss_cold |
+| Code 0 below code 8 | at least 3.5 % | 3.829 % | ss_cold |
+| Best code against 1.8 V, nominal and 20 mismatch samples a corner | within 5 mV | 4.47 mV | ss_cold, one sample |
 | Best code against 1.8 V with VREF at 1.176 and 1.224 V | within 5 mV | 0.48 mV | tt |
-| Phase margin at codes 0 and 15, 0.5 and 5 mA | at least 45 deg | 55.0 deg | ss_cold, code 0, 5 mA |
+| Phase margin at codes 0 and 15, 0.5 and 5 mA | at least 45 deg | 51.0 deg | ss_cold, code 0, 5 mA |
+| Lowest phase below the crossover at codes 0 and 15, 0.5 and 5 mA | at least -175 deg | -169.5 deg | ff_hot, code 0, 0.5 mA |
 | Select receiver trip point, VIN 2.5 and 3.0 V | 0.45 to 0.95 V | 0.657 to 0.844 V | ff_hot 2.5 V, ss_cold 3.0 V |
-| Trim transient: lines after reset, steps of a four-up and an eight-down write | 0 lines high, 4 and 8 steps, each 4.5 to 13.5 mV | 8.67 to 9.35 mV | ss_cold, ff_hot |
-| Trim transient: output beyond the plateaus | at most 15 mV | 6.8 mV | ff_hot |
+| Trim transient: lines after reset, steps of a four-up and an eight-down write | 0 lines high, 4 and 8 steps, each 4.5 to 13.5 mV | 8.67 to 9.35 mV | ss_cold (deck re-run by hand after its repair), ff_hot |
+| Trim transient: output beyond the plateaus | at most 15 mV | 0.88 mV | ff_hot |
 | Logic bench on the model: failures, unknown outputs after reset | 0 and 0 | 0 and 0 (780 checks) | one corner |
 | Trim logic through the flow: router and KLayout DRC, antenna violations | 0 | 0 | |
 | Trim logic through the flow: worst setup and hold slack at slow and fast, 5 % derate | at least 0 | 0.100 ns (hold, fast) | |
-| Phase margin at 0.05 mA and at zero load (stretch) | at least 45 deg | -0.9 to 16.8 deg | ff_hot, zero load |
+| Phase margin at 0.05 mA and at zero load (stretch), VOUT / VOUT2 at 0.02 mA and zero load | at least 45 deg | 8.9 deg / 13.2 deg | ff_hot, zero load |
 
-The model row compares the Verilog-A model (model/armfast_ldo.va), whose parameters benches/model.py fits from schematic block runs and the extracted netlist's ports and labelled nets at the same corner, with the transistors on the same load step. The error budget comes from benches/budget.py. The full table with every row and the project's own rows is in the datasheet, and the runs at the crossings of the ranges are in doc/crossings.md.
+The model rows compare the Verilog-A model (model/armfast_ldo.va), whose parameters benches/model.py fits for each channel from schematic block runs and the extracted netlists' ports and labelled nets at the same corner, with the transistors on the same load step. The error budget comes from benches/budget.py. The full table with every row and the project's own rows is in the datasheet, and the runs at the crossings of the ranges, made before the second output and not repeated since, are in doc/crossings.md.
 
 ## Status
 
-The last line of `signoff run signoff/ldo.toml` and of `signoff run signoff/ldo_core.toml` is SIGNOFF PASS. Every row of the specification and every trim row is built and met at every corner, on the extracted core. The four planted faults (two in the schematic blocks around the core, one in the layout, one in the trim logic) are each caught by the row they aim at. signoff/pending holds one entry: the second 1.2 V output is not built yet.
+Every row of the specification, every trim row and every row of the second output is built and met at every corner on the extracted core and channel 2: in the clean-clone CI run of commit 678eb29 the spec check of ldo.toml passed all 76 of its items, with the trim transient at ss_cold and the error budget repaired since the run of commit 174444c that the tables quote. DRC and LVS of both drawn cells are clean. The five planted faults (two in the schematic blocks around the core, one in the layout, one in the trim logic, one in channel 2's schematic) are each caught by the row they aim at. signoff/pending holds one entry, ci_time: CI takes 68 minutes on this machine against the 30 minutes that the design review's finding LM4 asks for, because ngspice runs here about 2.3 times slower than on the machine of the earlier 28-minute run, and the locked rows alone no longer fit.
 
 ## Tools
 
-The project needs the sign-off command `signoff`, installed on the machine and not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, OpenVAF (which compiles the Verilog-A model), KLayout (whose kit PCells draw the devices), Magic and Netgen (which the sign-off uses for extraction and LVS), Yosys and OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (for the trim logic), and Python 3 with numpy, scipy, pytest, matplotlib, gdstk and the klayout module.
+The project needs the sign-off command `signoff`, installed on the machine and not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, OpenVAF (which compiles the Verilog-A model), KLayout (whose kit PCells draw the devices), Magic and Netgen (which the sign-off uses for extraction and LVS), Yosys and OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (for the trim logic), and Python 3 with numpy, scipy, pytest, matplotlib, gdstk and the klayout module. The system's Python refuses pip installs, so CI puts these packages in a virtual environment of its own (build/venv, made from /usr/bin/python3 with apt's python3-venv) and runs the Makefile with that interpreter. For work by hand, put build/venv/bin first on PATH or pass `PYTHON=build/venv/bin/python3` to make.
 
 ## Use
 
@@ -97,19 +122,19 @@ The project needs the sign-off command `signoff`, installed on the machine and n
 | `make` | the GDS, then every bench once at tt through `signoff sim`, then the table of results (build/table.tt.md) |
 | `make test` | the gm/ID tables, pytest, the model build, the GDS, the own rule check, the blocks' DRC and LVS, and `signoff run` on each configuration in signoff/ (the test command of CI) |
 | `make model` | build/model/armfast_ldo.osdi from model/armfast_ldo.va with OpenVAF, for chip-level decks (the model bench compiles its own copy) |
-| `make gds` | build/gds/ldo_core.gds and each block's GDS, from layout/ldo_core.py (generated, not committed) |
-| `make rules` | layout/rules.py on the core: LU.b and the wide-line spacing rules |
+| `make gds` | build/gds/ldo_core.gds, build/gds/ldo_channel2.gds and each block's GDS, from layout/ldo_core.py and layout/ldo_channel2.py (generated, not committed) |
+| `make rules` | layout/rules.py on the core and on channel 2: LU.b and the wide-line spacing rules |
 | `make blocks` | DRC and LVS of each drawn block on its own (layout/blocks.toml) |
 | `make crossings` | the short benches at the crossings of the ranges, outside CI, recorded in doc/crossings.md |
 | `make tables` | the gm/ID tables in tables/, from ngspice sweeps (generated by armfast/gmid.py, not committed) |
 | `make plots` | the datasheet figures in doc/figures/ from the last `signoff run` (generated by doc/plots.py) |
-| `make figure` | doc/figures/ldo_core.png from the GDS (generated by layout/plot.py) |
+| `make figure` | doc/figures/ldo_core.png and doc/figures/ldo_channel2.png from the GDS (generated by layout/plot.py) |
 | `make logic` | build/logic/ldo_trim.sp, the trim logic as a subcircuit of the kit's standard cells, from the flow's synthesis of rtl/ldo_trim.sv (generated by armfast/gates.py, not committed) |
 | `make flow` | the trim logic through the OpenROAD flow into build/flow, with its DRC, antenna and slack figures (benches/flow.py) |
 | `python3 benches/trim_gates.py` | the netlist of `make logic` at transistor level in ngspice, stepping from code 8 to code 12 |
 | `python3 -m armfast.gmid show pmos tt 1 12 --id 10e-6` | one sizing point from the tables |
 
-CI runs `bash .ci/run`, which installs what it uses, prints signoff/pending and calls `make test`. The clean-clone run of commit f86ed71 with an empty HOME took 28.0 minutes on this 8-core machine (the packages were already installed), with `make test` at 1,675 s: 15 s of pytest, about 10 s for the blocks' checks, 1,531 s for the spec check of ldo.toml and 40 s for its three faults, and 57 s for the spec rows of ldo_core.toml. The spec check of ldo.toml now holds the trim search (65 runs), three trim transients with the logic at transistor level (up to 578 s each) and the flow. The datasheet lists each bench's run time.
+CI runs `bash .ci/run`, which installs what it uses (make and python3-venv from apt, the Python packages into build/venv), prints signoff/pending and calls `make test` with the virtual environment's interpreter. The clean-clone run of commit 678eb29, with PATH holding only the system's directories and an empty HOME, passed (SIGNOFF PASS on ldo.toml, ldo_channel2.toml and ldo_core.toml) and took 68.2 minutes on this 8-core machine, with `make test` at 4,057 s: 24 s of pytest, about 15 s for the blocks' checks, 3,741 s for the spec check of ldo.toml and 81 s for its four faults, about 40 s for ldo_channel2.toml and 150 s for ldo_core.toml. That misses the 30 minutes of the design review's finding LM4, which stays open in signoff/pending: the same start-up bench runs here about 2.3 times slower than on the machine of the earlier 28.0-minute run of commit f86ed71, and the locked rows alone no longer fit. The datasheet lists each bench's run time.
 
 ## Tree
 
@@ -119,9 +144,9 @@ CI runs `bash .ci/run`, which installs what it uses, prints signoff/pending and 
 | benches/ | ngspice testbenches, their fixture and its select and logic drives, post.py, which turns each run's waveforms into figures, and the command benches operating.py (device operating points), noise.py (output noise and its contributors), model.py (model fit and the two load steps), budget.py (error budget), trim_search.py (the regulator at every code), logic.py (the Icarus reset test and the self-checking bench of the logic on the model, with its decks in benches/logic/) and flow.py (the logic through the OpenROAD flow) |
 | armfast/ | measurements (waveform reader, load edges, start-up, Tian's loop gain, PSRR, the trim's code table and plateaus), the logic bench's reference model and checker, the converter from the synthesised Verilog to a SPICE subcircuit, the command benches' shared steps, the netlist reader that finds devices by their nets, the model fit, the error budget's arithmetic, the noise ranking, and the gm/ID tables |
 | rtl/ | the trim logic, ldo_trim, in SystemVerilog |
-| model/ | the Verilog-A model of the regulator with its four select lines |
-| layout/ | the gdstk layout of ldo_core, one file a block, the PCell maker, the own rule check, the block configuration and the layout plot |
-| signoff/ | ldo.toml, ldo_core.toml, the locked limits files, and pending |
+| model/ | the Verilog-A model of both outputs with the four select lines |
+| layout/ | the gdstk layouts of ldo_core and ldo_channel2, one file a block with the channel's sizes as parameters, the PCell maker, the own rule check, the block configuration and the layout plot |
+| signoff/ | ldo.toml, ldo_core.toml, ldo_channel2.toml, the locked limits files, and pending |
 | crossings/ | the configuration and the record script of `make crossings` |
 | flow/ | the OpenROAD flow's configuration, constraints and scripts for the trim logic |
 | tests/ | pytest; tests/cases/ holds the inputs we wrote, with the decks and scripts that made them; tests/faults/ holds the planted faults |

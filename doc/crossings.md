@@ -10,6 +10,7 @@ The sign-off corners pair slow devices with low VIN and worst-case passives, and
 | ff_hot_lv | ff | 85 C | 2.5 V | bcs | 1.32 V |
 | ss_bcs | ss | -20 C | 2.5 V | bcs | 1.08 V |
 | ff_wcs | ff | 85 C | 3.0 V | wcs | 1.32 V |
+| ff_cold_lv | ff | -20 C | 2.5 V | bcs | 1.32 V |
 
 This record is made by `make crossings`, which runs `signoff sim crossings/ldo_crossings.toml BENCH --corner CROSSING` for every bench and crossing. A row that sets VIN in its own conditions runs at those values at every crossing, and the Worst at column names the condition of its worst value. A row with mismatch samples draws them at the crossing as well. The Status column is the one that signoff writes in its table.md.
 
@@ -20,17 +21,20 @@ From `signoff sim crossings/ldo_crossings.toml accuracy --corner CROSSING`, on l
 | Row | Crossing | Value or range | Unit | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|
 | vout | ss_cold_hv | 1.7983 to 1.7992 | V | at least 1.755, at most 1.845 | iload=5m vdd=2.5 | met |
-| vout_mismatch | ss_cold_hv | 1.779 to 1.8129 | V | at least 1.755, at most 1.845 | iload=5m vdd=2.5 sample 5 | met |
+| vout_mismatch | ss_cold_hv | 1.7801 to 1.8137 | V | at least 1.755, at most 1.845 | iload=5m vdd=2.5 sample 5 | met |
 | n1_headroom | ss_cold_hv | 0.58288 to 1.4301 | V | at least 0.45 | iload=5m vdd=2.5 | met |
 | vout | ff_hot_lv | 1.7993 to 1.7998 | V | at least 1.755, at most 1.845 | iload=5m vdd=2.5 | met |
-| vout_mismatch | ff_hot_lv | 1.7793 to 1.815 | V | at least 1.755, at most 1.845 | iload=5m vdd=2.5 sample 5 | met |
-| n1_headroom | ff_hot_lv | 0.98687 to 1.8623 | V | at least 0.45 | iload=5m vdd=2.5 | met |
+| vout_mismatch | ff_hot_lv | 1.7805 to 1.8159 | V | at least 1.755, at most 1.845 | iload=5m vdd=2.5 sample 5 | met |
+| n1_headroom | ff_hot_lv | 0.98687 to 1.8624 | V | at least 0.45 | iload=5m vdd=2.5 | met |
 | vout | ss_bcs | 1.7987 to 1.7994 | V | at least 1.755, at most 1.845 | iload=5m vdd=2.5 | met |
-| vout_mismatch | ss_bcs | 1.7802 to 1.8126 | V | at least 1.755, at most 1.845 | iload=5m vdd=2.5 sample 5 | met |
+| vout_mismatch | ss_bcs | 1.7813 to 1.8134 | V | at least 1.755, at most 1.845 | iload=5m vdd=2.5 sample 5 | met |
 | n1_headroom | ss_bcs | 0.5698 to 1.4095 | V | at least 0.45 | iload=5m vdd=2.5 | met |
 | vout | ff_wcs | 1.7992 to 1.7997 | V | at least 1.755, at most 1.845 | iload=5m vdd=2.5 | met |
-| vout_mismatch | ff_wcs | 1.778 to 1.8156 | V | at least 1.755, at most 1.845 | iload=5m vdd=2.5 sample 5 | met |
+| vout_mismatch | ff_wcs | 1.7791 to 1.8164 | V | at least 1.755, at most 1.845 | iload=5m vdd=2.5 sample 5 | met |
 | n1_headroom | ff_wcs | 1.0039 to 1.8883 | V | at least 0.45 | iload=5m vdd=2.5 | met |
+| vout | ff_cold_lv | 1.7992 to 1.7996 | V | at least 1.755, at most 1.845 | iload=5m vdd=2.5 | met |
+| vout_mismatch | ff_cold_lv | 1.7813 to 1.8139 | V | at least 1.755, at most 1.845 | iload=5m vdd=2.5 sample 5 | met |
+| n1_headroom | ff_cold_lv | 0.85522 to 1.6798 | V | at least 0.45 | iload=5m vdd=2.5 | met |
 
 ## operating
 
@@ -40,24 +44,29 @@ From `signoff sim crossings/ldo_crossings.toml operating --corner CROSSING`, on 
 |---|---|---|---|---|---|---|
 | sink_saturation | ss_cold_hv | 0.053237 to 0.068612 | V | at least 0 | iload=5m vdd=2.5 | met |
 | cascode_saturation | ss_cold_hv | 0.2049 to 1.0349 | V | at least 0 | iload=5m vdd=2.5 | met |
-| follower_current | ss_cold_hv | 15.666 to 40.016 | uA | at least 1 | iload=0.5m vdd=3.0 | met |
-| sense_share | ss_cold_hv | 2.0027 to 2.0586 | % | no limit | iload=0.5m | measured (stretch) |
-| sense_share_mismatch | ss_cold_hv | 1.9617 to 2.1751 | % | no limit | iload=0.5m sample 1 | measured (stretch) |
+| follower_current | ss_cold_hv | 15.666 to 40.015 | uA | at least 1 | iload=0.5m vdd=3.0 | met |
+| sense_share | ss_cold_hv | 2.0027 to 2.0584 | % | no limit | iload=0.5m | measured (stretch) |
+| sense_share_mismatch | ss_cold_hv | 1.9618 to 2.1747 | % | no limit | iload=0.5m sample 1 | measured (stretch) |
 | sink_saturation | ff_hot_lv | 0.14224 to 0.15902 | V | at least 0 | iload=5m vdd=2.5 | met |
 | cascode_saturation | ff_hot_lv | 0.39694 to 1.2535 | V | at least 0 | iload=5m vdd=2.5 | met |
-| follower_current | ff_hot_lv | 25.991 to 50.125 | uA | at least 1 | iload=0.5m vdd=3.0 | met |
-| sense_share | ff_hot_lv | 2.0387 to 2.1068 | % | no limit | iload=0.5m | measured (stretch) |
-| sense_share_mismatch | ff_hot_lv | 1.995 to 2.2094 | % | no limit | iload=0.5m sample 1 | measured (stretch) |
-| sink_saturation | ss_bcs | 0.070674 to 0.086815 | V | at least 0 | iload=5m vdd=2.5 | met |
-| cascode_saturation | ss_bcs | 0.14406 to 0.96574 | V | at least 0 | iload=5m vdd=2.5 | met |
-| follower_current | ss_bcs | 21.347 to 46.173 | uA | at least 1 | iload=0.5m vdd=3.0 | met |
-| sense_share | ss_bcs | 2.0516 to 2.138 | % | no limit | iload=0.5m | measured (stretch) |
-| sense_share_mismatch | ss_bcs | 2.0096 to 2.2571 | % | no limit | iload=0.5m sample 1 | measured (stretch) |
+| follower_current | ff_hot_lv | 25.99 to 50.125 | uA | at least 1 | iload=0.5m vdd=3.0 | met |
+| sense_share | ff_hot_lv | 2.0387 to 2.1065 | % | no limit | iload=0.5m | measured (stretch) |
+| sense_share_mismatch | ff_hot_lv | 1.9952 to 2.209 | % | no limit | iload=0.5m sample 1 | measured (stretch) |
+| sink_saturation | ss_bcs | 0.070674 to 0.086816 | V | at least 0 | iload=5m vdd=2.5 | met |
+| cascode_saturation | ss_bcs | 0.14406 to 0.96575 | V | at least 0 | iload=5m vdd=2.5 | met |
+| follower_current | ss_bcs | 21.347 to 46.172 | uA | at least 1 | iload=0.5m vdd=3.0 | met |
+| sense_share | ss_bcs | 2.0515 to 2.1376 | % | no limit | iload=0.5m | measured (stretch) |
+| sense_share_mismatch | ss_bcs | 2.0097 to 2.2566 | % | no limit | iload=0.5m sample 1 | measured (stretch) |
 | sink_saturation | ff_wcs | 0.11436 to 0.13043 | V | at least 0 | iload=5m vdd=2.5 | met |
 | cascode_saturation | ff_wcs | 0.47736 to 1.3437 | V | at least 0 | iload=5m vdd=2.5 | met |
 | follower_current | ff_wcs | 19.06 to 42.717 | uA | at least 1 | iload=0.5m vdd=3.0 | met |
-| sense_share | ff_wcs | 1.9887 to 2.0363 | % | no limit | iload=0.5m | measured (stretch) |
-| sense_share_mismatch | ff_wcs | 1.9462 to 2.1367 | % | no limit | iload=0.5m sample 1 | measured (stretch) |
+| sense_share | ff_wcs | 1.9887 to 2.036 | % | no limit | iload=0.5m | measured (stretch) |
+| sense_share_mismatch | ff_wcs | 1.9463 to 2.1363 | % | no limit | iload=0.5m sample 1 | measured (stretch) |
+| sink_saturation | ff_cold_lv | 0.093119 to 0.1082 | V | at least 0 | iload=5m vdd=2.5 | met |
+| cascode_saturation | ff_cold_lv | 0.42005 to 1.2274 | V | at least 0 | iload=5m vdd=2.5 | met |
+| follower_current | ff_cold_lv | 19.246 to 43.327 | uA | at least 1 | iload=0.5m vdd=3.0 | met |
+| sense_share | ff_cold_lv | 2.0478 to 2.1377 | % | no limit | iload=0.5m | measured (stretch) |
+| sense_share_mismatch | ff_cold_lv | 2.0002 to 2.2649 | % | no limit | iload=0.5m sample 1 | measured (stretch) |
 
 ## loop
 
@@ -65,14 +74,31 @@ From `signoff sim crossings/ldo_crossings.toml loop --corner CROSSING`, on ldo_c
 
 | Row | Crossing | Value or range | Unit | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|
-| phase_margin | ss_cold_hv | 54.279 to 61.852 | deg | at least 45 | iload=5m | met |
-| loop_low_phase | ss_cold_hv | -169.64 to -159.88 | deg | no limit | iload=0.5m | measured (stretch) |
-| phase_margin | ff_hot_lv | 55.492 to 57.449 | deg | at least 45 | iload=0.5m | met |
-| loop_low_phase | ff_hot_lv | -174.84 to -160.16 | deg | no limit | iload=0.5m | measured (stretch) |
-| phase_margin | ss_bcs | 56.943 to 56.976 | deg | at least 45 | iload=5m | met |
-| loop_low_phase | ss_bcs | -175.02 to -162.73 | deg | no limit | iload=0.5m | measured (stretch) |
-| phase_margin | ff_wcs | 54.76 to 61.581 | deg | at least 45 | iload=5m | met |
-| loop_low_phase | ff_wcs | -169.21 to -157.87 | deg | no limit | iload=0.5m | measured (stretch) |
+| phase_margin | ss_cold_hv | 50.675 to 54.195 | deg | at least 45 | iload=5m | met |
+| loop_low_phase | ss_cold_hv | -165.44 to -153.88 | deg | at least -175 | iload=0.5m | met |
+| phase_margin_light_load | ss_cold_hv | 11.18 to 32.706 | deg | at least 45 | iload=0 | missed (stretch) |
+| phase_margin_end_codes | ss_cold_hv | 50.559 to 54.281 | deg | at least 45 | code=0 iload=5m | met |
+| loop_low_phase_end_codes | ss_cold_hv | -166.38 to -152.43 | deg | at least -175 | code=0 iload=0.5m | met |
+| phase_margin | ff_hot_lv | 52.188 to 52.888 | deg | at least 45 | iload=0.5m | met |
+| loop_low_phase | ff_hot_lv | -170 to -152.65 | deg | at least -175 | iload=0.5m | met |
+| phase_margin_light_load | ff_hot_lv | 6.2155 to 22.783 | deg | at least 45 | iload=0 | missed (stretch) |
+| phase_margin_end_codes | ff_hot_lv | 51.806 to 53.105 | deg | at least 45 | code=0 iload=0.5m | met |
+| loop_low_phase_end_codes | ff_hot_lv | -171.1 to -149.02 | deg | at least -175 | code=0 iload=0.5m | met |
+| phase_margin | ss_bcs | 51.62 to 52.122 | deg | at least 45 | iload=0.5m | met |
+| loop_low_phase | ss_bcs | -169.73 to -154.99 | deg | at least -175 | iload=0.5m | met |
+| phase_margin_light_load | ss_bcs | 6.7753 to 25.771 | deg | at least 45 | iload=0 | missed (stretch) |
+| phase_margin_end_codes | ss_bcs | 51.249 to 52.279 | deg | at least 45 | code=0 iload=0.5m | met |
+| loop_low_phase_end_codes | ss_bcs | -170.86 to -151.72 | deg | at least -175 | code=0 iload=0.5m | met |
+| phase_margin | ff_wcs | 51.313 to 55.017 | deg | at least 45 | iload=5m | met |
+| loop_low_phase | ff_wcs | -165.33 to -152.06 | deg | at least -175 | iload=0.5m | met |
+| phase_margin_light_load | ff_wcs | 11.28 to 30.311 | deg | at least 45 | iload=0 | missed (stretch) |
+| phase_margin_end_codes | ff_wcs | 51.216 to 55.11 | deg | at least 45 | code=0 iload=5m | met |
+| loop_low_phase_end_codes | ff_wcs | -166.25 to -150.65 | deg | at least -175 | code=0 iload=0.5m | met |
+| phase_margin | ff_cold_lv | 50.97 to 52.545 | deg | at least 45 | iload=5m | met |
+| loop_low_phase | ff_cold_lv | -170.58 to -156.11 | deg | at least -175 | iload=0.5m | met |
+| phase_margin_light_load | ff_cold_lv | 5.7958 to 25.867 | deg | at least 45 | iload=0 | missed (stretch) |
+| phase_margin_end_codes | ff_cold_lv | 50.751 to 52.678 | deg | at least 45 | code=0 iload=5m | met |
+| loop_low_phase_end_codes | ff_cold_lv | -171.66 to -153.03 | deg | at least -175 | code=0 iload=0.5m | met |
 
 ## load_step
 
@@ -80,26 +106,31 @@ From `signoff sim crossings/ldo_crossings.toml load_step --corner CROSSING`, on 
 
 | Row | Crossing | Value or range | Unit | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|
-| undershoot | ss_cold_hv | 67.036 | mV | at most 150 | - | met |
-| overshoot | ss_cold_hv | 70.391 | mV | at most 150 | - | met |
-| settling | ss_cold_hv | 0.11073 to 0.17531 | us | at most 2 | - | met |
-| undershoot_stretch | ss_cold_hv | 67.036 | mV | at most 80 | - | met (stretch) |
-| n1_headroom_step | ss_cold_hv | 1.0865 | V | at least 0.45 | - | met |
-| undershoot | ff_hot_lv | 68.687 | mV | at most 150 | - | met |
-| overshoot | ff_hot_lv | 60.728 | mV | at most 150 | - | met |
-| settling | ff_hot_lv | 0.10339 to 0.17495 | us | at most 2 | - | met |
-| undershoot_stretch | ff_hot_lv | 68.687 | mV | at most 80 | - | met (stretch) |
-| n1_headroom_step | ff_hot_lv | 0.9786 | V | at least 0.45 | - | met |
-| undershoot | ss_bcs | 58.336 | mV | at most 150 | - | met |
-| overshoot | ss_bcs | 51.188 | mV | at most 150 | - | met |
-| settling | ss_bcs | 0.1007 to 0.16384 | us | at most 2 | - | met |
-| undershoot_stretch | ss_bcs | 58.336 | mV | at most 80 | - | met (stretch) |
-| n1_headroom_step | ss_bcs | 0.56285 | V | at least 0.45 | - | met |
-| undershoot | ff_wcs | 78.997 | mV | at most 150 | - | met |
-| overshoot | ff_wcs | 84.095 | mV | at most 150 | - | met |
-| settling | ff_wcs | 0.11544 to 0.19596 | us | at most 2 | - | met |
-| undershoot_stretch | ff_wcs | 78.997 | mV | at most 80 | - | met (stretch) |
-| n1_headroom_step | ff_wcs | 1.5053 | V | at least 0.45 | - | met |
+| undershoot | ss_cold_hv | 56.949 | mV | at most 150 | - | met |
+| overshoot | ss_cold_hv | 66.429 | mV | at most 150 | - | met |
+| settling | ss_cold_hv | 0.11433 to 0.13499 | us | at most 2 | - | met |
+| undershoot_stretch | ss_cold_hv | 56.949 | mV | at most 80 | - | met (stretch) |
+| n1_headroom_step | ss_cold_hv | 1.087 | V | at least 0.45 | - | met |
+| undershoot | ff_hot_lv | 58.208 | mV | at most 150 | - | met |
+| overshoot | ff_hot_lv | 59.507 | mV | at most 150 | - | met |
+| settling | ff_hot_lv | 0.10661 to 0.12605 | us | at most 2 | - | met |
+| undershoot_stretch | ff_hot_lv | 58.208 | mV | at most 80 | - | met (stretch) |
+| n1_headroom_step | ff_hot_lv | 0.97801 | V | at least 0.45 | - | met |
+| undershoot | ss_bcs | 48.85 | mV | at most 150 | - | met |
+| overshoot | ss_bcs | 50.211 | mV | at most 150 | - | met |
+| settling | ss_bcs | 0.10426 to 0.1216 | us | at most 2 | - | met |
+| undershoot_stretch | ss_bcs | 48.85 | mV | at most 80 | - | met (stretch) |
+| n1_headroom_step | ss_bcs | 0.56223 | V | at least 0.45 | - | met |
+| undershoot | ff_wcs | 67.765 | mV | at most 150 | - | met |
+| overshoot | ff_wcs | 78.75 | mV | at most 150 | - | met |
+| settling | ff_wcs | 0.12044 to 0.14181 | us | at most 2 | - | met |
+| undershoot_stretch | ff_wcs | 67.765 | mV | at most 80 | - | met (stretch) |
+| n1_headroom_step | ff_wcs | 1.5062 | V | at least 0.45 | - | met |
+| undershoot | ff_cold_lv | 46.779 | mV | at most 150 | - | met |
+| overshoot | ff_cold_lv | 48.212 | mV | at most 150 | - | met |
+| settling | ff_cold_lv | 0.10303 to 0.12081 | us | at most 2 | - | met |
+| undershoot_stretch | ff_cold_lv | 46.779 | mV | at most 80 | - | met (stretch) |
+| n1_headroom_step | ff_cold_lv | 0.84828 | V | at least 0.45 | - | met |
 
 ## en_trip
 
@@ -108,9 +139,10 @@ From `signoff sim crossings/ldo_crossings.toml en_trip --corner CROSSING`, on ld
 | Row | Crossing | Value or range | Unit | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|
 | en_trip | ss_cold_hv | 0.74895 to 0.77897 | V | at least 0.45, at most 0.95 | vdd=3.0 | met |
-| en_trip | ff_hot_lv | 0.5769 to 0.61172 | V | at least 0.45, at most 0.95 | vdd=2.5 | met |
+| en_trip | ff_hot_lv | 0.5769 to 0.61084 | V | at least 0.45, at most 0.95 | vdd=2.5 | met |
 | en_trip | ss_bcs | 0.74895 to 0.77897 | V | at least 0.45, at most 0.95 | vdd=3.0 | met |
 | en_trip | ff_wcs | 0.5769 to 0.61172 | V | at least 0.45, at most 0.95 | vdd=2.5 | met |
+| en_trip | ff_cold_lv | 0.66511 to 0.69493 | V | at least 0.45, at most 0.95 | vdd=2.5 | met |
 
 ## bias_startup
 
@@ -119,14 +151,24 @@ From `signoff sim crossings/ldo_crossings.toml bias_startup --corner CROSSING`, 
 | Row | Crossing | Value or range | Unit | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|
 | bias_startup | ss_cold_hv | 3.01 | us | at most 10 | - | met |
-| bias_startup_mismatch | ss_cold_hv | 2.9 to 3.245 | us | at most 10 | sample 8 | met |
+| bias_startup_mismatch | ss_cold_hv | 2.895 to 3.245 | us | at most 10 | sample 8 | met |
 | bias_startup | ff_hot_lv | 1.805 | us | at most 10 | - | met |
 | bias_startup_mismatch | ff_hot_lv | 1.755 to 1.905 | us | at most 10 | sample 8 | met |
 | bias_startup | ss_bcs | 2.15 | us | at most 10 | - | met |
 | bias_startup_mismatch | ss_bcs | 2.08 to 2.3 | us | at most 10 | sample 8 | met |
 | bias_startup | ff_wcs | 2.555 | us | at most 10 | - | met |
-| bias_startup_mismatch | ff_wcs | 2.485 to 2.71 | us | at most 10 | sample 8 | met |
+| bias_startup_mismatch | ff_wcs | 2.48 to 2.71 | us | at most 10 | sample 8 | met |
+| bias_startup | ff_cold_lv | 1.97 | us | at most 10 | - | met |
+| bias_startup_mismatch | ff_cold_lv | 1.9 to 2.115 | us | at most 10 | sample 8 | met |
 
 ## Misses
 
-None. Every row met its limit or is reported only.
+Rows that missed their limit or have no figure, from the runs above.
+
+| Bench | Row | Crossing | Worst | Unit | Limit | Worst at | Status |
+|---|---|---|---|---|---|---|---|
+| loop | phase_margin_light_load | ss_cold_hv | 11.18 | deg | at least 45 | iload=0 | missed (stretch) |
+| loop | phase_margin_light_load | ff_hot_lv | 6.2155 | deg | at least 45 | iload=0 | missed (stretch) |
+| loop | phase_margin_light_load | ss_bcs | 6.7753 | deg | at least 45 | iload=0 | missed (stretch) |
+| loop | phase_margin_light_load | ff_wcs | 11.28 | deg | at least 45 | iload=0 | missed (stretch) |
+| loop | phase_margin_light_load | ff_cold_lv | 5.7958 | deg | at least 45 | iload=0 | missed (stretch) |

@@ -1,8 +1,8 @@
 # armfast-ldo datasheet
 
-armfast-ldo is a capless 1.8 V low-dropout regulator for the column ADC bank of an image sensor on IHP SG13G2. A PMOS-input folded-cascode error amplifier with current-buffer compensation drives a 100-finger PMOS pass array through a dynamically biased shunt-feedback buffer, and the output carries 100 pF of on-chip cap_cmim. Two sense fingers of the pass array feed 1/50 of the load current into the buffer, so its output resistance at the pass gate falls as the load rises. No external capacitor is needed. A four-bit trim moves the output in steps of about 0.5 % about its untrimmed value at code 8, the reset code, at which every row of the specification is measured.
+armfast-ldo is a capless 1.8 V low-dropout regulator for the column ADC bank of an image sensor on IHP SG13G2. A PMOS-input folded-cascode error amplifier with current-buffer compensation drives a 100-finger PMOS pass array through a dynamically biased shunt-feedback buffer, and the output carries 100 pF of on-chip cap_cmim. Two sense fingers of the pass array feed 1/50 of the load current into the buffer, so its output resistance at the pass gate falls as the load rises. No external capacitor is needed. A four-bit trim moves the output in steps of about 0.5 % about its untrimmed value at code 8, the reset code, at which every row of the specification is measured. A second output, VOUT2, gives 1.2 V for 0.2 to 2 mA into 50 pF from a second channel with its own enable, EN2, sharing the bias and VREF (section Second output).
 
-The figures on this page come from `signoff run signoff/ldo.toml` as `make test` calls it in the clean-clone CI run of commit f86ed71, at the corners below, with 20 mismatch samples for the output and 10 for start-up at every corner and 10 for the bias at tt, all with fixed seeds. In that run ldo_core is the extracted layout (Magic's wiring capacitance, no wire resistance), while the divider, the tap selector, the output capacitor and the top levels are schematic, and the trim logic is the kit's standard cells from their SPICE netlists. A figure that comes from the Verilog-A model or from a schematic block run says so. The drawn core is described in the layout note (doc/layout.md).
+The figures on this page come from `signoff run signoff/ldo.toml` as `make test` calls it in the clean-clone CI run of commit 174444c, at the corners below, with 20 mismatch samples for the output and 10 for start-up at every corner, 10 for the bias at tt, and 10 for VOUT2 and its start-up at every corner, all with fixed seeds, unless a figure names another run. In that run ldo_core and ldo_channel2 are the extracted layouts (Magic's wiring capacitance, no wire resistance), while the divider, the tap selector, the output capacitors and the top levels are schematic, and the trim logic is the kit's standard cells from their SPICE netlists. The trim transient at ss_cold stopped in that run and the error budget's bench failed on a clash of net names; both are repaired, and their figures come from the later runs named beside them. A figure that comes from the Verilog-A model or from a schematic block run says so. The drawn core is described in the layout note (doc/layout.md).
 
 ## Pins
 
@@ -17,10 +17,12 @@ The figures on this page come from `signoff run signoff/ldo.toml` as `make test`
 | RSTN | input | VDDL logic | low resets the code to 8 |
 | CLK | input | VDDL logic | 0.5 to 2 MHz, 1 MHz nominal; the code steps once a period |
 | TRIM0 to TRIM3 | input | VDDL logic | requested trim, two's complement, -8 to +7 codes about code 8; held static by the chip's register bank |
+| EN2 | input | 1.2 V logic | high enables the second output; received on VIN |
+| VOUT2 | output | 1.2 V | 0.2 to 2 mA, with 50 pF on chip |
 
 The VOUT port of the drawn core is a Metal4 rail along the bottom of the pass array. The chip must join it at both ends or along its length: joined at one end only, the rail's last few um carry the whole load at 2.5 mA/um, above the kit's 2 mA/um (doc/layout.md, section Wiring resistance). The select lines of the trim are received on VIN as EN is, so with VDDL off or the lines at 0 V the code is 8.
 
-With EN low the pass gate is held at VIN, the bias is off and the regulator draws leakage only. After EN rises the bias current is within 5 % of its final value in 2.3 us at tt and 3.0 us at ss_cold, the amplifier waits about 2 us more for its own bias to settle, and the output then follows a 1.6 us soft-start ramp of the reference.
+With EN and EN2 low both pass gates are held at VIN, the bias is off and the regulator draws leakage only. The bias runs while either enable is high, and each channel takes its bias through a leg that its own enable switches. After EN rises the bias current is within 5 % of its final value in 0.17 us at tt and 0.24 us at worst (bench bias_startup, on ldo_regulator without the second channel's 4 pF on VBN), the amplifier waits about 2 us more for its own bias to settle, and the output then follows a 1.6 us soft-start ramp of the reference, which draws at most 0.87 uA from VREF.
 
 ## Operating conditions
 
@@ -31,13 +33,14 @@ With EN low the pass gate is held at VIN, the bias is off and the regulator draw
 | Load current | 0.5 to 5 mA, edges of 100 ns or slower |
 | Load capacitance | none needed beyond the on-chip 100 pF |
 | VREF | 1.2 V from a source of up to 10 kOhm |
-| EN high level | 1.08 to 1.32 V |
+| EN and EN2 high level | 1.08 to 1.32 V |
+| VOUT2 load current | 0.2 to 2 mA, edges of 100 ns or slower |
 | VDDL | 1.08 to 1.32 V |
 | CLK | 0.5 to 2 MHz |
 
-The load must stay at 0.5 mA or above. Below it the loop's margin falls away: on the extracted core at the three corners (loop bench, stretch row phase_margin_light_load of `signoff run signoff/ldo.toml`) the phase margin is 4.1 to 16.8 deg at 0.05 mA and -0.9 to 3.9 deg at zero load, where the loop at ff_hot is unstable. The row is printed so that a later change can aim at it.
+The load must stay at 0.5 mA or above. Below it the loop's margin falls away: on the extracted core at the three corners (loop bench, stretch row phase_margin_light_load of `signoff run signoff/ldo.toml`) the phase margin is 27.9 to 34.6 deg at 0.05 mA and 8.9 to 10.4 deg at zero load. VOUT2 must carry 0.2 mA or more for the same reason: its margin is 29.9 to 37.4 deg at 0.02 mA and 13.2 to 14.6 deg at zero load (stretch row vout2_phase_margin_light_load). Both rows are printed so that a later change can aim at them.
 
-The benches run at three corners. The crossings of the ranges (fast and hot at 2.5 V, slow and cold at 3.0 V, and the passives against the transistors) were run outside CI and are recorded in doc/crossings.md.
+The benches run at three corners. The crossings of the ranges (fast and hot at 2.5 V, slow and cold at 3.0 V, fast and cold at 2.5 V with bcs passives, and the passives against the transistors) were run outside CI before the second output and are recorded in doc/crossings.md.
 
 | Corner | Process | VIN | Temperature | Passives | EN high level |
 |---|---|---|---|---|---|
@@ -52,44 +55,45 @@ Min and max are taken over the three corners and every condition and sample name
 | Parameter | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
 | Output voltage | VIN 2.5 and 3.0 V, 0.5 and 5 mA | 1.7983 V | 1.7989 to 1.7996 V | 1.7998 V | 1.755 to 1.845 V | E |
-| Output voltage with mismatch | as above, 20 samples a corner | 1.7789 V | 1.7789 to 1.8149 V | 1.8159 V | 1.755 to 1.845 V | E |
-| Output voltage in the regulate run | enable, start-up, 0.5 and 5 mA | 1.7971 V | 1.7990 to 1.7995 V | 1.7998 V | 1.755 to 1.845 V | E |
-| Undershoot | 0.5 to 5 mA in 100 ns | 72.2 mV | 72.3 mV | 74.7 mV | at most 150 mV (stretch 80) | E |
-| Overshoot | 5 to 0.5 mA in 100 ns | 60.3 mV | 68.7 mV | 78.1 mV | at most 150 mV | E |
-| Settling to 18 mV | after each edge | 0.09 us | 0.10 to 0.19 us | 0.21 us | at most 2 us | E |
-| Phase margin | 0.5 / 5 mA | 55.2 deg | 67.0 / 55.6 deg | 67.3 deg | at least 45 deg | E |
-| Unity-gain frequency of the loop | 0.5 / 5 mA | 12.9 / 42.7 MHz | 13.9 / 46.4 MHz | 13.9 / 49.1 MHz | | E |
-| Gain margin | 0.5 / 5 mA | 14.9 dB | 22.4 / 15.2 dB | 22.8 dB | | E |
-| PSRR | 10 kHz, 5 mA | 60.8 dB | 71.2 dB | 79.6 dB | at least 40 dB | E |
-| PSRR | 1 MHz, 5 mA | 39.5 dB | 39.5 dB | 40.3 dB | at least 20 dB (stretch) | E |
-| Start-up error | 20 us after EN, with mismatch | below 0.0001 % | 0.007 % | 0.25 % | at most 1 % | E |
+| Output voltage with mismatch | as above, 20 samples a corner | 1.7838 V | 1.7838 to 1.8182 V | 1.8182 V | 1.755 to 1.845 V | E |
+| Output voltage in the regulate run | enable, start-up, 0.5 and 5 mA | 1.7981 V | 1.7990 to 1.7995 V | 1.7998 V | 1.755 to 1.845 V | E |
+| Undershoot | 0.5 to 5 mA in 100 ns | 57.1 mV | 57.1 mV | 58.2 mV | at most 150 mV (stretch 80) | E |
+| Overshoot | 5 to 0.5 mA in 100 ns | 59.4 mV | 63.8 mV | 69.1 mV | at most 150 mV | E |
+| Settling to 18 mV | after each edge | 0.11 us | 0.11 to 0.13 us | 0.14 us | at most 2 us | E |
+| Phase margin | 0.5 / 5 mA | 51.2 deg | 53.9 / 51.7 deg | 53.9 deg | at least 45 deg | E |
+| Unity-gain frequency of the loop | 0.5 / 5 mA | 15.7 / 42.7 MHz | 16.3 / 46.4 MHz | 16.5 / 49.1 MHz | | E |
+| Gain margin | 0.5 / 5 mA | 14.7 dB | 22.2 / 15.0 dB | 22.6 dB | | E |
+| PSRR | 10 kHz, 5 mA | 53.0 dB | 56.8 dB | 60.7 dB | at least 40 dB | E |
+| PSRR | 1 MHz, 5 mA | 39.8 dB | 47.4 dB | 50.5 dB | at least 20 dB (stretch) | E |
+| Start-up error | 20 us after EN, with mismatch | below 0.0001 % | 0.002 to 0.003 % | 0.13 % | at most 1 % | E |
 | Start-up overshoot | with mismatch | 0 % | below 0.001 % | below 0.001 % | at most 5 % | E |
-| Bias start-up | within 5 % after EN | 1.8 us | 2.3 us | 3.0 us | at most 10 us | E |
-| Quiescent current | 0.5 mA load, code 8, trim logic present and in reset, tt only | | 159.9 uA | | at most 180 uA | E |
-| Output noise | 10 Hz to 1 MHz, 5 mA | 199 uVrms | 211 uVrms | 224 uVrms | reported | E |
-| Output noise density | 100 kHz, 5 mA | 199 nV/rtHz | 215 nV/rtHz | 228 nV/rtHz | reported | E |
+| Bias start-up | within 5 % after EN | 0.15 us | 0.17 us | 0.24 us | at most 10 us | E |
+| Quiescent current | 0.5 mA load, code 8, trim logic present and in reset, second channel present with EN2 low, tt only | | 167.1 uA | | at most 180 uA | E |
+| Output noise | 10 Hz to 1 MHz, 5 mA | 218 uVrms | 233 uVrms | 250 uVrms | reported | E |
+| Output noise density | 100 kHz, 5 mA | 245 nV/rtHz | 273 nV/rtHz | 293 nV/rtHz | reported | E |
 | EN trip point | VIN 2.5 and 3.0 V | 0.577 V | 0.67 to 0.71 V | 0.779 V | 0.45 to 0.95 V | E |
-| Model undershoot against the transistors | 0.5 to 5 mA in 100 ns | 4.9 % | 6.5 % | 8.1 % | at most 20 % | M against E |
-| Error budget, linear sum | see below | 24.0 mV | 24.5 mV | 24.7 mV | at most 45 mV (stretch) | S and E |
+| Soft-start current from VREF | peak, after EN | 0.41 uA | 0.57 uA | 0.87 uA | at most 1 uA (own row) | E |
+| Model undershoot against the transistors | 0.5 to 5 mA in 100 ns | 4.7 % | 5.9 % | 7.5 % | at most 20 % | M against E |
+| Error budget, linear sum | see below, `signoff sim` of the budget bench at each corner | 21.1 mV | 21.1 mV | 21.1 mV | at most 45 mV (stretch) | S and E |
 | Core area | drawn ldo_core, bounding box | | 20,483 um2 | | reported | layout |
 
-The loop gain, broken at VOUT, behaves as p2 (s + w_u) / s^2 between the dominant poles and the zero at w_u, so its phase comes close to -180 deg near 2 to 3 MHz, where |T| is still large (lowest -180.1 deg at ff_hot, 0.5 mA, see the section Trim), and rises to the margin quoted at the crossover. The sign-off tool's own table (build/signoff/ldo/spec/table.md after `make test`) has every row with its least and greatest value.
+The loop gain, broken at VOUT, behaves as p2 (s + w_u) / s^2 between the dominant poles and the zero at w_u, so its phase comes close to -180 deg near 2 to 3 MHz, where |T| is still large, and rises to the margin quoted at the crossover. A 0.25 pF capacitor from VOUT to FB in the divider puts a zero near the divider's own pole and holds that dip at -175 deg or above (row loop_low_phase, see the section Trim). The sign-off tool's own table (build/signoff/ldo/spec/table.md after `make test`) has every row with its least and greatest value.
 
-At 100 kHz the largest noise contributors are the two folding sinks of the amplifier (xea.xmsa and xea.xmsb, 20 % each of the density squared at every corner), then one PMOS mirror device (xea.xmpb, 15 to 17 %) at tt and ss_cold, or the soft-start resistor (xea.xrss, 17 %) at ff_hot. Each of the sinks and mirror devices carries about 20 uA at a gm/ID of 5 to 7, against gm1 of about 24 uS, so the amplifier's own current devices set the noise. The full ranking of each corner is in the noise bench's run folder (noise_contributors.txt).
+At 100 kHz the largest noise contributor is now the soft-start resistor (xea.xrss, 40 to 49 % of the density squared), then the two folding sinks of the amplifier (xea.xmsa and xea.xmsb, 12 to 14 % each). The resistor grew from 400 kOhm to 2.0 MOhm so that the soft start draws under 1 uA from the shared VREF, and with 0.78 pF its noise reaches the pair's gate up to about 100 kHz; the integrated noise at tt is 233 uVrms, against 211 uVrms in the CI run of commit f86ed71, before the resistor and the divider's feedforward capacitor changed. The row is reported only. The full ranking of each corner is in the noise bench's run folder (noise_contributors.txt).
 
 Checks added from the design review, at every corner:
 
 | Check | Limit | Worst | Worst at |
 |---|---|---|---|
 | VOUT with VIN up and EN low | within 50 mV of 0 V | 3.2 uV | ff_hot |
-| Lowest VOUT from power-up to regulation | at least -0.3 V | -2.7 mV | ff_hot |
-| N1 at DC | at least 0.45 V | 0.583 V | ss_cold 2.5 V 5 mA |
-| Lowest N1 during the load steps | at least 0.45 V | 0.572 V | ss_cold |
+| Lowest VOUT from power-up to regulation | at least -0.3 V | -3.3 mV | ff_hot |
+| N1 at DC | at least 0.45 V | 0.582 V | ss_cold 2.5 V 5 mA |
+| Lowest N1 during the load steps | at least 0.45 V | 0.573 V | ss_cold |
 | Output-branch sink, VDS less VDSAT | at least 0 V | 53 mV | ss_cold 2.5 V 5 mA |
-| Output-branch cascode, VDS less VDSAT | at least 0 V | 205 mV | ss_cold 2.5 V 5 mA |
-| Follower drain current | at least 1 uA | 15.7 uA | ss_cold 3.0 V 0.5 mA |
-| Sense current over the load (reported) | none | 1.97 to 2.19 % | tt, 20 samples |
-| Pass gate against VIN at 1 MHz (reported) | none | 0.07 to 0.12 dB | every corner |
+| Output-branch cascode, VDS less VDSAT | at least 0 V | 202 mV | ss_cold 2.5 V 5 mA |
+| Follower drain current | at least 1 uA | 16.2 uA | ss_cold 3.0 V 0.5 mA |
+| Sense current over the load (reported) | none | 1.96 to 2.14 % | tt, 20 samples |
+| Pass gate against VIN at 1 MHz (reported) | none | 0.06 to 0.11 dB | every corner |
 
 The device figures come from benches/operating.py, which finds each device of the extracted netlist by its model and terminal nets.
 
@@ -135,23 +139,25 @@ The chip measures VOUT at code 8 with its ADC, computes n = round((1.8 V - VOUT)
 
 ### Trim rows
 
+From the clean-clone CI run of commit 174444c, except the trim transient at ss_cold, which stopped there: its figures come from that run's own deck re-run by hand with the repair (trtol = 3, design note on the trim transient).
+
 | Row | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
 | Trim step | each code c to c + 1, nominal | 0.464 % | 0.465 to 0.534 % | 0.536 % | 0.25 to 0.75 % of VOUT | E, S |
-| Trim step with mismatch | 20 samples a corner | 0.452 % | | 0.545 % | 0.25 to 0.75 % | E, S |
-| Code 15 above code 8 | nominal and 20 samples a corner | 3.620 % | 3.628 % | 3.668 % | at least 3.3 % | E, S |
-| Code 0 below code 8 | nominal and 20 samples a corner | 3.833 % | 3.848 % | 3.891 % | at least 3.5 % | E, S |
-| Best code against 1.8 V | nominal | 0.16 mV | 0.47 mV | 0.96 mV | within 5 mV | E, S |
-| Best code against 1.8 V with mismatch | 20 samples a corner | 0.24 mV | | 4.57 mV | within 5 mV | E, S |
+| Trim step with mismatch | 20 samples a corner | 0.453 % | | 0.548 % | 0.25 to 0.75 % | E, S |
+| Code 15 above code 8 | nominal and 20 samples a corner | 3.618 % | 3.629 % | 3.669 % | at least 3.3 % | E, S |
+| Code 0 below code 8 | nominal and 20 samples a corner | 3.829 % | 3.849 % | 3.885 % | at least 3.5 % | E, S |
+| Best code against 1.8 V | nominal | 0.17 mV | 0.48 mV | 0.97 mV | within 5 mV | E, S |
+| Best code against 1.8 V with mismatch | 20 samples a corner | 0.05 mV | | 4.47 mV | within 5 mV | E, S |
 | Best code against 1.8 V, reference 2 % off | VREF 1.176 and 1.224 V, tt | | 0.47 to 0.48 mV (codes 12 and 4) | | within 5 mV | E, S |
-| Phase margin at the end codes | codes 0 and 15, 0.5 / 5 mA | 55.0 deg | 65.4 to 68.0 / 55.5 to 55.7 deg | 68.0 deg | at least 45 deg | E, S |
-| Lowest phase below the crossover | codes 0, 8 and 15, 0.5 mA (reported) | -180.2 deg | -176.3 to -175.8 deg | | | E, S |
+| Phase margin at the end codes | codes 0 and 15, 0.5 and 5 mA | 51.0 deg | 51.6 to 54.1 deg | 54.1 deg | at least 45 deg | E, S |
+| Lowest phase below the crossover | codes 0, 8 and 15, 0.5 and 5 mA (own rows) | -169.5 deg | -167.4 to -151.3 deg | -142.2 deg | at least -175 deg | E, S |
 | Select receiver trip point | VIN 2.5 and 3.0 V | 0.657 V | 0.741 to 0.781 V | 0.844 V | 0.45 to 0.95 V | E, S |
 | Supply current of four high select lines | code 2 against code 8, VIN 2.5 and 3.0 V (reported) | 4.2 uA | 4.6 to 8.1 uA | 8.8 uA | | E, S |
 | Trim transient, lines high after reset | TRIM at zero | 0 | 0 | 0 | 0 | E, S, L |
 | Trim transient, steps | write of 4 codes up, then 8 down, 1 MHz | 8.67 mV | 8.69 to 9.33 mV | 9.35 mV | 4.5 to 13.5 mV, one a period | E, S, L |
 | Trim transient, periods that moved | the two writes | 4 and 8 | 4 and 8 | 4 and 8 | 4 and 8 | E, S, L |
-| Trim transient, output beyond the plateaus | the two writes | 3.8 mV | 5.0 mV | 6.8 mV | at most 15 mV | E, S, L |
+| Trim transient, output beyond the plateaus | the two writes | 0.03 mV | 0.12 mV | 0.88 mV | at most 15 mV | E, S, L |
 | Logic bench on the model | failures, unknown outputs after reset | | 0 and 0 | | 0 and 0 | M, RTL |
 | Flow, router DRC, KLayout DRC (density aside), antenna nets and pins | ldo_trim | | 0, 0, 0, 0 | | 0 | flow |
 | Flow, setup slack at 2 MHz | slow / fast Liberty, 5 % derate | | 398.8 / 399.4 ns | | at least 0 | flow |
@@ -159,7 +165,47 @@ The chip measures VOUT at code 8 with its ADC, computes n = round((1.8 V - VOUT)
 
 E is the extracted core, S the schematic divider, tap selector and top level, L the trim logic as the kit's standard cells from their SPICE netlists (no layout), M the Verilog-A model, RTL the logic in Icarus, and flow the stock OpenROAD flow's own checks and an OpenSTA report on its final database with extracted parasitics. The logic bench drives the RTL through d_cosim against the model with a register bank at zero, writes up and down, a walk through all 16 codes up and down (so every select line toggles), TRIM bits that change 2 ns either side of a clock edge, and reset asserted mid-walk. It counts a failure for a code other than the reference model's, a step that moves more than one line, a VOUT step the wrong way or outside 0.25 to 0.75 %, and a move toward a word that was never held for two samples.
 
-The tap switches add capacitance at FB and along the divider, which deepens the phase dip below the crossover at 0.5 mA. At ff_hot it now reaches -180.2 deg while the loop gain is still well above 1, so the loop is conditionally stable there, with its margin at the crossover unchanged. The same lag raises the margin at 0.5 mA by about 7 deg and the undershoot by about 5 mV against the signed-off untrimmed regulator.
+The divider's 80 kOhm source resistance and the tap switches, with the capacitance at FB, lag the feedback between 1 and 5 MHz, where the loop's phase is already near -180 deg. Without the capacitor from VOUT to FB the dip reached -180.15 deg at ff_hot, 0.5 mA, while the loop gain was still about 24 dB, so the loop was only conditionally stable. With 0.25 pF the lowest phase was -171.9 deg at ff_hot, code 0, 0.5 mA, and -171.7 deg at the crossing ff_cold_lv (ff devices, bcs passives, -20 C, VIN 2.5 V), from `signoff sim signoff/ldo.toml loop` at each corner and `make crossings` before the second output; in the clean-clone CI run of commit 174444c it is -169.5 deg there. The capacitor costs about 4 deg of margin at the crossover and cuts the undershoot by about 15 mV. The sweep that chose it is in the design note "Phase dip below the crossover".
+
+## Second output
+
+VOUT2 gives 1.2 V for the column bank's second rail, 0.2 to 2 mA into 50 pF of on-chip cap_cmim. Its channel, ldo_channel2, is the first channel's error amplifier, buffer and pass array at its own sizes, with VOUT2 fed straight back to the amplifier (feedback factor 1, no divider and no trim): Cc 22 um and C_N1 12 um a side, a pull-up of 60 um in 10 fingers, 24 unit pass fingers with sense fingers of 5 um (a ratio of 1:24). The higher loop gain of unity feedback is met by a larger Cc and C_N1, which hold the crossover. It takes its bias from the shared bias through a leg that EN2 switches, runs its own ready delay and soft start, and holds its gate at VIN while EN2 is low. A 4 pF capacitor on VBN keeps the first channel's enable edges, which couple onto VBN in the core's wiring, off VOUT2, and a 2.5 uA sink is the output's only load when nothing else draws. VOUT2 equals VREF plus the channel's offset, so it carries VREF's own error and is not trimmed.
+
+Figures from the clean-clone CI run of commit 174444c, with ldo_core and ldo_channel2 extracted, at the three corners; VIN comes through 1 Ohm in the load-step, start-up and cross-regulation benches. The limits are the project's own rows for the second output.
+
+| Parameter | Condition | Min | Typ | Max | Limit | Source |
+|---|---|---|---|---|---|---|
+| VOUT2 | VIN 2.5 and 3.0 V, 0.2 and 2 mA | 1.1988 V | 1.1992 to 1.1997 V | 1.1999 V | 1.170 to 1.230 V | E |
+| VOUT2 with mismatch | as above, 10 samples a corner | 1.1903 V | 1.1906 to 1.2077 V | 1.2079 V | 1.170 to 1.230 V | E |
+| Channel 2's N1 | as above | 0.523 V | 0.72 to 1.67 V | | at least 0.45 V | E |
+| Undershoot | 0.2 to 2 mA in 100 ns | 59.8 mV | 60.8 mV | 63.1 mV | at most 100 mV | E |
+| Overshoot | 2 to 0.2 mA in 100 ns | 64.5 mV | 69.6 mV | 75.8 mV | at most 100 mV | E |
+| Settling to 12 mV | after each edge | 0.12 us | 0.13 to 0.15 us | 0.16 us | at most 2 us | E |
+| Phase margin | 0.2 / 2 mA | 50.3 deg | 52.5 / 51.7 deg | 53.3 deg | at least 45 deg | E |
+| Unity-gain frequency | 0.2 / 2 mA | 13.2 / 34.9 MHz | 13.8 / 37.9 MHz | 14.4 / 40.2 MHz | | E |
+| Lowest phase below the crossover | 0.2 and 2 mA | -168.4 deg | -166.9 / -151.6 deg | | at least -175 deg | E |
+| PSRR | 10 kHz, 2 mA | 55.0 dB | 58.6 dB | 61.7 dB | at least 40 dB | E |
+| Start-up error | 20 us after EN2, VOUT at 5 mA, with mismatch | below 0.0001 % | 0.0014 to 0.0017 % | 0.063 % | at most 1 % | E |
+| Start-up overshoot | with mismatch | 0.03 % | 0.09 to 0.12 % | 0.22 % | at most 5 % | E |
+| Soft-start current from VREF | peak, after EN2 | 0.41 uA | 0.57 uA | 0.87 uA | at most 1 uA | E |
+| Quiescent current of the channel and bias | 0.2 mA, EN low, first channel present, tt only | | 98.7 uA | | at most 100 uA | E |
+| Model undershoot against the transistors | 0.2 to 2 mA in 100 ns | 1.0 % | 1.3 % | 2.5 % | at most 20 % | M against E |
+| Phase margin below the specified load (stretch) | 0.02 mA / zero load | 29.9 / 13.2 deg | 34.0 / 13.8 deg | 37.4 / 14.6 deg | at least 45 deg | E |
+
+With both channels on, the first channel's own supply current at 0.5 mA and the second's at 2 mA add up; the channel's share of the supply current, with EN high and VOUT at 5 mA, is 88.5 uA at 0.2 mA and 163.8 uA at 2 mA at tt (bench out2_startup in the same run). The rise of 75 uA is the sense current, 1/24 of the extra 1.8 mA.
+
+### Cross-regulation
+
+With VIN fed through 1 Ohm, every corner:
+
+| Disturbance | Output watched | Worst move | Limit |
+|---|---|---|---|
+| VOUT stepped 0.5 to 5 mA and back in 100 ns | VOUT2 at 0.2 mA | 0.23 mV | at most 10 mV |
+| VOUT2 stepped 0.2 to 2 mA and back in 100 ns | VOUT at 0.5 mA | 0.09 mV | at most 10 mV |
+| EN2 rising and falling | VOUT at 5 mA, VOUT2 at 0.2 and 2 mA | 5.0 mV | at most 10 mV |
+| EN falling and rising | VOUT2 at 2 mA | 6.9 mV | at most 10 mV |
+
+The two channels share VIN, VSS, VREF and the bias. A load step moves the other output only through the 1 Ohm and the shared rails. The enable edges move it mainly through VBN, which the first channel's enable lines couple onto in the drawn core, and through VREF, which each soft start now charges through 2.0 MOhm. The design note "Second output: failures and fixes" gives the failures met on the way.
 
 ## Error budget
 
@@ -167,47 +213,50 @@ The budget bench (benches/budget.py) takes each term at the corner that the run 
 
 | Term | tt | ss_cold | ff_hot | Plan's allocation |
 |---|---|---|---|---|
-| Amplifier offset, input sigma | 4.94 mV | 4.91 mV | 4.86 mV | 4 mV |
-| Amplifier offset at the output, 3 sigma | 22.2 mV | 22.1 mV | 21.9 mV | 20 mV |
-| Divider ratio at code 8, sigma | 0.030 % | 0.030 % | 0.030 % | 0.05 % |
-| Divider at the output, 3 sigma | 1.6 mV | 1.6 mV | 1.6 mV | 5 mV |
-| Load regulation, 0.5 to 5 mA | 0.49 mV | 0.72 mV | 0.42 mV | 8 mV |
-| Line regulation, 2.5 to 3.0 V | 0.14 mV | 0.28 mV | 0.08 mV | 4 mV |
-| Linear sum (the row error_budget) | 24.5 mV | 24.7 mV | 24.0 mV | at most 45 mV |
-| Root-sum-square of the same terms | 22.3 mV | 22.2 mV | 21.9 mV | |
-| Systematic error at 0.5 mA, reported beside | 0.47 mV | 0.96 mV | 0.17 mV | part of 8 mV |
+| Amplifier offset, input sigma | 4.14 mV | 4.07 mV | 4.17 mV | 4 mV |
+| Amplifier offset at the output, 3 sigma | 18.7 mV | 18.3 mV | 18.8 mV | 20 mV |
+| Divider ratio at code 8, sigma | 0.034 % | 0.034 % | 0.034 % | 0.05 % |
+| Divider at the output, 3 sigma | 1.8 mV | 1.8 mV | 1.8 mV | 5 mV |
+| Load regulation, 0.5 to 5 mA | 0.49 mV | 0.72 mV | 0.41 mV | 8 mV |
+| Line regulation, 2.5 to 3.0 V | 0.15 mV | 0.30 mV | 0.09 mV | 4 mV |
+| Linear sum (the row error_budget) | 21.1 mV | 21.1 mV | 21.1 mV | at most 45 mV |
+| Root-sum-square of the same terms | 18.7 mV | 18.4 mV | 18.9 mV | |
+| Systematic error at 0.5 mA, reported beside | 0.50 mV | 0.99 mV | 0.19 mV | part of 8 mV |
 
-The reference error is excluded, as the specification states. The offset term is above its allocation by about 2 mV, and the other terms are well inside theirs, so the sum keeps 20 mV of margin. The amplifier is unchanged, but its offset term moved from 22.9 to 23.6 mV to the figures above. The divider's copies in the same deck now hold 27 resistors each instead of 5, so the fixed seed falls on other draws, and the 40-copy sigma is good to only about 11 %. The whole regulator's own mismatch run (20 samples a corner, the row vout_mismatch) shows an output sigma of 8.1 to 8.5 mV, which agrees with 1.5 times the amplifier-alone figure. The folding sinks dominate it, as they dominate the noise.
+From `signoff sim signoff/ldo.toml budget --corner CORNER` at each corner after the repair of the bench's net names, with the extracted core. In the CI run of commit 174444c the bench stopped at every corner: the 20th copy's enable net, ena20, was also copy 0's ena2 net, so copy 20 was held disabled and its servo did not settle. The copies now name the second channel's enables ena2_0 and so on.
+
+The reference error is excluded, as the specification states. Every term is inside its allocation, and the sum keeps 24 mV of margin. The offset term fell from 22.2 mV in the CI run of commit f86ed71 to 18.7 mV at tt: each copy's amplifier now holds its own switched bias leg and the copies hold the second channel's enable receiver, so the fixed seed falls on other draws, and the 40-copy sigma is good to only about 11 %. The whole regulator's own mismatch run (20 samples a corner, the row vout_mismatch, in the CI run of commit 174444c) shows an output sigma of 7.7 to 7.9 mV, above 1.5 times the amplifier-alone figure (6.2 mV), so the 40-copy offset term may read low by about a fifth; with the whole regulator's sigma the sum would be about 26 mV, still inside 45 mV. The folding sinks dominate it, as they dominate the amplifier's share of the noise.
 
 ## Behavioural model
 
-model/armfast_ldo.va is a continuous-time Verilog-A model of the regulator without its trim logic, with the ports of ldo_regulator (VIN, VSS, VOUT, VREF, EN and SEL0 to SEL3), compiled by OpenVAF (`make model` writes build/model/armfast_ldo.osdi). It has no cross, timer, transition, idtmod or absdelay. Its equations follow the circuit:
+model/armfast_ldo.va is a continuous-time Verilog-A model of both outputs without the trim logic, with the ports of ldo_dual (VIN, VSS, VOUT, VREF, EN, SEL0 to SEL3, EN2 and VOUT2), compiled by OpenVAF (`make model` writes build/model/armfast_ldo.osdi). It has no cross, timer, transition, idtmod or absdelay. Its equations follow the circuit:
 
 - The pair's differential current is i_limit tanh(gm1 (V(FB) - V(VREFS) - offset) / i_limit). Half of it reaches N1 through the PMOS mirror pole, and all of it through the folding-node pole. N1 has r_out1 to its rest level, c_n1 to ground and c_n1_vin to VIN.
 - The Cc current from VOUT enters the cascode source (g_sb, c_sb), and gm_c V(sb) reaches N1.
 - The buffer drives the gate with g_ob (V(gate) - A V(N1) - level), where g_ob, the follower gain A, the level and the pull-up limit i_up are fitted at 0.5 and 5 mA and follow the pass current in between. A rising gate gets at most i_up, which includes the sense current.
 - The pass device is a power law I = I_light ((VSG - v0) / (VSG_light - v0))^a, so its gm follows the load; its output conductance lambda I and its gate charge (a fast capacitance that follows the load, plus a slow branch behind a resistor, and c_gd to VOUT) are fitted at both loads.
 - The divider, its lag at FB (c_fb), the output capacitor, the soft-start time constant on VREF, the EN threshold, the quiescent current and the sense current drawn from VIN are parameters.
+- The second output expands the same equations (one macro for both channels) with its own parameters, suffixed _2, with FB at VOUT2 and no divider; the pair's input capacitance joins its output capacitor, and the 2.5 uA sink on VOUT2 fades out below about 50 mV.
 - Each trim select line is read through a smooth threshold at sel_trip (0.6 V), and the Gray code is decoded with a continuous XOR. Code c moves (c - 8) segments of r_segment (1.2 kOhm) from below FB to above it, so r_top and r_bottom are the two sides at code 8, and all lines low give the untrimmed model exactly.
 
-The model bench (benches/model.py) makes the parameters at each corner. It simulates the amplifier, the buffer with the pass array at both loads, the divider and the output capacitor as schematic blocks, reads the wire capacitance of n1 and gate from the extracted netlist, and takes the offset and the quiescent current from the settled output and supply current of the transistor run. It then runs the same load step on the transistors and on the model, and prints both undershoots and their difference as a magnitude. At tt the fit gives gm1 = 23.5 uS, Cc = 0.40 pF, a mirror pole at 15.7 MHz, an output resistance of the buffer of 728 Ohm at 0.5 mA and 413 Ohm at 5 mA, and a pass exponent of 2.51. How the fit reached its present form is in doc/notes/model_fit.md.
+The model bench (benches/model.py) makes the parameters at each corner. It simulates the amplifier, the buffer with the pass array at both loads, the divider and the output capacitor as schematic blocks, reads the wire capacitance of n1 and gate from the extracted netlist, and takes the offset and the quiescent current from the settled output and supply current of the transistor run. It fits the second channel the same way from its own block runs at 0.2 and 2 mA, with channel 2's instance sizes read from the schematics, and its offset and supply current from a whole-circuit run of ldo_dual with both extracted channels. It then runs the same load steps on the transistors and on the model, 0.5 to 5 mA on VOUT and 0.2 to 2 mA on VOUT2, and prints both undershoots of each output and their difference as a magnitude. At tt the fit gives gm1 = 23.5 uS, Cc = 0.40 pF, a mirror pole at 13.7 MHz, an output resistance of the buffer of 728 Ohm at 0.5 mA and 413 Ohm at 5 mA, and a pass exponent of 2.51; for channel 2, Cc = 0.73 pF, 1,525 Ohm at 0.2 mA and 597 Ohm at 2 mA, and a pass exponent of 2.36. How the fit reached its present form is in doc/notes/model_fit.md.
 
-| Corner | Transistors | Model | Difference |
-|---|---|---|---|
-| tt | 67.1 mV | 71.4 mV | 6.4 % |
-| ss_cold | 69.0 mV | 72.6 mV | 5.1 % |
-| ff_hot | 66.9 mV | 72.4 mV | 8.2 % |
+| Corner | VOUT: transistors | model | difference | VOUT2: transistors | model | difference |
+|---|---|---|---|---|---|---|
+| tt | 57.1 mV | 60.5 mV | 5.9 % | 60.7 mV | 61.5 mV | 1.3 % |
+| ss_cold | 58.2 mV | 61.0 mV | 4.7 % | 63.0 mV | 64.6 mV | 2.5 % |
+| ff_hot | 57.5 mV | 61.8 mV | 7.5 % | 59.7 mV | 60.4 mV | 1.0 % |
 
-On the schematic core at tt (`signoff sim signoff/ldo.toml model --corner tt --schematic`) the model gave 64.2 mV against 68.3 mV, a difference of 6.1 %. The overshoot of the falling edge is printed beside and agrees within 10 % (65.4 against 70.3 mV at tt).
+From the clean-clone CI run of commit 174444c, extracted channels. The overshoot of the falling edge is printed beside and agrees within 7 % on both outputs (63.8 against 67.8 mV on VOUT and 69.6 against 71.4 mV on VOUT2 at tt).
 
-For a chip-level simulation, load the compiled model in ngspice with `osdi 'build/model/armfast_ldo.osdi'` in .spiceinit and instantiate it as an N device with the ports of ldo_regulator, here with the four select lines tied to VSS for code 8 (the logic's own model is its RTL, which ngspice can run through d_cosim as the logic bench does):
+For a chip-level simulation, load the compiled model in ngspice with `osdi 'build/model/armfast_ldo.osdi'` in .spiceinit and instantiate it as an N device with the ports of ldo_dual, here with the four select lines tied to VSS for code 8 (the logic's own model is its RTL, which ngspice can run through d_cosim as the logic bench does):
 
 ```
 .include armfast_ldo.card
-NLDO vin 0 vout vref en 0 0 0 0 armfast_ldo_fit
+NLDO vin 0 vout vref en 0 0 0 0 en2 vout2 armfast_ldo_fit
 ```
 
-armfast_ldo.card is the .model line that the model bench writes into its run folder for each corner (build/signoff/ldo/spec/model/CORNER/). The model is fitted for the load step, the settled output and the supply current between 0.5 and 5 mA at the corner's own VIN. It is not fitted for PSRR, line transients, noise, mismatch, start-up from VIN, or loads outside 0.5 to 5 mA, and gives the enable and soft start only in outline.
+armfast_ldo.card is the .model line that the model bench writes into its run folder for each corner (build/signoff/ldo/spec/model/CORNER/). The model is fitted for the load step, the settled output and the supply current between 0.5 and 5 mA at the corner's own VIN. It is not fitted for PSRR, line transients, noise, mismatch, start-up from VIN, cross-regulation (the model's channels share no bias, VIN impedance or VREF loading), or loads outside 0.5 to 5 mA and 0.2 to 2 mA, and gives the enable and soft start only in outline.
 
 ## Figures
 
@@ -227,35 +276,44 @@ armfast_ldo.card is the .model line that the model bench writes into its run fol
 
 ![The drawn core](figures/ldo_core.png)
 
-The first seven are drawn by doc/plots.py from the run folders of `signoff run signoff/ldo.toml` in the clean-clone CI run of commit a4b13f4 (`make plots`), and the core by layout/plot.py from its GDS (`make figure`).
+![The drawn second channel](figures/ldo_channel2.png)
+
+The first six are drawn by doc/plots.py from the run folders of `signoff run signoff/ldo.toml` in the clean-clone CI run of commit 174444c (`make plots`), the trim transient from the clean-clone CI run of commit a4b13f4, before the second output, and the core and channel 2 by layout/plot.py from their GDS (`make figure`).
 
 ## Bench run times
 
-The table gives, for each bench, its runs in one `signoff run signoff/ldo.toml` over the three corners with every mismatch sample and `at` point, their summed run time and the longest single run, from the run folders of the clean-clone CI run of commit a4b13f4 on this 8-core machine. In that run the trim search held each code 0.7 us, and seven of its mismatch runs failed their settling check at code 0, which now gets 2 us and the other codes 0.8 us, so its time has since grown by about a tenth. Every run uses one ngspice thread and the sign-off runs them side by side.
+The table gives, for each bench, its runs in one `signoff run signoff/ldo.toml` over the three corners with every mismatch sample and `at` point, their summed run time and the longest single run, from the run folders of the clean-clone CI run of commit 174444c on this 8-core machine (each run's time is the span of its folder's file times, with eight runs side by side). In that run the trim transient at ss_cold stopped after 4.5 us of its 25 us, so the trim bench's time is short by one whole run, and the budget bench ran with one of its 40 amplifier copies disabled by the clash of net names. Every run uses one ngspice thread, and the model bench runs up to three decks at once inside its one slot.
 
 | Bench | Runs | Summed time | Longest run |
 |---|---|---|---|
-| regulate | 3 | 429 s | 147 s |
-| accuracy | 252 | 563 s | 4 s |
-| operating | 58 | 179 s | 5 s |
-| load_step | 3 | 166 s | 63 s |
-| loop | 24 | 117 s | 9 s |
-| psrr | 3 | 9 s | 3 s |
-| startup | 66 | 3,657 s | 86 s |
-| bias_startup | 13 | 435 s | 42 s |
-| quiescent | 1 | 30 s | 30 s |
-| noise | 3 | 23 s | 10 s |
-| en_trip | 6 | 48 s | 14 s |
-| sel_trip | 6 | 44 s | 9 s |
-| model | 3 | 159 s | 59 s |
-| budget | 3 | 306 s | 111 s |
-| trim_search | 65 | 1,428 s | 34 s |
-| trim | 3 | 1,646 s | 578 s |
-| logic | 1 | 4 s | 4 s |
-| flow | 1 | 124 s | 124 s |
-| all | 514 | 9,367 s | |
+| regulate | 3 | 869 s | 291 s |
+| accuracy | 252 | 1,236 s | 7 s |
+| operating | 58 | 378 s | 12 s |
+| load_step | 3 | 337 s | 118 s |
+| loop | 24 | 211 s | 12 s |
+| psrr | 3 | 17 s | 6 s |
+| startup | 66 | 8,407 s | 152 s |
+| bias_startup | 13 | 1,218 s | 121 s |
+| quiescent | 1 | 106 s | 106 s |
+| noise | 3 | 54 s | 26 s |
+| en_trip | 6 | 142 s | 27 s |
+| sel_trip | 6 | 101 s | 27 s |
+| model | 3 | 699 s | 252 s |
+| budget | 3 | 1,723 s | 625 s |
+| trim_search | 65 | 3,327 s | 60 s |
+| trim | 3 | 2,542 s | 1,198 s |
+| logic | 1 | 5 s | 5 s |
+| flow | 1 | 267 s | 267 s |
+| out2_accuracy | 132 | 1,200 s | 17 s |
+| out2_loop | 12 | 175 s | 18 s |
+| out2_psrr | 3 | 28 s | 10 s |
+| out2_startup | 36 | 3,726 s | 126 s |
+| quiescent2 | 1 | 58 s | 58 s |
+| cross_load | 3 | 919 s | 327 s |
+| cross_enable | 3 | 275 s | 93 s |
+| all | 704 | 28,019 s | |
 
-The spec check of ldo.toml took 1,530 s in that run. The start-up rows of the specification (66 transients) take 39 % of the time, the trim transients and the trim search another 33 %, and the trim transient is the longest single run.
+The spec check of ldo.toml took 3,556 s in that run and 3,741 s in the clean-clone CI run of commit 678eb29, whose trim transient at ss_cold ran to the end, against 1,530 s in the CI run of commit a4b13f4. The start-up bench of commit 878fb65, re-run on this machine at tt (`signoff sim signoff/ldo.toml startup --corner tt` in a worktree of that commit), took 124 to 155 s a run against 55 s on average in its own CI run, so ngspice runs here about 2.3 times slower, and the benches of the locked rows alone sum to about 15,300 s. The second output's benches add about 6,400 s. CI therefore misses the 30 minutes of the design review's finding LM4 (signoff/pending, ci_time).
 
 ## Planted faults
 
@@ -267,6 +325,7 @@ Each fault is a patch that the sign-off applies to a copy of the project and mus
 | cout_unit_length | every output capacitor unit 6.45 um long instead of 64.5 um | phase margin, -11.4 deg at ff_hot and 5 mA | c_out_pf |
 | divider_unit_length | every long divider unit 42.94 um long instead of 429.4 um | quiescent current, 184.3 uA | r_top, r_bottom and iq_ua |
 | request_without_agreement (logic) | the request register takes every synchronised sample, without the two-sample agreement | logic bench, 75 failures | |
+| sense2_on_vout | channel 2's sense pin typed VOUT instead of VOUT2 where ldo_dual joins the outputs, so channel 2 regulates the 1.8 V output against VREF | row vout2, VOUT2 falls to 0 V | |
 
 ## Not run
 
@@ -277,4 +336,7 @@ Each fault is a patch that the sign-off applies to a copy of the project and mus
 - The divider, the tap selector with its receivers, and the output capacitor are not drawn, so their figures are schematic with the kit's models. The trim logic's own GDS comes from the flow and is not placed in the macro; its cells are simulated from the kit's SPICE netlists without layout, and the flow's LVS is not run (it fails as installed).
 - The trim logic runs at transistor level in the trim transient and the quiescent bench only. The other benches drive the select lines low through 1 kOhm, as the logic in reset does, because the logic's 82 cells make a transient about 4.5 times longer (a start-up run took 35 s alone and 160 s with the cells present), and the regulate bench took 849 s with them against about 95 s without.
 - The trim search runs at 0.5 mA and the corner's VIN only. The trim transient runs at 0.5 mA and 1 MHz only.
-- The second 1.2 V output is not built (signoff/pending).
+- The start-up, bias start-up and other VOUT benches run ldo_regulator without channel 2, so without the 4 pF that channel 2 adds on VBN, which slows the bias start. Two start-up runs with channel 2 present and disabled, made by hand from the CI run's decks at 5 mA, gave an error 20 us after EN of 0.125 % at ss_cold and 0.0027 % at tt, against 0.109 % and 0.0024 % without it; the quiescent and trim benches hold the whole circuit.
+- No noise, line-transient or mismatch run of the load step, the loop or the model on VOUT2, since no row asks for one.
+- The model's two channels share no bias, VREF loading or supply impedance, so it gives no cross-regulation.
+- The crossings of the ranges (doc/crossings.md) were not re-run for the second output, so they predate it, the switched bias legs and the 2.0 MOhm soft start, and no crossing holds a VOUT2 bench.

@@ -15,7 +15,7 @@ The error amplifier takes the left of the core. On the right the pass array sits
 | ldo_pass | layout/pass_array.py | 69.6 x 34.8 um | 2,425 um2 |
 | ldo_error_amp | layout/error_amp.py | 122.0 x 82.0 um | 10,004 um2 |
 | ldo_buffer | layout/buffer.py | 60.5 x 17.4 um | 1,054 um2 |
-| ldo_bias | layout/bias.py | 35.5 x 29.3 um | 1,039 um2 |
+| ldo_bias | layout/bias.py | 46.5 x 32.0 um | 1,490 um2 |
 | ldo_core | layout/ldo_core.py | 204.8 x 100.0 um | 20,483 um2 |
 
 Areas are the bounding boxes that signoff reports, for the blocks in `make blocks` and for the core in `signoff run signoff/ldo_core.toml`. The core's area is the reported row core_area.
@@ -33,6 +33,10 @@ Every port is labelled on metal in the top cell.
 | FB | Metal3 | bottom, under the amplifier |
 | VREF | Metal3 | top, over the amplifier |
 | EN | Metal4 | right |
+| EN2 | Metal4 | right |
+| VBN | Metal4 | right |
+| ENA2 | Metal4 | right |
+| ENB2 | Metal4 | right |
 
 ## Matching
 
@@ -41,7 +45,8 @@ Every port is labelled on metal in the top cell.
 - Folding sinks: two cross-coupled rows, d a a b b d over d b b a a d. PMOS mirror: one row, d a a b b b b a a d.
 - Cascodes of each side placed side by side, with their own dummies.
 - Buffer: the follower in its own n-well tied to the gate node, 5.3 um from the VIN well. The shunt mirror is one row, S S S D D S S S, with a dummy at each end.
-- Bias: the PMOS mirror A A B B B B A A and the NMOS pair with XMN1 centred between the halves of XMN2, dummies at the ends.
+- Bias: the PMOS mirror A A B B B B A A and the NMOS pair with XMN1 centred between the halves of XMN2, dummies at the ends. The EN2 receiver's stack stands in a row with the EN receiver's and the start-up stack, and its pull-down and inverters sit in the same logic columns as those of EN.
+- Bias leg of the amplifier: the PMOS diode XMLD in the row of the local bias mirrors it feeds, and its NMOS unit XMLN on its switch just outside the tail well.
 
 ## Checks
 
@@ -75,13 +80,50 @@ The first drawn core fed VIN to the pass array through its 2 um Metal4 stub alon
 
 The sources of the pass fingers sit 9.7 to 11.2 mV below the VIN port, and the two sense fingers 11.1 and 10.5 mV below it. At gm/ID of 5.1 /V at 5 mA, the sense pair's mean VSG is 0.5 mV lower than the mean pass finger's, which moves the sense ratio by -0.11 %. That is small against the sense share's spread over mismatch. The drops lie inside the loop, because the divider and VSENSE take VOUT at the core's port, so they do not move the output or the load regulation there. Together they take about 20 mV from the pass device's headroom. The load regulation at the load itself depends on the chip's wiring from the VOUT rail, which is outside this IP.
 
+## Channel 2
+
+ldo_channel2, the second output's channel, is drawn by layout/ldo_channel2.py with the core's own block scripts at the channel's sizes: layout/error_amp.py takes the sides of Cc and C_N1, layout/buffer.py the width and fingers of the pull-up, and layout/pass_array.py the number of unit fingers and the width of the sense fingers, each as a parameter, so the two channels share one script a block. The bias stays in ldo_core, which hands VBN, ENA2 and ENB2 to the channel. The 50 pF output capacitor stays schematic.
+
+![The drawn second channel](figures/ldo_channel2.png)
+
+The figure is drawn from build/gds/ldo_channel2.gds by layout/plot.py (`make figure`).
+
+The floorplan is that of ldo_core without the bias: the amplifier on the left, the pass array at the bottom right with the buffer over it, and a channel 14 um wide between them carrying N1, VBN, the enables and the two Metal5 straps. The 4 pF VBN capacitor (XCVBN, 52 um side) stands over the buffer, and the 2.5 uA minimum-load sink (XMBL) in its own substrate ring at the foot of the channel.
+
+| Block | Parameters | Size | Area |
+|---|---|---|---|
+| error amplifier | Cc 22 um side, C_N1 12 um side | 127.7 x 82.0 um | 10,471 um2 |
+| buffer | pull-up 60 um in 10 fingers | 29.6 x 17.4 um | 515 um2 |
+| pass array | 24 unit fingers, sense fingers 5 um | 38.0 x 34.8 um | 1,326 um2 |
+| ldo_channel2 | | 196.6 x 108.1 um | 21,245 um2 |
+
+The block areas are the bounding boxes of the block cells in build/gds; the channel's is the area that `signoff run signoff/ldo_channel2.toml` reports. The matching is the core's, drawn by the same code: the sense fingers point-symmetric about the pass array's centre, the input pair and the folding sinks in cross-coupled rows, the PMOS mirror interdigitated, each cascode pair side by side, and the follower in its own n-well tied to the gate node.
+
+| Port | Layer | Edge |
+|---|---|---|
+| VIN, VSS | Metal5 | top of the straps in the channel |
+| VOUT2 | Metal4 | rail along the bottom of the pass array |
+| VSENSE2 | Metal3 | bottom, under the amplifier (FB and the Cc node, one net) |
+| VREF, VBN, ENA, ENB | Metal3 | top, over the amplifier |
+
+| Check | Command | Result |
+|---|---|---|
+| DRC and LVS of the channel, extraction, VOUT2 on the extracted channel | `signoff run signoff/ldo_channel2.toml` | SIGNOFF PASS |
+| LU.b and wide-line spacing, own script | `make rules` | pass |
+
+signoff/ldo.toml lists both ldo_core and ldo_channel2 as its drawn cells, so every bench that holds the second output simulates both channels and the bias as extracted, with ldo_dual, ldo_regulator and armfast_ldo above them as schematic.
+
+## Soft-start switch
+
+The soft start's switch sits between the rhigh resistor and the ramp capacitor, so the resistor's end is on the VREF track and the switch's other strip on the vrefs bar. The first drawing had the switch at VREF's end, and at ready VREF charged the resistor's stray capacitance through the switch alone, a spike of 13.8 uA (design note "Second output: failures and fixes"). Both channels are drawn from the same script, so both carry the change.
+
 ## Schematic changes made for LVS
 
 The kit's LVS compares a bent resistor's length as drawn, so the two bent resistors are written in their PCell's own form. Both keep the model's effective length within 0.03 %.
 
 | Device | Was | Is |
 |---|---|---|
-| XRSS (ldo_error_amp) | rhigh w=1u l=300u b=0 | rhigh w=1u l=20.3u b=13 (14 stripes) |
+| XRSS (ldo_error_amp) | rhigh w=0.5u l=628.6u b=0 | rhigh w=0.5u l=20.3u b=29 (30 stripes) |
 | XRB (ldo_bias) | rppd w=1u l=85u b=0 | rppd w=1u l=15.99u b=4 (5 segments) |
 
 The estimated wire loads of the drawn blocks were removed from their netlists. The divider, the output capacitor and the top level keep theirs.

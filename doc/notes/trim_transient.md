@@ -16,3 +16,7 @@ At ss_cold the operating point of the whole circuit, and of the logic alone, fai
 ## Cost
 
 With the cells present every transient is slower. A start-up run at tt took 35 s without them and 160 s with 20 flip-flops and 40 gates present and held in reset. In one `signoff run signoff/ldo.toml` of this design the trim runs took 518 to 571 s each, and the regulate runs, while they still held the logic, up to 849 s against about 95 s without it. The regulate bench and every other bench that does not exercise the trim therefore drive the select lines from the fixture, low through 1 kOhm as the logic in reset drives them, and only the trim and quiescent benches hold the logic itself.
+
+## Timestep too small at ss_cold with the soft start on VREF
+
+When the soft start's resistor moved to VREF's side of its switch (so that it draws at most 1 uA from VREF), the trim transient at ss_cold stopped at 4.50 us, at a clock edge, with 'timestep too small' at node vref; tt and ff_hot ran to the end (clean-clone CI run of commit 174444c). The run's own deck was re-run by hand: with the default abstol and vntol it stopped at 13.5 us at FB; with trtol = 3 instead of the default 7 it ran to the end in 1,287 s, with steps of 8.67 to 9.30 mV and 0.03 mV beyond the plateaus; with the print step at 2 ns instead of 5 ns it also ran to the end, in 1,338 s. benches/trim.sp sets trtol = 3, which shortens the steps that the truncation-error estimate allows and costs time at every corner.
