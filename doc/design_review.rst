@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design from the requirements and the plan alone, by reading and hand calculation, with no simulation. A second reading of the plan later added one more case (SR1). The table keeps each finding with the run or test that covers it. Status is taken from ``signoff run signoff/ldo.toml`` in the clean-clone CI run of commit 174444c, on the extracted core (ldo_core as drawn, with the divider and output capacitor as schematic) at tt, ss_cold and ff_hot, unless the row says otherwise.
+The plan was reviewed before design from the requirements and the plan alone, by reading and hand calculation, with no simulation. A second reading of the plan later added one more case (SR1). The table keeps each finding with the run or test that covers it. Status is taken from ``signoff run signoff/ldo.toml`` in the clean-clone CI run of commit 0351e4e, on the extracted core (ldo_core as drawn, with the divider and output capacitor as schematic) at tt, ss_cold and ff_hot, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ The plan was reviewed before design from the requirements and the plan alone, by
      - moderate
      - Divider units 1 um wide.
      - budget prints the divider term.
-     - met: ratio sigma 0.034 % over 40 schematic copies, 1.8 mV at the output (3 sigma), budget bench by ``signoff sim`` at each corner after the repair of its net names (the bench stopped in the CI run)
+     - met: ratio sigma 0.034 % over 40 schematic copies, 1.8 mV at the output (3 sigma), budget bench in the same CI run, at each corner
    * - SR1
      - Broken at VOUT the loop gain is p2 (s + w_u) / s^2 times the gate and cascode poles and crosses near p2, so poles budgeted at 6 w_u give about 27 deg at 0.5 mA and about 6 deg at 5 mA. The small-signal estimate in doc/loop_estimate.py gives 20 deg and below 0 for the planned values.
      - serious
@@ -143,7 +143,7 @@ The landed schematic was read again block by block and re-run at the corners and
 Review of the later modes
 -------------------------
 
-The plan's section on the later modes (the four-bit trim and the second output) was reviewed by reading and hand calculation, with small numerical checks of the plan's own loop and RC equations and no circuit simulation. Both are built. The second output's status below is taken from the clean-clone CI run of commit 174444c (``signoff run signoff/ldo.toml`` with ldo_core and ldo_channel2 extracted, at tt, ss_cold and ff_hot), unless the row says otherwise.
+The plan's section on the later modes (the four-bit trim and the second output) was reviewed by reading and hand calculation, with small numerical checks of the plan's own loop and RC equations and no circuit simulation. Both are built. The second output's status below is taken from the clean-clone CI run of commit 0351e4e (``signoff run signoff/ldo.toml`` with ldo_core and ldo_channel2 extracted, at tt, ss_cold and ff_hot), unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ The plan's section on the later modes (the four-bit trim and the second output) 
      - serious
      - The logic drives SEL = gray(code) xor 1100 straight from its registers, so each step moves one line. Each receiver has two inverters, so both sides of a selector switch on fast edges; with the receiver's weak node on the switch gates, a falling line left FB floating for about 50 ns (design note on the trim switches).
      - trim, the whole circuit with its logic at transistor level, every corner (rows trim_transient_step, trim_transient_steps_up, trim_transient_steps_down, trim_transient_excursion); logic checks that each step moves one line (row logic_failures).
-     - met: every step 8.67 to 9.35 mV, one a period (4 and 8 periods), at most 0.88 mV beyond the plateaus (ss_cold from its deck re-run by hand after the repair of its time step, design note on the trim transient); 0 failures in the logic bench
+     - met: every step 8.67 to 9.35 mV, one a period (4 and 8 periods), at most 0.87 mV beyond the plateaus (the time step at ss_cold repaired, design note on the trim transient); 0 failures in the logic bench
    * - LM2
      - With a shared bias a disabled channel draws about 48 uA, so the quiescent row reads near 208 uA.
      - serious
@@ -178,7 +178,7 @@ The plan's section on the later modes (the four-bit trim and the second output) 
      - serious
      - A tree of 30 NMOS switches and four receivers of six MOS (54 MOS); the trim search steps the codes from one operating point in a short transient; the logic at transistor level only where it acts or the whole circuit is asked for (trim, regulate, quiescent); each row costed from measured run times.
      - whole CI time recorded in the README; bench run times in the datasheet.
-     - open (signoff/pending, ci_time): the clean-clone CI run of commit f86ed71 took 28.0 minutes on 8 cores (spec check of ldo.toml 1,531 s), but on the machine of the second output's runs the clean-clone CI run of commit 678eb29 took 68.2 minutes (spec check of ldo.toml 3,741 s). The start-up bench of commit 878fb65 runs 124 to 155 s a transient there against 55 s in its own CI run, so ngspice runs about 2.3 times slower, and the locked rows alone need over 31 minutes; the second output's benches, about 6,000 run-seconds, stay in CI. Run times per bench are in the datasheet
+     - open (signoff/pending, ci_time): the clean-clone CI run of commit f86ed71 took 28.0 minutes on 8 cores (spec check of ldo.toml 1,531 s), but on the machine of the second output's runs the clean-clone CI run of commit 0351e4e took 61.4 minutes (spec check of ldo.toml 3,412 s). The start-up bench of commit 878fb65 runs 124 to 155 s a transient there against 55 s in its own CI run, and eight ngspice runs at once do half the work of four; the locked rows' benches sum to 13,162 run-seconds and the second output's, 6,269, stay in CI. A coarser print step on the long transients was tried and not taken (design note "CI time"). Run times per bench are in the datasheet
    * - LM5
      - A TRIM change inside the setup window can load a word with mixed bits, a jump of up to 7 codes.
      - moderate
@@ -212,7 +212,7 @@ The landed trim was read as netlists and rows, CI was run on a clean clone, and 
      - serious
      - .ci/run installs python3-venv with apt, makes a virtual environment under build/venv from /usr/bin/python3, installs the Python packages into it, puts it first on PATH and runs the Makefile with its interpreter. The system's Python is left unchanged.
      - a clean-clone CI run with PATH set to the system's directories and an empty HOME.
-     - met: the clean-clone CI run of commit 678eb29 with PATH holding only the system's directories and an empty HOME passed (README, section Use)
+     - met: the clean-clone CI run of commit 0351e4e with PATH holding only the system's directories and an empty HOME passed, and the run of the same commit in the usual environment passed too (README, section Use)
    * - TR2
      - The divider's source resistance and the tap selector, with the capacitance at FB, deepen the phase dip below the crossover to -180.1 deg at ff_hot, 0.5 mA, while the loop gain is still far above 1, so the loop is only conditionally stable.
      - serious

@@ -59,7 +59,7 @@ ldo_core holds the bias, error amplifier, buffer and pass array, and it is drawn
 
 ## Results
 
-Every figure below comes from the extracted layouts of ldo_core and ldo_channel2 (Magic's wiring capacitance, no wire resistance), with the divider, the tap selector, the capacitors and the top levels as schematic, and was made by `make test` in the clean-clone CI run of commit 174444c, which runs `signoff run signoff/ldo.toml` over the corners tt, ss_cold and ff_hot with the fixed-seed mismatch runs, `signoff run signoff/ldo_channel2.toml`, which judges the drawn channel 2 for DRC and LVS, and `signoff run signoff/ldo_core.toml`, which judges the drawn core for DRC, LVS and the undershoot row. In that run the trim transient at ss_cold stopped and the error budget's bench failed on a clash of net names; both are repaired, and their figures come from the `signoff sim` runs named in the datasheet. Device figures inside the core come from benches/operating.py, which finds each device of the extracted netlist by its nets. Three rows mix sources and say so: the model rows compare the Verilog-A model with the extracted channels, the budget's mismatch terms come from schematic runs of the amplifier and the divider and its regulation terms from the extracted core, and the trim transient and the quiescent currents run the trim logic as the kit's standard cells from their SPICE netlists (no layout). Every row runs at code 8, the reset code. The rows of VOUT run ldo_regulator, the first output alone, except the quiescent current and the trim transient, which run the whole armfast_ldo with channel 2 present and EN2 low; the benches of VOUT2 and of cross-regulation run ldo_dual. VOUT2's limits are the project's own rows for the second output.
+Every figure below comes from the extracted layouts of ldo_core and ldo_channel2 (Magic's wiring capacitance, no wire resistance), with the divider, the tap selector, the capacitors and the top levels as schematic, and was made by `make test` in the clean-clone CI run of commit 0351e4e, which runs `signoff run signoff/ldo.toml` over the corners tt, ss_cold and ff_hot with the fixed-seed mismatch runs, `signoff run signoff/ldo_channel2.toml`, which judges the drawn channel 2 for DRC and LVS, and `signoff run signoff/ldo_core.toml`, which judges the drawn core for DRC, LVS and the undershoot row. Device figures inside the core come from benches/operating.py, which finds each device of the extracted netlist by its nets. Three rows mix sources and say so: the model rows compare the Verilog-A model with the extracted channels, the budget's mismatch terms come from schematic runs of the amplifier and the divider and its regulation terms from the extracted core, and the trim transient and the quiescent currents run the trim logic as the kit's standard cells from their SPICE netlists (no layout). Every row runs at code 8, the reset code. The rows of VOUT run ldo_regulator, the first output alone, except the quiescent current and the trim transient, which run the whole armfast_ldo with channel 2 present and EN2 low; the benches of VOUT2 and of cross-regulation run ldo_dual. VOUT2's limits are the project's own rows for the second output.
 
 | Row | VOUT limit | VOUT worst | VOUT2 limit | VOUT2 worst |
 |---|---|---|---|---|
@@ -98,8 +98,8 @@ The trim rows are the project's own. The trim search steps the whole regulator t
 | Phase margin at codes 0 and 15, 0.5 and 5 mA | at least 45 deg | 51.0 deg | ss_cold, code 0, 5 mA |
 | Lowest phase below the crossover at codes 0 and 15, 0.5 and 5 mA | at least -175 deg | -169.5 deg | ff_hot, code 0, 0.5 mA |
 | Select receiver trip point, VIN 2.5 and 3.0 V | 0.45 to 0.95 V | 0.657 to 0.844 V | ff_hot 2.5 V, ss_cold 3.0 V |
-| Trim transient: lines after reset, steps of a four-up and an eight-down write | 0 lines high, 4 and 8 steps, each 4.5 to 13.5 mV | 8.67 to 9.35 mV | ss_cold (deck re-run by hand after its repair), ff_hot |
-| Trim transient: output beyond the plateaus | at most 15 mV | 0.88 mV | ff_hot |
+| Trim transient: lines after reset, steps of a four-up and an eight-down write | 0 lines high, 4 and 8 steps, each 4.5 to 13.5 mV | 8.67 to 9.35 mV | ss_cold, ff_hot |
+| Trim transient: output beyond the plateaus | at most 15 mV | 0.87 mV | ff_hot |
 | Logic bench on the model: failures, unknown outputs after reset | 0 and 0 | 0 and 0 (780 checks) | one corner |
 | Trim logic through the flow: router and KLayout DRC, antenna violations | 0 | 0 | |
 | Trim logic through the flow: worst setup and hold slack at slow and fast, 5 % derate | at least 0 | 0.100 ns (hold, fast) | |
@@ -109,7 +109,7 @@ The model rows compare the Verilog-A model (model/armfast_ldo.va), whose paramet
 
 ## Status
 
-Every row of the specification, every trim row and every row of the second output is built and met at every corner on the extracted core and channel 2: in the clean-clone CI run of commit 678eb29 the spec check of ldo.toml passed all 76 of its items, with the trim transient at ss_cold and the error budget repaired since the run of commit 174444c that the tables quote. DRC and LVS of both drawn cells are clean. The five planted faults (two in the schematic blocks around the core, one in the layout, one in the trim logic, one in channel 2's schematic) are each caught by the row they aim at. signoff/pending holds one entry, ci_time: CI takes 68 minutes on this machine against the 30 minutes that the design review's finding LM4 asks for, because ngspice runs here about 2.3 times slower than on the machine of the earlier 28-minute run, and the locked rows alone no longer fit.
+Every row of the specification, every trim row and every row of the second output is built and met at every corner on the extracted core and channel 2: in the clean-clone CI run of commit 0351e4e the spec check of ldo.toml passed all 76 of its items. DRC and LVS of both drawn cells are clean. The five planted faults (two in the schematic blocks around the core, one in the layout, one in the trim logic, one in channel 2's schematic) are each caught by the row they aim at. signoff/pending holds one entry, ci_time: CI takes 61 minutes on this machine against the 30 minutes that the design review's finding LM4 asks for: ngspice runs side by side slow down sharply here (eight at once do half the work of four), and the same start-up bench runs about 2.3 times slower than in the earlier 28-minute run (design note "CI time").
 
 ## Tools
 
@@ -134,7 +134,7 @@ The project needs the sign-off command `signoff`, installed on the machine and n
 | `python3 benches/trim_gates.py` | the netlist of `make logic` at transistor level in ngspice, stepping from code 8 to code 12 |
 | `python3 -m armfast.gmid show pmos tt 1 12 --id 10e-6` | one sizing point from the tables |
 
-CI runs `bash .ci/run`, which installs what it uses (make and python3-venv from apt, the Python packages into build/venv), prints signoff/pending and calls `make test` with the virtual environment's interpreter. The clean-clone run of commit 678eb29, with PATH holding only the system's directories and an empty HOME, passed (SIGNOFF PASS on ldo.toml, ldo_channel2.toml and ldo_core.toml) and took 68.2 minutes on this 8-core machine, with `make test` at 4,057 s: 24 s of pytest, about 15 s for the blocks' checks, 3,741 s for the spec check of ldo.toml and 81 s for its four faults, about 40 s for ldo_channel2.toml and 150 s for ldo_core.toml. That misses the 30 minutes of the design review's finding LM4, which stays open in signoff/pending: the same start-up bench runs here about 2.3 times slower than on the machine of the earlier 28.0-minute run of commit f86ed71, and the locked rows alone no longer fit. The datasheet lists each bench's run time.
+CI runs `bash .ci/run`, which installs what it uses (make and python3-venv from apt, the Python packages into build/venv), prints signoff/pending and calls `make test` with the virtual environment's interpreter. The clean-clone run of commit 0351e4e, with PATH holding only the system's directories and an empty HOME, passed (SIGNOFF PASS on ldo.toml, ldo_channel2.toml and ldo_core.toml) and took 61.4 minutes on this 8-CPU machine, with `make test` at 3,660 s: 23 s of pytest, about 12 s for the blocks' checks, 3,412 s for the spec check of ldo.toml and 68 s for its four faults, about 32 s for ldo_channel2.toml and 106 s for ldo_core.toml. The clean-clone run of the same commit in the usual environment (the shell's own PATH and HOME) also passed, in 64.6 minutes (`make test` 3,846 s, spec check of ldo.toml 3,585 s), with every figure of the report equal to the first run's. That misses the 30 minutes of the design review's finding LM4, which stays open in signoff/pending: ngspice runs side by side slow down sharply on this machine, and the same start-up bench runs here about 2.3 times slower than in the earlier 28.0-minute run of commit f86ed71 (design note "CI time", with the attempt to shorten the long transients). The datasheet lists each bench's run time.
 
 ## Tree
 

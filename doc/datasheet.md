@@ -2,7 +2,7 @@
 
 armfast-ldo is a capless 1.8 V low-dropout regulator for the column ADC bank of an image sensor on IHP SG13G2. A PMOS-input folded-cascode error amplifier with current-buffer compensation drives a 100-finger PMOS pass array through a dynamically biased shunt-feedback buffer, and the output carries 100 pF of on-chip cap_cmim. Two sense fingers of the pass array feed 1/50 of the load current into the buffer, so its output resistance at the pass gate falls as the load rises. No external capacitor is needed. A four-bit trim moves the output in steps of about 0.5 % about its untrimmed value at code 8, the reset code, at which every row of the specification is measured. A second output, VOUT2, gives 1.2 V for 0.2 to 2 mA into 50 pF from a second channel with its own enable, EN2, sharing the bias and VREF (section Second output).
 
-The figures on this page come from `signoff run signoff/ldo.toml` as `make test` calls it in the clean-clone CI run of commit 174444c, at the corners below, with 20 mismatch samples for the output and 10 for start-up at every corner, 10 for the bias at tt, and 10 for VOUT2 and its start-up at every corner, all with fixed seeds, unless a figure names another run. In that run ldo_core and ldo_channel2 are the extracted layouts (Magic's wiring capacitance, no wire resistance), while the divider, the tap selector, the output capacitors and the top levels are schematic, and the trim logic is the kit's standard cells from their SPICE netlists. The trim transient at ss_cold stopped in that run and the error budget's bench failed on a clash of net names; both are repaired, and their figures come from the later runs named beside them. A figure that comes from the Verilog-A model or from a schematic block run says so. The drawn core is described in the layout note (doc/layout.md).
+The figures on this page come from `signoff run signoff/ldo.toml` as `make test` calls it in the clean-clone CI run of commit 0351e4e, at the corners below, with 20 mismatch samples for the output and 10 for start-up at every corner, 10 for the bias at tt, and 10 for VOUT2 and its start-up at every corner, all with fixed seeds, unless a figure names another run. In that run ldo_core and ldo_channel2 are the extracted layouts (Magic's wiring capacitance, no wire resistance), while the divider, the tap selector, the output capacitors and the top levels are schematic, and the trim logic is the kit's standard cells from their SPICE netlists. A figure that comes from the Verilog-A model or from a schematic block run says so. The drawn core is described in the layout note (doc/layout.md).
 
 ## Pins
 
@@ -139,7 +139,7 @@ The chip measures VOUT at code 8 with its ADC, computes n = round((1.8 V - VOUT)
 
 ### Trim rows
 
-From the clean-clone CI run of commit 174444c, except the trim transient at ss_cold, which stopped there: its figures come from that run's own deck re-run by hand with the repair (trtol = 3, design note on the trim transient).
+From the clean-clone CI run of commit 0351e4e.
 
 | Row | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -157,7 +157,7 @@ From the clean-clone CI run of commit 174444c, except the trim transient at ss_c
 | Trim transient, lines high after reset | TRIM at zero | 0 | 0 | 0 | 0 | E, S, L |
 | Trim transient, steps | write of 4 codes up, then 8 down, 1 MHz | 8.67 mV | 8.69 to 9.33 mV | 9.35 mV | 4.5 to 13.5 mV, one a period | E, S, L |
 | Trim transient, periods that moved | the two writes | 4 and 8 | 4 and 8 | 4 and 8 | 4 and 8 | E, S, L |
-| Trim transient, output beyond the plateaus | the two writes | 0.03 mV | 0.12 mV | 0.88 mV | at most 15 mV | E, S, L |
+| Trim transient, output beyond the plateaus | the two writes | 0.03 mV | 0.12 mV | 0.87 mV | at most 15 mV | E, S, L |
 | Logic bench on the model | failures, unknown outputs after reset | | 0 and 0 | | 0 and 0 | M, RTL |
 | Flow, router DRC, KLayout DRC (density aside), antenna nets and pins | ldo_trim | | 0, 0, 0, 0 | | 0 | flow |
 | Flow, setup slack at 2 MHz | slow / fast Liberty, 5 % derate | | 398.8 / 399.4 ns | | at least 0 | flow |
@@ -165,13 +165,13 @@ From the clean-clone CI run of commit 174444c, except the trim transient at ss_c
 
 E is the extracted core, S the schematic divider, tap selector and top level, L the trim logic as the kit's standard cells from their SPICE netlists (no layout), M the Verilog-A model, RTL the logic in Icarus, and flow the stock OpenROAD flow's own checks and an OpenSTA report on its final database with extracted parasitics. The logic bench drives the RTL through d_cosim against the model with a register bank at zero, writes up and down, a walk through all 16 codes up and down (so every select line toggles), TRIM bits that change 2 ns either side of a clock edge, and reset asserted mid-walk. It counts a failure for a code other than the reference model's, a step that moves more than one line, a VOUT step the wrong way or outside 0.25 to 0.75 %, and a move toward a word that was never held for two samples.
 
-The divider's 80 kOhm source resistance and the tap switches, with the capacitance at FB, lag the feedback between 1 and 5 MHz, where the loop's phase is already near -180 deg. Without the capacitor from VOUT to FB the dip reached -180.15 deg at ff_hot, 0.5 mA, while the loop gain was still about 24 dB, so the loop was only conditionally stable. With 0.25 pF the lowest phase was -171.9 deg at ff_hot, code 0, 0.5 mA, and -171.7 deg at the crossing ff_cold_lv (ff devices, bcs passives, -20 C, VIN 2.5 V), from `signoff sim signoff/ldo.toml loop` at each corner and `make crossings` before the second output; in the clean-clone CI run of commit 174444c it is -169.5 deg there. The capacitor costs about 4 deg of margin at the crossover and cuts the undershoot by about 15 mV. The sweep that chose it is in the design note "Phase dip below the crossover".
+The divider's 80 kOhm source resistance and the tap switches, with the capacitance at FB, lag the feedback between 1 and 5 MHz, where the loop's phase is already near -180 deg. Without the capacitor from VOUT to FB the dip reached -180.15 deg at ff_hot, 0.5 mA, while the loop gain was still about 24 dB, so the loop was only conditionally stable. With 0.25 pF the lowest phase was -171.9 deg at ff_hot, code 0, 0.5 mA, and -171.7 deg at the crossing ff_cold_lv (ff devices, bcs passives, -20 C, VIN 2.5 V), from `signoff sim signoff/ldo.toml loop` at each corner and `make crossings` before the second output; in the clean-clone CI run of commit 0351e4e it is -169.5 deg there. The capacitor costs about 4 deg of margin at the crossover and cuts the undershoot by about 15 mV. The sweep that chose it is in the design note "Phase dip below the crossover".
 
 ## Second output
 
 VOUT2 gives 1.2 V for the column bank's second rail, 0.2 to 2 mA into 50 pF of on-chip cap_cmim. Its channel, ldo_channel2, is the first channel's error amplifier, buffer and pass array at its own sizes, with VOUT2 fed straight back to the amplifier (feedback factor 1, no divider and no trim): Cc 22 um and C_N1 12 um a side, a pull-up of 60 um in 10 fingers, 24 unit pass fingers with sense fingers of 5 um (a ratio of 1:24). The higher loop gain of unity feedback is met by a larger Cc and C_N1, which hold the crossover. It takes its bias from the shared bias through a leg that EN2 switches, runs its own ready delay and soft start, and holds its gate at VIN while EN2 is low. A 4 pF capacitor on VBN keeps the first channel's enable edges, which couple onto VBN in the core's wiring, off VOUT2, and a 2.5 uA sink is the output's only load when nothing else draws. VOUT2 equals VREF plus the channel's offset, so it carries VREF's own error and is not trimmed.
 
-Figures from the clean-clone CI run of commit 174444c, with ldo_core and ldo_channel2 extracted, at the three corners; VIN comes through 1 Ohm in the load-step, start-up and cross-regulation benches. The limits are the project's own rows for the second output.
+Figures from the clean-clone CI run of commit 0351e4e, with ldo_core and ldo_channel2 extracted, at the three corners; VIN comes through 1 Ohm in the load-step, start-up and cross-regulation benches. The limits are the project's own rows for the second output.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -223,9 +223,9 @@ The budget bench (benches/budget.py) takes each term at the corner that the run 
 | Root-sum-square of the same terms | 18.7 mV | 18.4 mV | 18.9 mV | |
 | Systematic error at 0.5 mA, reported beside | 0.50 mV | 0.99 mV | 0.19 mV | part of 8 mV |
 
-From `signoff sim signoff/ldo.toml budget --corner CORNER` at each corner after the repair of the bench's net names, with the extracted core. In the CI run of commit 174444c the bench stopped at every corner: the 20th copy's enable net, ena20, was also copy 0's ena2 net, so copy 20 was held disabled and its servo did not settle. The copies now name the second channel's enables ena2_0 and so on.
+From the clean-clone CI run of commit 0351e4e, with the extracted core. In an earlier clean-clone CI run of the second output the bench stopped at every corner: the 20th copy's enable net, ena20, was also copy 0's ena2 net, so copy 20 was held disabled and its servo did not settle. The copies now name the second channel's enables ena2_0 and so on.
 
-The reference error is excluded, as the specification states. Every term is inside its allocation, and the sum keeps 24 mV of margin. The offset term fell from 22.2 mV in the CI run of commit f86ed71 to 18.7 mV at tt: each copy's amplifier now holds its own switched bias leg and the copies hold the second channel's enable receiver, so the fixed seed falls on other draws, and the 40-copy sigma is good to only about 11 %. The whole regulator's own mismatch run (20 samples a corner, the row vout_mismatch, in the CI run of commit 174444c) shows an output sigma of 7.7 to 7.9 mV, above 1.5 times the amplifier-alone figure (6.2 mV), so the 40-copy offset term may read low by about a fifth; with the whole regulator's sigma the sum would be about 26 mV, still inside 45 mV. The folding sinks dominate it, as they dominate the amplifier's share of the noise.
+The reference error is excluded, as the specification states. Every term is inside its allocation, and the sum keeps 24 mV of margin. The offset term fell from 22.2 mV in the CI run of commit f86ed71 to 18.7 mV at tt: each copy's amplifier now holds its own switched bias leg and the copies hold the second channel's enable receiver, so the fixed seed falls on other draws, and the 40-copy sigma is good to only about 11 %. The whole regulator's own mismatch run (20 samples a corner, the row vout_mismatch, in the same run) shows an output sigma of 7.7 to 7.9 mV, above 1.5 times the amplifier-alone figure (6.2 mV), so the 40-copy offset term may read low by about a fifth; with the whole regulator's sigma the sum would be about 26 mV, still inside 45 mV. The folding sinks dominate it, as they dominate the amplifier's share of the noise.
 
 ## Behavioural model
 
@@ -247,7 +247,7 @@ The model bench (benches/model.py) makes the parameters at each corner. It simul
 | ss_cold | 58.2 mV | 61.0 mV | 4.7 % | 63.0 mV | 64.6 mV | 2.5 % |
 | ff_hot | 57.5 mV | 61.8 mV | 7.5 % | 59.7 mV | 60.4 mV | 1.0 % |
 
-From the clean-clone CI run of commit 174444c, extracted channels. The overshoot of the falling edge is printed beside and agrees within 7 % on both outputs (63.8 against 67.8 mV on VOUT and 69.6 against 71.4 mV on VOUT2 at tt).
+From the clean-clone CI run of commit 0351e4e, extracted channels. The overshoot of the falling edge is printed beside and agrees within 7 % on both outputs (63.8 against 67.8 mV on VOUT and 69.6 against 71.4 mV on VOUT2 at tt).
 
 For a chip-level simulation, load the compiled model in ngspice with `osdi 'build/model/armfast_ldo.osdi'` in .spiceinit and instantiate it as an N device with the ports of ldo_dual, here with the four select lines tied to VSS for code 8 (the logic's own model is its RTL, which ngspice can run through d_cosim as the logic bench does):
 
@@ -278,42 +278,42 @@ armfast_ldo.card is the .model line that the model bench writes into its run fol
 
 ![The drawn second channel](figures/ldo_channel2.png)
 
-The first six are drawn by doc/plots.py from the run folders of `signoff run signoff/ldo.toml` in the clean-clone CI run of commit 174444c (`make plots`), the trim transient from the clean-clone CI run of commit a4b13f4, before the second output, and the core and channel 2 by layout/plot.py from their GDS (`make figure`).
+The first six are drawn by doc/plots.py from the run folders of `signoff run signoff/ldo.toml` in the clean-clone CI run of commit 0351e4e (`make plots`), and the core and channel 2 by layout/plot.py from their GDS (`make figure`).
 
 ## Bench run times
 
-The table gives, for each bench, its runs in one `signoff run signoff/ldo.toml` over the three corners with every mismatch sample and `at` point, their summed run time and the longest single run, from the run folders of the clean-clone CI run of commit 174444c on this 8-core machine (each run's time is the span of its folder's file times, with eight runs side by side). In that run the trim transient at ss_cold stopped after 4.5 us of its 25 us, so the trim bench's time is short by one whole run, and the budget bench ran with one of its 40 amplifier copies disabled by the clash of net names. Every run uses one ngspice thread, and the model bench runs up to three decks at once inside its one slot.
+The table gives, for each bench, its runs in one `signoff run signoff/ldo.toml` over the three corners with every mismatch sample and `at` point, their summed run time and the longest single run, from the run folders of the clean-clone CI run of commit 0351e4e on this 8-CPU machine, written by doc/run_times.py (each run's time is the span of its folder's file times, with up to eight runs side by side). Every run uses one ngspice thread, and the model bench runs up to three decks at once inside its one slot.
 
 | Bench | Runs | Summed time | Longest run |
 |---|---|---|---|
-| regulate | 3 | 869 s | 291 s |
-| accuracy | 252 | 1,236 s | 7 s |
-| operating | 58 | 378 s | 12 s |
-| load_step | 3 | 337 s | 118 s |
-| loop | 24 | 211 s | 12 s |
-| psrr | 3 | 17 s | 6 s |
-| startup | 66 | 8,407 s | 152 s |
-| bias_startup | 13 | 1,218 s | 121 s |
-| quiescent | 1 | 106 s | 106 s |
-| noise | 3 | 54 s | 26 s |
-| en_trip | 6 | 142 s | 27 s |
-| sel_trip | 6 | 101 s | 27 s |
-| model | 3 | 699 s | 252 s |
-| budget | 3 | 1,723 s | 625 s |
-| trim_search | 65 | 3,327 s | 60 s |
-| trim | 3 | 2,542 s | 1,198 s |
-| logic | 1 | 5 s | 5 s |
-| flow | 1 | 267 s | 267 s |
-| out2_accuracy | 132 | 1,200 s | 17 s |
-| out2_loop | 12 | 175 s | 18 s |
-| out2_psrr | 3 | 28 s | 10 s |
-| out2_startup | 36 | 3,726 s | 126 s |
-| quiescent2 | 1 | 58 s | 58 s |
-| cross_load | 3 | 919 s | 327 s |
-| cross_enable | 3 | 275 s | 93 s |
-| all | 704 | 28,019 s | |
+| regulate | 3 | 686 s | 231 s |
+| accuracy | 252 | 926 s | 6 s |
+| operating | 58 | 292 s | 8 s |
+| load_step | 3 | 276 s | 92 s |
+| loop | 24 | 174 s | 11 s |
+| psrr | 3 | 14 s | 5 s |
+| startup | 66 | 7,935 s | 136 s |
+| bias_startup | 13 | 1,224 s | 131 s |
+| quiescent | 1 | 123 s | 123 s |
+| noise | 3 | 69 s | 27 s |
+| en_trip | 6 | 143 s | 29 s |
+| sel_trip | 6 | 88 s | 23 s |
+| model | 3 | 652 s | 226 s |
+| budget | 3 | 1,083 s | 395 s |
+| trim_search | 65 | 2,840 s | 53 s |
+| trim | 3 | 3,917 s | 1,347 s |
+| logic | 1 | 4 s | 4 s |
+| flow | 1 | 222 s | 222 s |
+| out2_accuracy | 132 | 990 s | 13 s |
+| out2_loop | 12 | 173 s | 18 s |
+| out2_psrr | 3 | 23 s | 8 s |
+| out2_startup | 36 | 3,745 s | 113 s |
+| quiescent2 | 1 | 69 s | 69 s |
+| cross_load | 3 | 937 s | 315 s |
+| cross_enable | 3 | 332 s | 113 s |
+| all | 704 | 26,938 s | |
 
-The spec check of ldo.toml took 3,556 s in that run and 3,741 s in the clean-clone CI run of commit 678eb29, whose trim transient at ss_cold ran to the end, against 1,530 s in the CI run of commit a4b13f4. The start-up bench of commit 878fb65, re-run on this machine at tt (`signoff sim signoff/ldo.toml startup --corner tt` in a worktree of that commit), took 124 to 155 s a run against 55 s on average in its own CI run, so ngspice runs here about 2.3 times slower, and the benches of the locked rows alone sum to about 15,300 s. The second output's benches add about 6,400 s. CI therefore misses the 30 minutes of the design review's finding LM4 (signoff/pending, ci_time).
+The spec check of ldo.toml took 3,412 s in that run, against 1,530 s in the CI run of commit a4b13f4 on the machine of the trim's runs. The benches of the locked rows alone (accuracy, regulate, load_step, loop, psrr, startup, bias_startup, quiescent, model, noise, budget) sum to 13,162 s, the trim's to 7,071 s and the second output's to 6,269 s. Run side by side, ngspice runs slow down sharply on this machine: the start-up deck at tt and 5 mA (with a 20 ns print step) took 21 s alone, 23 s two at a time, 27 s four at a time, 58 s six at a time and 114 s eight at a time, so eight runs at once do half the work of four. CI therefore misses the 30 minutes of the design review's finding LM4 (signoff/pending, ci_time); the design note "CI time" records what was tried.
 
 ## Planted faults
 
@@ -336,7 +336,7 @@ Each fault is a patch that the sign-off applies to a copy of the project and mus
 - The divider, the tap selector with its receivers, and the output capacitor are not drawn, so their figures are schematic with the kit's models. The trim logic's own GDS comes from the flow and is not placed in the macro; its cells are simulated from the kit's SPICE netlists without layout, and the flow's LVS is not run (it fails as installed).
 - The trim logic runs at transistor level in the trim transient and the quiescent bench only. The other benches drive the select lines low through 1 kOhm, as the logic in reset does, because the logic's 82 cells make a transient about 4.5 times longer (a start-up run took 35 s alone and 160 s with the cells present), and the regulate bench took 849 s with them against about 95 s without.
 - The trim search runs at 0.5 mA and the corner's VIN only. The trim transient runs at 0.5 mA and 1 MHz only.
-- The start-up, bias start-up and other VOUT benches run ldo_regulator without channel 2, so without the 4 pF that channel 2 adds on VBN, which slows the bias start. Two start-up runs with channel 2 present and disabled, made by hand from the CI run's decks at 5 mA, gave an error 20 us after EN of 0.125 % at ss_cold and 0.0027 % at tt, against 0.109 % and 0.0024 % without it; the quiescent and trim benches hold the whole circuit.
+- The start-up, bias start-up and other VOUT benches run ldo_regulator without channel 2, so without the 4 pF that channel 2 adds on VBN, which slows the bias start. Two start-up runs with channel 2 present and disabled, made by hand from the start-up bench's decks at 5 mA (the first clean-clone CI run of the second output, the same decks as now), gave an error 20 us after EN of 0.125 % at ss_cold and 0.0027 % at tt, against 0.109 % and 0.0024 % without it; the quiescent and trim benches hold the whole circuit.
 - No noise, line-transient or mismatch run of the load step, the loop or the model on VOUT2, since no row asks for one.
 - The model's two channels share no bias, VREF loading or supply impedance, so it gives no cross-regulation.
 - The crossings of the ranges (doc/crossings.md) were not re-run for the second output, so they predate it, the switched bias legs and the 2.0 MOhm soft start, and no crossing holds a VOUT2 bench.

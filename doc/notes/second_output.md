@@ -38,10 +38,10 @@ With EN2 low the EN2 receiver's stack carries no current, and the operating poin
 ## Budget bench: two copies on one enable net
 
 ### What failed
-In the clean-clone CI run of commit 174444c the budget bench stopped at every corner: copy 20 of its 40 amplifier copies read FB 200 mV from VREF with its tail current at zero, so its servo could not settle.
+In the first clean-clone CI run of the second output the budget bench stopped at every corner: copy 20 of its 40 amplifier copies read FB 200 mV from VREF with its tail current at zero, so its servo could not settle.
 
 ### Cause
 Each copy names its nets by appending its number, and the bias's new EN2 outputs were named ena2{k}. Copy 0's ena2 net, ena20, was then also copy 20's ena net, so copy 0's EN2 receiver, with EN2 low, held copy 20's amplifier disabled.
 
 ### Fix
-The copies name the second channel's enables ena2_{k} and enb2_{k}. With it the budget bench met its row at tt, ss_cold and ff_hot (21.1 mV, `signoff sim signoff/ldo.toml budget` at each corner), and again in the clean-clone CI run of commit 678eb29.
+The copies name the second channel's enables ena2_{k} and enb2_{k}. With it the budget bench met its row at tt, ss_cold and ff_hot (21.1 mV, `signoff sim signoff/ldo.toml budget` at each corner), and again in the clean-clone CI run of commit 0351e4e.

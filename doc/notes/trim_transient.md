@@ -19,4 +19,5 @@ With the cells present every transient is slower. A start-up run at tt took 35 s
 
 ## Timestep too small at ss_cold with the soft start on VREF
 
-When the soft start's resistor moved to VREF's side of its switch (so that it draws at most 1 uA from VREF), the trim transient at ss_cold stopped at 4.50 us, at a clock edge, with 'timestep too small' at node vref; tt and ff_hot ran to the end (clean-clone CI run of commit 174444c). The run's own deck was re-run by hand: with the default abstol and vntol it stopped at 13.5 us at FB; with trtol = 3 instead of the default 7 it ran to the end in 1,287 s, with steps of 8.67 to 9.30 mV and 0.03 mV beyond the plateaus; with the print step at 2 ns instead of 5 ns it also ran to the end, in 1,338 s. benches/trim.sp sets trtol = 3, which shortens the steps that the truncation-error estimate allows and costs time at every corner.
+When the soft start's resistor moved to VREF's side of its switch (so that it draws at most 1 uA from VREF), the trim transient at ss_cold stopped at 4.50 us, at a clock edge, with 'timestep too small' at node vref; tt and ff_hot ran to the end (the first clean-clone CI run of the second output). The run's own deck was re-run by hand: with the default abstol and vntol it stopped at 13.5 us at FB; with trtol = 3 instead of the default 7 it ran to the end in 1,287 s, with steps of 8.67 to 9.30 mV and 0.03 mV beyond the plateaus; with the print step at 2 ns instead of 5 ns it also ran to the end, in 1,338 s. benches/trim.sp sets trtol = 3, which shortens the steps that the truncation-error estimate allows and costs time at every corner.
+In the clean-clone CI run of commit 0351e4e, with trtol = 3, the trim transient ran to the end at every corner (steps 8.67 to 9.35 mV, at most 0.87 mV beyond the plateaus, at ff_hot); the ss_cold run took 1,347 s, about as long as tt (1,322 s) with eight runs side by side.
