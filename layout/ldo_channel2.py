@@ -13,7 +13,7 @@ from geometry import (BUILD, METAL1, METAL2, METAL3, METAL4, METAL5, THICKGATEOX
                       cuts, guard_ring, mos_entry, mos_name, pin, place, poly_contact, ports, rect, via_stack,
                       write)
 from error_amp import cap_name, top_plate  # noqa: E402
-from ldo_core import STRAP, WIRE, Block, centre, collect, hline, strap_supplies, via, vline  # noqa: E402
+from ldo_core import STRAP, WIRE, Block, centre, collect, hline, join_channel, strap_supplies, via, vline  # noqa: E402
 
 CELL = "ldo_channel2"
 AMPLIFIER = {"cc_side": 22, "cn1_side": 12}
@@ -93,17 +93,7 @@ def assemble(cells, kit):
     vss_strap = (vss_x, 0.5, vss_x + STRAP, top - 0.5)
     vin_strap = (vin_x, 0.5, vin_x + STRAP, top - 0.5)
 
-    # GATE
-    # Both the pass gate and the sense drains rise on Metal3 into the buffer's gate bar.
-    gate_bar = buffer_block.port("GATE")
-    for name in ("GATE", "ISNS"):
-        box = pass_block.port(name)
-        rect(top_cell, METAL3, box[0], box[1], box[2], gate_bar[1] + 1.0)
-
-    # N1
-    amplifier_n1, buffer_n1 = amplifier.port("N1"), buffer_block.port("N1")
-    y = centre(amplifier_n1)[1]
-    rect(top_cell, METAL3, amplifier_n1[0], y - WIRE / 2, buffer_n1[2], y + WIRE / 2)
+    join_channel(top_cell, pass_block, buffer_block, amplifier)
 
     # MINIMUM LOAD
     ring, gate_landing, drain_landing = draw_load(top_cell, kit, vss_strap[0] + 1.3, 2.0)

@@ -82,17 +82,7 @@ def assemble(cells):
     top = max(amplifier.box[3], bias.box[3]) + 8.0
     right = max(pass_cell.box[2], buffer.box[2], bias.box[2])
 
-    # GATE
-    # Both the pass gate and the sense drains rise on Metal3 into the buffer's gate bar.
-    gate_bar = buffer.port("GATE")
-    for name in ("GATE", "ISNS"):
-        box = pass_cell.port(name)
-        rect(core, METAL3, box[0], box[1], box[2], gate_bar[1] + 1.0)
-
-    # N1
-    amplifier_n1, buffer_n1 = amplifier.port("N1"), buffer.port("N1")
-    y = centre(amplifier_n1)[1]
-    rect(core, METAL3, amplifier_n1[0], y - WIRE / 2, buffer_n1[2], y + WIRE / 2)
+    join_channel(core, pass_cell, buffer, amplifier)
 
     # BIAS AND ENABLE LINES
     # ENB, ENA and VBN leave the bias downwards on Metal3, cross to their own Metal2 track in
@@ -160,6 +150,21 @@ def assemble(cells):
                     (bias, "VIN"), (pass_cell, "VIN")), pass_cell)
     pin(core, "VOUT", METAL4, pass_cell.port("VOUT"))
     return core
+
+
+def join_channel(cell, pass_block, buffer_block, amplifier):
+    """The channel's own wires: gate and sense drains up to the buffer, N1 across to it."""
+    # GATE
+    # Both the pass gate and the sense drains rise on Metal3 into the buffer's gate bar.
+    gate_bar = buffer_block.port("GATE")
+    for name in ("GATE", "ISNS"):
+        box = pass_block.port(name)
+        rect(cell, METAL3, box[0], box[1], box[2], gate_bar[1] + 1.0)
+
+    # N1
+    amplifier_n1, buffer_n1 = amplifier.port("N1"), buffer_block.port("N1")
+    y = centre(amplifier_n1)[1]
+    rect(cell, METAL3, amplifier_n1[0], y - WIRE / 2, buffer_n1[2], y + WIRE / 2)
 
 
 def strap_supplies(cell, vss_strap, vin_strap, rails, pass_block):
