@@ -123,23 +123,23 @@ def startup():
     emit("vout_min_v", float(vout.min()))
 
 
-def quiescent():
-    data = load("quiescent.dat", "v(vout)", "i(vin)", "i(vbankm)")
+def quiescent_current(bench, output, bank, sane=SANE_VOUT, name="VOUT"):
+    """Supply current less the load's, settled from 5 to 10 us, with the output regulating."""
+    data = load(f"{bench}.dat", output, "i(vin)", bank)
     time = data["time"]
-    require_regulating(window_mean(time, data["v(vout)"], 5e-6, 10e-6), "quiescent")
+    require_regulating(window_mean(time, data[output], 5e-6, 10e-6), bench, sane, name)
     # i(Vin) is negative while the supply delivers current
     supply = -window_mean(time, data["i(vin)"], 5e-6, 10e-6)
-    load_current = window_mean(time, data["i(vbankm)"], 5e-6, 10e-6)
+    load_current = window_mean(time, data[bank], 5e-6, 10e-6)
     emit("iq_ua", (supply - load_current) * 1e6)
+
+
+def quiescent():
+    quiescent_current("quiescent", "v(vout)", "i(vbankm)")
 
 
 def quiescent2():
-    data = load("quiescent2.dat", "v(vout2)", "i(vin)", "i(vbank2m)")
-    time = data["time"]
-    require_regulating(window_mean(time, data["v(vout2)"], 5e-6, 10e-6), "quiescent2", SANE_VOUT2, "VOUT2")
-    supply = -window_mean(time, data["i(vin)"], 5e-6, 10e-6)
-    load_current = window_mean(time, data["i(vbank2m)"], 5e-6, 10e-6)
-    emit("iq_ua", (supply - load_current) * 1e6)
+    quiescent_current("quiescent2", "v(vout2)", "i(vbank2m)", SANE_VOUT2, "VOUT2")
 
 
 # The timeline of benches/trim.sp: reset ends at 1.2 us, each write names its start,
