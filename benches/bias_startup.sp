@@ -1,39 +1,41 @@
-* bias_startup: EN rises, the bias current settles
-.param en0=0 ten=15u
+* bias_startup: EN rises with VIN up, the bias current settles
+.param en0=0 ten=1u
 .param iload=0.5m
-.include ../netlist/ldo_regulator.sp
+.include ../netlist/ldo_dual.sp
 .include fixture.inc
+.include fixture2.inc
 .include select.inc
-
-* Power-up first, so the disabled state comes from a transient and not from an
-* operating point, which at some mismatch samples does not converge with EN low.
-Vin vin 0 PWL(0 0 1u 0 11u {vdd})
-XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vbn ena2 enb2 ldo_regulator
+Vin vin 0 {vdd}
+Ren2 en2 0 1k
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 en2 vout2 ldo_dual
 Ibank bank_sup bank_in DC {iload}
+Ibank2 bank_sup bank2_in DC 0.2m
 
 * BIAS CURRENT REPLICA
-* VBN is a port of the regulator, so the replica sits on the bench's own net.
-XMREP rep_d vbn 0 0 sg13_hv_nmos w=4u l=2u ng=1 ; unit NMOS
+* VBN is inside ldo_dual, so the replica's gate takes the flattened net xdut.vbn.
+XMREP rep_d xdut.vbn 0 0 sg13_hv_nmos w=4u l=2u ng=1 ; unit NMOS
 Vrep rep_s rep_d 0
 Vrepd rep_s 0 1.0
 
-.options method=gear reltol=1e-4
+* The step is capped at 25 ns, not at the print step, and trtol is 3 in place of 7, so
+* Gear's error control still resolves the kicks at the enable edges.
+.options method=gear reltol=1e-4 trtol=3
 .csparam tmid = {ten + 5n}
 .control
-save i(Vrep) v(vbn)
-tran 5n 35u uic
+save i(Vrep) v(xdut.vbn)
+tran 5n 21u 0 25n
 
 * Sentinels stand in for vectors that a failed run leaves undefined.
 let final = 0
 let vbn_final = 0
 let last_out = 0
-linearize i(Vrep) v(vbn)
+linearize i(Vrep) v(xdut.vbn)
 
 let irep = i(Vrep)
 let npts = length(irep)
 let tail = irep[npts-51,npts-1]
 let final = mean(tail)
-let vbn_final = v(vbn)[npts-1]
+let vbn_final = v(xdut.vbn)[npts-1]
 
 * A replica gate on an unknown node floats near 0 V and carries almost nothing.
 if (final lt 1u) or (vbn_final lt 0.4)

@@ -16,12 +16,14 @@ Ibank2 bank_sup bank2_in DC 2m
 Ven1 en1_src 0 PWL(0 {vlogic} 1u {vlogic} 1.01u 0 11u 0 11.01u {vlogic})
 Ren1 en1_src en1 1k
 
-.options method=gear reltol=1e-4
+* The step is capped at 25 ns, not at the print step, and trtol is 3 in place of 7, so
+* Gear's error control still resolves the kicks at the enable edges.
+.options method=gear reltol=1e-4 trtol=3
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vout2) v(vref_src) v(vref)
-tran 5n 35u
+tran 5n 35u 0 25n
 wrdata cross_enable.dat v(vout) v(vout2) v(vref_src) v(vref)
 .endc
 .end

@@ -15,12 +15,14 @@ Ibank2 bank_sup bank2_in DC {iload2}
 Ven2 en2_src 0 PWL(0 0 1u 0 1.01u {vlogic} 25u {vlogic} 25.01u 0)
 Ren2 en2_src en2 1k
 
-.options method=gear reltol=1e-4
+* The step is capped at 25 ns, not at the print step, and trtol is 3 in place of 7, so
+* Gear's error control still resolves the kicks at the enable edges.
+.options method=gear reltol=1e-4 trtol=3
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vout2) v(vref_src) v(vref) i(Vin) i(Vbank2m)
-tran 5n 30u
+tran 5n 30u 0 25n
 wrdata out2_startup.dat v(vout) v(vout2) v(vref_src) v(vref) i(Vin) i(Vbank2m)
 .endc
 .end

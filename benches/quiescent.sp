@@ -13,7 +13,8 @@ Ibank bank_sup bank_in DC {iload}
 set wr_singlescale
 set wr_vecnames
 save v(vout) i(Vin) i(Vbankm)
-tran 10n 10u
+* Nothing moves while the current settles, so the step may grow to 100 ns.
+tran 10n 10u 0 100n
 wrdata quiescent.dat v(vout) i(Vin) i(Vbankm)
 .endc
 .end

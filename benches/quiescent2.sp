@@ -15,7 +15,8 @@ Ibank2 bank_sup bank2_in DC {iload2}
 set wr_singlescale
 set wr_vecnames
 save v(vout2) i(Vin) i(Vbank2m)
-tran 10n 10u
+* Nothing moves while the current settles, so the step may grow to 100 ns.
+tran 10n 10u 0 100n
 wrdata quiescent2.dat v(vout2) i(Vin) i(Vbank2m)
 .endc
 .end

@@ -1,17 +1,24 @@
-* startup: VIN ramps up, then EN rises
-.param en0=0 ten=15u
-.include ../netlist/ldo_regulator.sp
+* startup: EN rises with VIN up, from the disabled operating point
+.param en0=0 ten=1u
+.include ../netlist/ldo_dual.sp
 .include fixture.inc
+.include fixture2.inc
 .include select.inc
-Vin vin 0 PWL(0 0 1u 0 11u {vdd})
-XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vbn ena2 enb2 ldo_regulator
+Vin vin 0 {vdd}
+Ren2 en2 0 1k
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 en2 vout2 ldo_dual
 Ibank bank_sup bank_in DC {iload}
-.options method=gear reltol=1e-4
+Ibank2 bank_sup bank2_in DC 0.2m
+* The step is capped at 25 ns, not at the print step, and trtol is 3 in place of 7, so
+* Gear's error control still resolves the kicks at the enable edges.
+.options method=gear reltol=1e-4 trtol=3
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vout)
-tran 5n 60u uic
+
+* The output is settled to a few uV 30 us after EN, so the final value is read from 31 to 36 us.
+tran 5n 36u 0 25n
 wrdata startup.dat v(vout)
 .endc
 .end
