@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import csv
 import re
 import sys
@@ -62,12 +63,38 @@ def split_row(line):
     return [cell.strip().replace(r"\|", "|") for cell in cells]
 
 
-# CORNERS
-def crossing_corners():
+# CONFIGURATION
+def read_config(path):
     try:
-        config = tomllib.loads(read_text(ROOT / CONFIG))
+        return tomllib.loads(read_text(ROOT / path))
     except tomllib.TOMLDecodeError as error:
-        raise Unreadable(f"{CONFIG}: {error}")
+        raise Unreadable(f"{path}: {error}")
+
+
+def spec_rows(path=CONFIG):
+    """Every [[spec]] row of a configuration and the files it includes, by name."""
+    config = read_config(path)
+    included = config.get("include", [])
+    rows = {}
+    for other in [included] if isinstance(included, str) else included:
+        rows.update(spec_rows(Path(other)))
+    for row in config.get("spec", []):
+        if "name" not in row:
+            raise Unreadable(f"{path} has a [[spec]] row without a name")
+        if row["name"] in rows:
+            raise Unreadable(f"{path} repeats the [[spec]] row {row['name']}")
+        rows[row["name"]] = row
+    return rows
+
+
+def limit_words(row):
+    words = [f"{word} {row[key]:g}" for word, key in (("at least", "min"), ("at most", "max")) if key in row]
+    return ", ".join(words) or "no limit"
+
+
+# CORNERS
+def crossing_corners(chosen=None):
+    config = read_config(CONFIG)
     corners = config.get("corner", [])
     if not corners:
         raise Unreadable(f"{CONFIG} defines no corner")
@@ -77,11 +104,15 @@ def crossing_corners():
             raise Unreadable(f"{CONFIG} corner {corner.get('name', '?')} has no {', '.join(missing)}")
         if "vlogic" not in corner["params"]:
             raise Unreadable(f"{CONFIG} corner {corner['name']} sets no vlogic")
-    return corners
+    if chosen is None:
+        return corners
+    if unknown := [name for name in chosen if name not in {corner["name"] for corner in corners}]:
+        raise Unreadable(f"{CONFIG} defines no crossing {', '.join(unknown)}")
+    return [corner for corner in corners if corner["name"] in chosen]
 
 
 # ONE RUN
-def read_run(folder, corner, bench):
+def read_run(folder, corner, bench, specs):
     output = read_text(folder / "output.txt")
     status_text = read_text(folder / "exit_status").strip()
     if not status_text.isdigit():
@@ -105,6 +136,11 @@ def read_run(folder, corner, bench):
     for (name, said), line in zip(printed, table):
         if line["Status"] not in (said, said + " (stretch)"):
             raise Unreadable(f"{folder} prints {name} as {said!r} but its table.md says {line['Status']!r}")
+        if name not in specs:
+            raise Unreadable(f"{folder} prints row {name}, which no [[spec]] of {CONFIG} defines")
+        limit = limit_words(specs[name])
+        if line["Limit"] != limit:
+            raise Unreadable(f"{folder} row {name} has the limit {line['Limit']!r}, but its [[spec]] gives {limit!r}")
         own = [entry for entry in values if entry["row"] == name]
         if said == "not measured" or not own:
             rows.append(failed_row(bench, corner, name))
@@ -116,7 +152,7 @@ def read_run(folder, corner, bench):
         spread = line["Least"] if line["Least"] == line["Greatest"] else f"{line['Least']} to {line['Greatest']}"
         rows.append({
             "bench": bench, "name": name, "corner": corner, "value": spread, "unit": line["Unit"],
-            "limit": line["Limit"], "worst": line["Worst"], "at": where[len(corner):].strip() or "-",
+            "limit": limit, "worst": line["Worst"], "at": where[len(corner):].strip() or "-",
             "status": line["Status"], "netlists": {entry["netlist"] for entry in own}, "source": netlists,
         })
 
@@ -162,10 +198,10 @@ def netlist_words(rows):
     cells = [match.group(1) for match in map(re.compile(r"Schematic of (.+)").fullmatch, sources) if match]
     if found == {"schematic"} and len(sources) == len(cells) == 1:
         return f"the schematic of {cells[0]}"
-    # signoff/ldo.toml gives ldo_core its layout key, so its configured netlist is the extraction.
+    # signoff/ldo.toml gives both drawn cells their layout keys, so their configured netlists are the extractions.
     if found == {"configured"} and sources == ["Configured netlists"]:
-        return ("ldo_core as extracted from its layout (wiring capacitance), with the divider, "
-                "the capacitor and the top level as schematic")
+        return ("ldo_core and ldo_channel2 as extracted from their layouts (wiring capacitance) wherever the bench "
+                "uses them, with the divider, the tap selector, the capacitors and the top levels as schematic")
     return "; ".join(sources)
 
 
@@ -177,9 +213,10 @@ def write_record(corners, benches, runs):
         "",
         "The sign-off corners pair slow devices with low VIN and worst-case passives, and fast devices with "
         "high VIN and best-case passives. The specification allows VIN from 2.5 to 3.0 V at either process "
-        "corner and lets the passives fall independently of the devices, so the short benches are also run "
-        "once at the crossings below. These runs are outside CI and are not a sign-off. The EN high level "
-        "stays at the chip logic level of the process corner, and VREF is 1.2 V.",
+        "corner and lets the passives fall independently of the devices, so the short benches of both outputs "
+        "and of cross-regulation are also run once at the crossings below. These runs are outside CI and are "
+        "not a sign-off. The EN and EN2 high levels stay at the chip logic level of the process corner, and "
+        "VREF is 1.2 V.",
         "",
         *table(["Crossing", "Process", "Temperature", "VIN", "Passives", "EN high level"],
                [[corner["name"], corner["process"], f"{corner['temp']:g} C", volts(corner["vdd"]),
@@ -189,7 +226,8 @@ def write_record(corners, benches, runs):
         "`signoff sim crossings/ldo_crossings.toml BENCH --corner CROSSING` for every bench and crossing. "
         "A row that sets VIN in its own conditions runs at those values at every crossing, and the Worst at "
         "column names the condition of its worst value. A row with mismatch samples draws them at the "
-        "crossing as well. The Status column is the one that signoff writes in its table.md.",
+        "crossing as well. The Limit column is that of the row's [[spec]] entry in the sign-off configuration, "
+        "and the Status column is the one that signoff writes in its table.md.",
     ]
 
     for bench in benches:
@@ -217,12 +255,15 @@ def write_record(corners, benches, runs):
     return misses
 
 
-def main(benches):
-    if not benches:
-        print("usage: record.py BENCH ...", file=sys.stderr)
-        return 2
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="record.py")
+    parser.add_argument("benches", nargs="+", metavar="BENCH")
+    parser.add_argument("--crossings", help="the crossings that were run, separated by spaces (default: every one)")
+    arguments = parser.parse_args(argv)
+    benches = arguments.benches
     try:
-        corners = crossing_corners()
+        corners = crossing_corners(arguments.crossings.split() if arguments.crossings is not None else None)
+        specs = spec_rows()
         names = [corner["name"] for corner in corners]
         base = ROOT / RUNS
         found = {(path.parent.name, path.name) for path in base.glob("*/*/") if path.is_dir()}
@@ -231,7 +272,8 @@ def main(benches):
             raise Unreadable("no run folder " + ", ".join(f"{RUNS}/{corner}/{bench}" for corner, bench in missing))
         if extra := sorted(found - expected):
             raise Unreadable("unexpected run folder " + ", ".join(f"{RUNS}/{corner}/{bench}" for corner, bench in extra))
-        runs = {(corner, bench): read_run(base / corner / bench, corner, bench) for corner, bench in sorted(expected)}
+        runs = {(corner, bench): read_run(base / corner / bench, corner, bench, specs)
+                for corner, bench in sorted(expected)}
     except Unreadable as error:
         print(f"record.py: {error}", file=sys.stderr)
         return 1
@@ -246,4 +288,4 @@ def main(benches):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main())
