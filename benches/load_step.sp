@@ -13,6 +13,7 @@ Ibank bank_sup bank_in PWL(0 0.5m 1u 0.5m 1.1u 5m 6.1u 5m 6.2u 0.5m)
 * reorder the core's mismatch draws.
 .include fixture2.inc
 Ibank2 bank_sup bank2_in DC 0.2m
+
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale

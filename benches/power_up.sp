@@ -13,6 +13,7 @@ Ibank bank_sup bank_in DC {iload}
 * reorder the core's mismatch draws.
 .include fixture2.inc
 Ibank2 bank_sup bank2_in DC 0.2m
+
 * The step is capped at 25 ns, not at the print step, and trtol is 3 in place of 7, so
 * Gear's error control still resolves the kicks at the enable edges.
 .options method=gear reltol=1e-4 trtol=3
