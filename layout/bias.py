@@ -16,7 +16,7 @@ LOGIC = {
     "MHP_MOP": ("p", 2, 0.5, 2),   # both gates on ona, sharing the VIN strip
     "MBP": ("p", 1, 0.5, 1),
     "MCP": ("p", 1, 0.5, 1),
-    "MGP2": ("p", 1, 0.5, 1),
+    "MGP2": ("p", 2, 0.5, 2),      # XMGP2 on the ona side, XMGK on the gn side, sharing the VIN strip
     "MDP": ("p", 1, 0.5, 1),
     "MRN": ("n", 0.5, 2, 1),
     "MAN": ("n", 0.5, 0.5, 1),
@@ -52,7 +52,7 @@ LINE_PITCH = 0.55
 RAIL = 2.0
 PAD = 0.145
 
-BUS = ["VBN", "VBP", "st", "onb", "ona", "ENB", "ENA", "enx", "EN", "enx2", "ENA2", "ENB2", "EN2"]
+BUS = ["VBN", "VBP", "st", "onb", "ona", "gn", "ENB", "ENA", "enx", "EN", "enx2", "ENA2", "ENB2", "EN2"]
 PORTS = ["VBN", "VBP", "ENB", "ENA", "EN", "ENA2", "ENB2", "EN2"]
 
 
@@ -280,7 +280,7 @@ def draw(kit):
                  ("st", level(mss, 1, "all")), ("VBN", top_gate(mss)),
                  ("VBN", level(mon, 1, "all")), ("onb", top_gate(mon)),
                  ("onb", level(mhn, 1, "all")), ("ona", top_gate(mhn)),
-                 ("ona", level(mgn, 2, "all")), ("enx2", top_gate(mgn, 0)),
+                 ("ona", level(mgn, 2, "high")), ("gn", level(mgn, 1, "low")), ("enx2", top_gate(mgn, 0)),
                  ("enx", gate_pad(cell, mgn.gates[1][0], mgn.gates[1][2], mgn.activ[1], up=False))]
     for name, drain, gate in (("MRN", "enx", "EN"), ("MAN", "ENA", "enx"), ("MBN", "ENB", "ENA"),
                               ("MSD", "st", "onb"), ("MQN", "enx2", "EN2"), ("MCN", "ENA2", "enx2"),
@@ -302,10 +302,18 @@ def draw(kit):
                  ("enx", gate_pad(cell, inverter.gates[0][0], inverter.gates[1][2], inverter.activ[1], up=False))]
     spine_x = max(shared.activ[2], inverter.activ[2]) + 0.4
     for name, y, drain, gate in (("MBP", singles_y[0], "ENB", "ENA"), ("MDP", singles_y[1], "ENB2", "ENA2"),
-                                 ("MCP", singles_y[2], "ENA2", "enx2"), ("MGP2", singles_y[3], "ona", "enx2")):
+                                 ("MCP", singles_y[2], "ENA2", "enx2")):
         device = Placed(cell, kit.mos(mos_name(*LOGIC[name])), right_x, y)
         jumper(device, 1, spine_x)
         landings += [(drain, level(device, 0, "all")), (gate, top_gate(device))]
+
+    # XMGP2 and XMGK: the shared VIN strip reaches the spine on Metal2 over the gn strip.
+    nand = Placed(cell, kit.mos(mos_name(*LOGIC["MGP2"])), right_x, singles_y[3])
+    vin = level(nand, 1, "high")
+    rect(cell, METAL2, vin[0], vin[1], spine_x + 0.3, vin[3])
+    cuts(cell, (spine_x, vin[1], spine_x + 0.3, vin[3]), METAL1, METAL2)
+    landings += [("ona", level(nand, 0, "high")), ("gn", level(nand, 2, "low")),
+                 ("enx2", gate_pad(cell, nand.gates[0][0], nand.gates[1][2], nand.activ[3]))]
     landings += [(net, box) for net, box in tracks.items()]
 
     # BUS

@@ -1,7 +1,7 @@
 """ldo_buffer: follower over the shunt mirror on the left, static pull-up in the VIN well on the right."""
 import gdstk
 
-from geometry import (METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, Placed, cuts, guard_ring,
+from geometry import (GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, Placed, cuts, guard_ring,
                       mos_entry, mos_name, ntap, pin, poly_contact, rect, strip_via, via_stack)
 
 PULL_UP_WIDTH = 216                # XMU, total width in um
@@ -11,6 +11,8 @@ FOLLOWER = ("p", 48, 0.45, 8)      # XMF
 MIRROR = ("n", 16, 0.5, 8)         # XMD and XMS, 2 um fingers
 MIRROR_DUMMY = ("n", 2, 0.5, 1)
 DISABLE = ("p", 4, 0.45, 1)        # XMEN
+HOLD = ("n", 1, 0.5, 2)            # XMZF on the fd side, XMIN on the enl side
+INVERTER = ("p", 1, 0.5, 1)        # XMIP
 
 TAP = 0.6                  # height of the NWell tie rows
 TAP_GAP = 0.45             # tie Activ to PMOS Activ, so the tie clears the PMOS pSD
@@ -36,7 +38,7 @@ def pull_up_row(width, fingers):
 
 
 def entries(up_width=PULL_UP_WIDTH, up_fingers=PULL_UP_FINGERS):
-    devices = (pull_up_row(up_width, up_fingers), FOLLOWER, MIRROR, MIRROR_DUMMY, DISABLE)
+    devices = (pull_up_row(up_width, up_fingers), FOLLOWER, MIRROR, MIRROR_DUMMY, DISABLE, HOLD, INVERTER)
     return {mos_name(*d): mos_entry(*d) for d in devices}
 
 
@@ -67,8 +69,9 @@ def draw(kit, name="ldo_buffer", up_width=PULL_UP_WIDTH, up_fingers=PULL_UP_FING
     mirror = Placed(cell, kit.mos(mos_name(*MIRROR)), x, y)
     x = mirror.activ[2] + GROUP_GAP
     right_dummy = Placed(cell, kit.mos(mos_name(*MIRROR_DUMMY)), x, y)
+    hold = Placed(cell, kit.mos(mos_name(*HOLD)), right_dummy.activ[2] + GROUP_GAP, y)
     nmos_top = mirror.activ[3]
-    ring = (ring_x0, ring_y0, right_dummy.activ[2] + RING_SIDE + RING, nmos_top + RING_END + RING)
+    ring = (ring_x0, ring_y0, hold.activ[2] + RING_SIDE + RING, nmos_top + RING_END + RING)
     guard_ring(cell, ring, RING)
 
     for dummy in (left_dummy, right_dummy):
@@ -85,6 +88,25 @@ def draw(kit, name="ldo_buffer", up_width=PULL_UP_WIDTH, up_fingers=PULL_UP_FING
     mirror_bar = (y + 0.5, y + 1.5)
     for index in (0, 2, 6, 8):
         strip_via(cell, mirror.strips[index], mirror_bar[0] + 0.1, mirror_bar[1] - 0.1)
+
+    # FD HOLD
+    # XMZF and XMIN share the VSS strip, which rises to the ring. fd joins the mirror's gate
+    # bar over the right dummy; both gate pads sit below, clear of the strips.
+    extend(cell, hold.strips[1], ring[3] - RING + 0.05)
+    rect(cell, METAL1, gate_bar[2] - 0.1, gate_bar[1] + 0.02, hold.strips[0][2], gate_bar[3] - 0.02)
+    extend(cell, hold.strips[0], gate_bar[3] - 0.02)
+    hold_pads = []
+    for gate in hold.gates:
+        pad = (gate[0], gate[1] - 0.44, gate[2], gate[1])
+        poly_contact(cell, pad)
+        landing = (pad[0] + 0.02, pad[1] + 0.02, pad[2] - 0.02, pad[3] - 0.02)
+        via_stack(cell, landing, METAL1, METAL2)
+        hold_pads.append(landing)
+    enl_line = (y + 0.1, y + 0.4)
+    strip_via(cell, hold.strips[2], *enl_line)
+    rect(cell, METAL2, hold_pads[0][0], hold_pads[0][1], hold_pads[0][2], enl_line[1])
+    enl_x = (ring[2] - 0.5, ring[2] - 0.2)
+    rect(cell, METAL2, hold_pads[0][0], enl_line[0], enl_x[1], enl_line[1])
 
     # FOLLOWER
     # Its well is tied to GATE by a tie row below the fingers; the source strips drop
@@ -138,6 +160,14 @@ def draw(kit, name="ldo_buffer", up_width=PULL_UP_WIDTH, up_fingers=PULL_UP_FING
     rect(cell, NWELL, *vin_well)
     rect(cell, PSD, disable.activ[0] - 0.18, row_y - 0.4, right + 0.18, upper.activ[3] + 0.4)
 
+    # ENL INVERTER
+    # XMIP stands over XMEN with its gate joined to XMEN's enable pad in poly, its source
+    # bridged to the first VIN strip of the lower pull-up row. enl comes down on Metal2 at
+    # the ring's edge to XMZF's gate and XMIN's drain.
+    inverter_y = disable.activ[3] + 0.62 + 0.35
+    inverter = Placed(cell, kit.mos(mos_name(*INVERTER)), disable.gates[0][0] - 0.34, inverter_y)
+    rect(cell, GATPOLY, inverter.gates[0][0], disable.activ[3] + 0.5, inverter.gates[0][2], inverter.gates[0][1] + 0.01)
+
     # Row bars: GATE on Metal2 over the middle of each row; VIN strips drop onto the tie rows.
     lower_bar = (row_y + 1.5, row_y + 4.5)
     upper_bar = (upper.activ[3] - 4.5, upper.activ[3] - 1.5)
@@ -154,6 +184,17 @@ def draw(kit, name="ldo_buffer", up_width=PULL_UP_WIDTH, up_fingers=PULL_UP_FING
     strip_via(cell, disable.strips[1], lower_bar[0] + 0.1, disable.activ[3] - 0.1)
     enable_pad = (well_x0 - 0.5, disable.activ[3] + 0.18, disable.gates[0][2], disable.activ[3] + 0.62)
     poly_contact(cell, enable_pad)
+    enable_via = (enable_pad[0] + 0.02, enable_pad[1] + 0.02, enable_pad[0] + 0.42, enable_pad[3] - 0.02)
+
+    # XMIP's source to the first VIN strip; enl and ENA run down to the hold pair on Metal2.
+    bridge = (inverter.activ[1] + 0.45, inverter.activ[1] + 0.85)
+    rect(cell, METAL1, inverter.strips[1][0], bridge[0], lower.strips[0][2], bridge[1])
+    enl_top = (inverter.activ[1] + 0.05, inverter.activ[1] + 0.4)
+    strip_via(cell, inverter.strips[0], *enl_top)
+    rect(cell, METAL2, enl_x[0], enl_top[0], inverter.x(0) + 0.145, enl_top[1])
+    rect(cell, METAL2, enl_x[0], enl_line[0], enl_x[1], enl_top[1])
+    rect(cell, METAL2, enable_via[0], hold_pads[1][1], enable_via[2], enable_via[3])
+    rect(cell, METAL2, hold_pads[1][0], hold_pads[1][1], enable_via[2], hold_pads[1][3])
 
     # VBP channel bar joining every pull-up gate of both rows
     channel = (lower.activ[3] + 0.18, upper.activ[1] - 0.18)
@@ -172,9 +213,15 @@ def draw(kit, name="ldo_buffer", up_width=PULL_UP_WIDTH, up_fingers=PULL_UP_FING
     last_drain = lower.strips[-1] if len(lower.strips) % 2 == 0 else lower.strips[-2]
     rect(cell, METAL2, disable.strips[1][0] - 0.1, lower_bar[0], last_drain[2] + 0.2, lower_bar[1])
     rect(cell, METAL2, bus[0], upper_bar[0], last_drain[2] + 0.2, upper_bar[1])
-    rect(cell, METAL2, mirror.strips[0][0] - 0.1, mirror_bar[0], bus[2], mirror_bar[1])
-    for y0, y1 in (lower_bar, upper_bar, mirror_bar):
+    for y0, y1 in (lower_bar, upper_bar):
         cuts(cell, (bus[0], y0, bus[2], y1), METAL2, METAL3)
+
+    # The mirror's drain bar turns to Metal3 over its last source strip, so the enable lines
+    # of the hold pair pass under it on Metal2.
+    rect(cell, METAL2, mirror.strips[0][0] - 0.1, mirror_bar[0], mirror.strips[8][2] + 0.2, mirror_bar[1])
+    link = (mirror.strips[7][0] - 0.2, mirror.strips[7][2] + 0.2)
+    cuts(cell, (link[0], mirror_bar[0], link[1], mirror_bar[1]), METAL2, METAL3)
+    rect(cell, METAL3, link[0], mirror_bar[0], bus[2], mirror_bar[1])
 
     # VIN STRAPS
     # Metal3 from the lower tie row to the upper one, which stacks straight up to the rail.
@@ -187,21 +234,23 @@ def draw(kit, name="ldo_buffer", up_width=PULL_UP_WIDTH, up_fingers=PULL_UP_FING
     via_stack(cell, high_tap, METAL1, METAL4)
 
     # VSS AND RAILS
+    # The ring's stack to the rail stops at the right dummy, where the GATE port begins: the
+    # pass array's gate rises into the port there, under the hold pair.
     vss_rail = (0, 0, width, RAIL)
-    via_stack(cell, (ring[0] + RING, ring[1], ring[2] - RING, ring[1] + RING), METAL1, METAL4)
+    gate_x = right_dummy.activ[2] + 1.0
+    via_stack(cell, (ring[0] + RING, ring[1], gate_x - 0.4, ring[1] + RING), METAL1, METAL4)
     pin(cell, "VIN", METAL4, vin_rail)
     pin(cell, "VSS", METAL4, vss_rail)
 
     # PORTS
     # GATE along the bottom edge under the VSS rail; N1, VBP and ENA leave on Metal3
     # to the left, where the error amplifier sits.
-    pin(cell, "GATE", METAL3, (bus[0] - 2.0, 0, width, GATE_BAR))
+    pin(cell, "GATE", METAL3, (gate_x, 0, width, GATE_BAR))
     n1_via = (n1_bar[0] + 0.02, n1_bar[1] + 0.02, n1_bar[0] + 0.62, n1_bar[3] - 0.02)
     via_stack(cell, n1_via, METAL1, METAL3)
     rect(cell, METAL3, 0, n1_via[1], n1_via[2], n1_via[3])
     pin(cell, "N1", METAL3, (0, n1_via[1], 1.0, n1_via[3]))
 
-    enable_via = (enable_pad[0] + 0.02, enable_pad[1] + 0.02, enable_pad[0] + 0.42, enable_pad[3] - 0.02)
     via_stack(cell, enable_via, METAL1, METAL3)
     rect(cell, METAL3, 0, enable_via[1], enable_via[2], enable_via[3])
     pin(cell, "ENA", METAL3, (0, enable_via[1], 1.0, enable_via[3]))

@@ -9,6 +9,7 @@ CELL = "ldo_error_amp"
 
 
 MOS = [("p", 6, 2, 1), ("p", 2, 2, 1), ("p", 12, 2, 2), ("p", 1, 3, 1), ("p", 1, 0.5, 1), ("p", 2, 0.5, 1),
+       ("p", 2, 0.5, 2), ("n", 2, 0.5, 2),
        ("p", 100, 4, 10), ("p", 20, 0.5, 2), ("p", 10, 0.5, 1), ("p", 24, 1, 4), ("p", 6, 1, 1),
        ("n", 48, 6, 6), ("n", 8, 6, 2), ("n", 4, 2, 1), ("n", 0.6, 3, 1), ("n", 1, 0.5, 1), ("n", 2, 0.5, 1),
        ("n", 40, 0.5, 4), ("n", 10, 0.5, 1)]
@@ -86,6 +87,9 @@ T_PA = 38.2
 T_SB = 39.0
 T_PB = 41.5
 T_N1 = 43.5
+T_PA_HOLD = 19.15
+T_PB_HOLD = 20.91
+T_LEG_HOLD = 35.25
 
 
 def x_of(rel):
@@ -256,6 +260,24 @@ def draw_nmos(cell, kit):
     drop(cell, X(17.5), (pad[1] + pad[3]) / 2, METAL1, METAL2)
     drop(cell, X(T_VBNC), sum(VBNC_LINE) / 2, METAL2, METAL3)
 
+    # DIODE HOLDS
+    # XMZE and XMZC share their VSS strip, which drops onto the VSS blob of the upper sink
+    # row's left dummy; both gates take ENB from a pad on top.
+    holds = Placed(cell, kit.mos("nmos_w2_l0.5_ng2"), X(7.0), 20.6)
+    extend(cell, holds, 1, high.activ[3] + 0.3, holds.activ[1] + 0.1)
+    pad = gate_pad(cell, holds, 0, 1, "top")
+    centre = (pad[1] + pad[3]) / 2
+    drop(cell, holds.x(1), centre, METAL1, METAL2)
+    rect(cell, METAL2, X(T_ENB) - 0.2, centre - 0.2, holds.x(1) + 0.2, centre + 0.2)
+    drop(cell, X(T_ENB), centre, METAL2, METAL3)
+    line = (holds.activ[1] + 0.05, holds.activ[1] + 0.65)
+    bar_via(cell, holds, 0, *line)
+    rect(cell, METAL2, X(T_VBNE) - 0.2, line[0], holds.x(0) + 0.2, line[1])
+    drop(cell, X(T_VBNE), sum(line) / 2, METAL2, METAL3)
+    bar_via(cell, holds, 2, *line)
+    rect(cell, METAL2, holds.x(2) - 0.2, line[0], X(T_VBNC) + 0.2, line[1])
+    drop(cell, X(T_VBNC), sum(line) / 2, METAL2, METAL3)
+
     # TRUNKS
     for x, stops in ((T_SA, (SA_LOW, SA_HIGH, SOURCE_N)), (T_SB, (SB_LOW, SB_HIGH, SOURCE_N))):
         ys = [sum(stop) / 2 for stop in stops]
@@ -415,6 +437,13 @@ def draw_logic(cell, kit):
     lift(cell, X(T_VBN), (pad[1] + pad[3]) / 2, METAL1, METAL3)
     strip_lift(cell, unit, 1, unit.activ[1] + 1.0, METAL3)
 
+    # The leg rises on its own trunk to XMHL in the VIN well.
+    leg_y = unit.activ[1] + 2.0
+    strip_lift(cell, unit, 0, leg_y, METAL2)
+    rect(cell, METAL2, unit.x(0) - 0.2, leg_y - 0.2, X(T_LEG_HOLD) + 0.2, leg_y + 0.2)
+    drop(cell, X(T_LEG_HOLD), leg_y, METAL2, METAL3)
+    trunk(cell, X(T_LEG_HOLD), leg_y, CASCODE_P + 0.4)
+
     # WELL TONGUE
     rect(cell, NWELL, X(1.68), 36.15, X(8.1), VIN_WELL_BOTTOM + 0.5)
     rect(cell, PSD, X(2.12), LOGIC_P - 0.4, X(7.66), LOGIC_P + 1.4)
@@ -486,6 +515,35 @@ def draw_pmos(cell, kit):
     rect(cell, METAL2, gate_x - 0.2, pad[1] - 0.02, gate_x + 0.2, RDYA_LINE[1])
     rect(cell, METAL2, X(T_RDYA) - 0.2, RDYA_LINE[0], gate_x + 0.2, RDYA_LINE[1])
     drop(cell, X(T_RDYA), sum(RDYA_LINE) / 2, METAL2, METAL3)
+
+    # MIRROR AND BIAS HOLDS
+    # XMHPA and XMHPB share a VIN strip, and pa and pb rise on Metal3 to the mirror's bars.
+    # XMHC and XMHL share the next one: vbpc drops onto its line, and the leg leaves on Metal2
+    # for its own trunk down to XMLN. All four gates take ENA on one Metal2 line.
+    mirror_holds = Placed(cell, kit.mos("pmos_w2_l0.5_ng2"), X(19.0), CASCODE_P)
+    bias_holds = Placed(cell, kit.mos("pmos_w2_l0.5_ng2"), X(25.3), CASCODE_P)
+    for device in (mirror_holds, bias_holds):
+        extend(cell, device, 1, tie, CASCODE_P + 0.1)
+    lift_y = CASCODE_P + 0.4
+    strip_lift(cell, mirror_holds, 0, lift_y, METAL3)
+    strip_lift(cell, mirror_holds, 2, lift_y, METAL3)
+    x = bias_holds.x(0)
+    rect(cell, METAL1, x - 0.145, VBPC_LINE[0] + 0.05, x + 0.145, CASCODE_P + 0.05)
+    cuts(cell, (x - 0.145, VBPC_LINE[0] + 0.05, x + 0.145, VBPC_LINE[1] - 0.05), METAL1, METAL2)
+    strip_lift(cell, bias_holds, 2, lift_y, METAL2)
+    rect(cell, METAL2, bias_holds.x(2) - 0.2, lift_y - 0.2, X(T_LEG_HOLD) + 0.2, lift_y + 0.2)
+    drop(cell, X(T_LEG_HOLD), lift_y, METAL2, METAL3)
+    enable_y = None
+    for device in (mirror_holds, bias_holds):
+        pad = gate_pad(cell, device, 0, 1, "top")
+        enable_y = (pad[1] + pad[3]) / 2
+        drop(cell, device.x(1), enable_y, METAL1, METAL2)
+    rect(cell, METAL2, mirror_holds.x(1) - 0.2, enable_y - 0.2, X(T_ENA) + 0.2, enable_y + 0.2)
+    drop(cell, X(T_ENA), enable_y, METAL2, METAL3)
+    for x, net in ((T_PA_HOLD, "pa"), (T_PB_HOLD, "pb")):
+        y = sum(MIRROR_BARS[net]) / 2
+        trunk(cell, X(x), lift_y, y)
+        drop(cell, X(x), y, METAL2, METAL3)
 
     # MIRROR
     mirror = Placed(cell, kit.mos("pmos_w100_l4_ng10"), X(0.0), MIRROR)
@@ -702,10 +760,10 @@ def draw(kit, name=CELL, cc_side=CC_SIDE, cn1_side=CN1_SIDE):
     draw_compensation(cell, kit, cc_side, cn1_side)
 
     # LONG TRUNKS
-    trunks = [(T_VBNE, 10.95, 76.5), (T_ENB, 34.88, HEIGHT - 0.2), (T_RDY, 35.9, 74.5),
+    trunks = [(T_VBNE, 10.95, 76.5), (T_ENB, 22.0, HEIGHT - 0.2), (T_RDY, 35.9, 74.5),
               (T_RDYA, 35.9, sum(RDYA_LINE) / 2), (T_VREFR, 34.0, sum(VREFR_LINE) / 2),
               (T_VREF, 54.9, HEIGHT - 0.2), (T_VBPL, 73.12, HEIGHT - 0.2), (T_VBPC, 28.6, sum(VBPC_LINE) / 2),
-              (T_VBNC, sum(VBNC_LINE) / 2, 76.5), (T_TAIL, sum(PAIR_BARS[PAIR_LOW]["T"]) / 2, 76.5),
+              (T_VBNC, 20.9, 76.5), (T_TAIL, sum(PAIR_BARS[PAIR_LOW]["T"]) / 2, 76.5),
               (T_ENA, 35.88, HEIGHT - 0.2), (T_VBN, 40.88, HEIGHT - 0.2),
               (T_LEG, 37.5, 73.12), (T_A, sum(DRAIN_N) / 2, MIRROR - 0.38), (T_N1, sum(DRAIN_N) / 2, 53.3)]
     for x, y0, y1 in trunks:

@@ -20,6 +20,8 @@ AMPLIFIER = {"cc_side": 22, "cn1_side": 12}
 BUFFER = {"up_width": 60, "up_fingers": 10}
 PASS = {"fingers": 24, "sense": 5}
 LOAD = ("n", 2, 2, 1)              # XMBL
+OFF = ("n", 0.3, 2, 1)             # XMOFF
+GROUP_GAP = 0.6            # Activ space between separate PCells
 DECOUPLING = 52                    # XCVBN, plate side in um
 
 RING = 0.6                 # substrate ring width
@@ -28,12 +30,15 @@ RING_END = 0.9             # ring to Activ, past the gate ends and pads
 
 
 def draw_load(cell, kit, x, y):
-    """XMBL with its Activ's lower left corner at (x, y), in a substrate ring of its own.
+    """XMBL with its Activ's lower left corner at (x, y) and XMOFF left of it, in a substrate ring of their own.
 
-    Returns the ring, the gate's Metal2 landing and the drain's Metal4 landing.
+    Returns the ring, XMBL's gate Metal2 landing, its drain's Metal4 landing, XMOFF's gate
+    Metal3 landing and XMOFF's drain Metal4 landing.
     """
     device = Placed(cell, kit.mos(mos_name(*LOAD)), x, y)
-    ring = (device.activ[0] - RING_SIDE - RING, device.activ[1] - RING_END - RING,
+    off = kit.mos(mos_name(*OFF))
+    off = Placed(cell, off, x - GROUP_GAP - (off.activ[2] - off.activ[0]), y)
+    ring = (off.activ[0] - RING_SIDE - RING, device.activ[1] - RING_END - RING,
             device.activ[2] + RING_SIDE + RING, device.activ[3] + RING_END + RING)
     guard_ring(cell, ring, RING)
     rect(cell, THICKGATEOX, ring[0] - 0.3, ring[1] - 0.3, ring[2] + 0.3, ring[3] + 0.3)
@@ -51,7 +56,19 @@ def draw_load(cell, kit, x, y):
     drain_y = (device.activ[1] + device.activ[3]) / 2
     drain_landing = (drain_x - 0.15, drain_y - 0.25, drain_x + 0.15, drain_y + 0.25)
     via_stack(cell, drain_landing, METAL1, METAL4)
-    return ring, gate_landing, drain_landing
+
+    # XMOFF: its source strip beside XMBL's, its drain up to Metal4, its gate pad on top for ENB.
+    rect(cell, METAL1, off.strips[1][0], off.activ[1], source[2], off.activ[3])
+    off_drain = (off.x(0) - 0.15, off.activ[1], off.x(0) + 0.15, off.activ[3])
+    via_stack(cell, off_drain, METAL1, METAL4)
+    for layer in (METAL2, METAL3):
+        rect(cell, layer, off_drain[0], off_drain[1] - 0.15, off_drain[2], off_drain[3] + 0.15)
+    gate = off.gates[0]
+    pad = (gate[0], off.activ[3] + 0.18, gate[2], off.activ[3] + 0.62)
+    poly_contact(cell, pad)
+    off_gate = (gate[2] - 1.0, pad[1] + 0.02, gate[2] - 0.6, pad[3] - 0.02)
+    via_stack(cell, off_gate, METAL1, METAL3)
+    return ring, gate_landing, drain_landing, off_gate, off_drain
 
 
 def draw_decoupling(cell, kit, x, y):
@@ -96,11 +113,12 @@ def assemble(cells, kit):
     join_channel(top_cell, pass_block, buffer_block, amplifier)
 
     # MINIMUM LOAD
-    ring, gate_landing, drain_landing = draw_load(top_cell, kit, vss_strap[0] + 1.3, 2.0)
+    ring, gate_landing, drain_landing, off_gate, off_drain = draw_load(top_cell, kit, vss_strap[0] + 1.3, 2.0)
     via_stack(top_cell, (vss_strap[0] + 0.2, ring[1], vss_strap[2] - 0.2, ring[1] + RING), METAL1, METAL5)
     vout = pass_block.port("VOUT")
     drain_y = centre(drain_landing)[1]
-    rect(top_cell, METAL4, drain_landing[0], drain_y - WIRE / 2, vout[0] + 1.0, drain_y + WIRE / 2)
+    rect(top_cell, METAL4, off_drain[0], drain_y - WIRE / 2, vout[0] + 1.0, drain_y + WIRE / 2)
+    rect(top_cell, METAL4, off_drain[0], off_drain[1], off_drain[2], drain_y)
 
     # VBN DECOUPLING
     # The bottom plate's rim joins the VSS strap on Metal4 under the VIN strap, and the top
@@ -137,6 +155,16 @@ def assemble(cells, kit):
         hline(top_cell, METAL2, x, tx, level)
         via(top_cell, tx, level, METAL2, METAL3)
         vline(top_cell, METAL3, tx, target[1], level)
+    # ENB comes down to XMOFF's gate on a Metal2 track of its own right of the others,
+    # turning to Metal3 below the buffer's port lines.
+    enb_x, enb_turn = centre(off_gate)[0], buffer_block.port("VBP")[3] + 1.0
+    port = amplifier.port("ENB")
+    hline(top_cell, METAL2, centre(port)[0], enb_x, band + 3.0)
+    via(top_cell, centre(port)[0], band + 3.0, METAL2, METAL3)
+    vline(top_cell, METAL2, enb_x, enb_turn, band + 3.0)
+    via(top_cell, enb_x, enb_turn, METAL2, METAL3)
+    vline(top_cell, METAL3, enb_x, centre(off_gate)[1], enb_turn)
+
     for name in ("VBN", "ENA", "ENB", "VREF"):
         port = amplifier.port(name)
         rect(top_cell, METAL3, port[0], port[1], port[2], top)
@@ -165,7 +193,7 @@ def assemble(cells, kit):
 
 def main():
     entries = collect([error_amp.entries(**AMPLIFIER), buffer.entries(**BUFFER), pass_array.entries(**PASS),
-                       {mos_name(*LOAD): mos_entry(*LOAD),
+                       {mos_name(*LOAD): mos_entry(*LOAD), mos_name(*OFF): mos_entry(*OFF),
                         cap_name(DECOUPLING): ["cmim", {"w": f"{DECOUPLING:g}u", "l": f"{DECOUPLING:g}u"}]}])
     kit = Kit(entries, stem="pcells_channel2")
     cells = {"error_amp": error_amp.draw(kit, name=f"{CELL}_error_amp", **AMPLIFIER),

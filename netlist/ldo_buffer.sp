@@ -17,4 +17,11 @@ XMS GATE fd VSS VSS sg13_hv_nmos w=12u l=0.5u ng=3          ; K = 3, same L as t
 * DISABLE
 XMEN GATE ENA VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1        ; holds the pass gate at VIN while ENA is low
 
+* With the follower off the shunt diode carries nothing, and fd was set by leakage alone.
+* XMZF holds it at VSS while disabled, from a local inverter of ENA, because the block
+* takes ENA only.
+XMIP enl ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1          ; minimum inverter, it drives one gate
+XMIN enl ENA VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMZF fd enl VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1         ; adds about 1 fF to fd
+
 .ends ldo_buffer

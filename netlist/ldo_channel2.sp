@@ -29,4 +29,9 @@ XCVBN VBN VSS cap_cmim w=52u l=52u
 * output toward VIN. A half-unit mirror of VBN sinks 2.5 uA, and nothing while VOUT2 is at 0 V.
 XMBL VOUT2 VBN VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 
+* OUTPUT WHILE DISABLED
+* With both enables low VBN is at VSS and XMBL is off, and the pass leakage took an unloaded
+* VOUT2 to VIN at ff_hot. XMOFF holds it at VSS while ENB is high, and is off while the channel runs.
+XMOFF VOUT2 ENB VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1       ; sinks the pass array's 3 nA of leakage at ff_hot
+
 .ends ldo_channel2

@@ -8,6 +8,7 @@ XMLD VBPL VBPL VIN VIN sg13_hv_pmos w=12u l=2u ng=2         ; as the unit XMP1, 
 XMLN VBPL VBN leg VSS sg13_hv_nmos w=4u l=2u ng=1           ; as the unit XMN1, 5 uA
 XMLS leg ENA VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1          ; switch under the unit, where it has the full VIN of drive
 XMLH VBPL ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1         ; holds VBPL at VIN while ENA is low
+XMHL leg ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1          ; holds the leg at VIN while ENA is low, so XMLN is off with no node between switches
 
 * LOCAL BIAS
 * Half-unit mirrors of VBPL feed the sink diode and both cascode bias diodes.
@@ -17,6 +18,13 @@ XMB2 vbnc VBPL VIN VIN sg13_hv_pmos w=6u l=2u ng=1          ; 2.5 uA
 XMNC vbnc vbnc VSS VSS sg13_hv_nmos w=0.6u l=3u ng=1        ; VGS near 1.1 V puts the sinks 0.35 V above VSS
 XMB3 vbpc vbne VSS VSS sg13_hv_nmos w=4u l=6u ng=1          ; 2.5 uA
 XMPC VIN vbpc vbpc VIN sg13_hv_pmos w=1u l=3u ng=1          ; VSG near 1.3 V keeps the top sources 0.45 V in saturation
+
+* The three diodes carry no current while disabled, so their nodes are held at the rails
+* then: with a diode alone each was set by picoamperes of leakage, and the operating point
+* without shunts failed at ss_cold. The holds are off while the channel runs.
+XMZE vbne ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1         ; holds vbne at VSS while ENB is high
+XMZC vbnc ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1         ; holds vbnc at VSS while ENB is high
+XMHC vbpc ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1         ; holds vbpc at VIN while ENA is low
 
 * START-UP SEQUENCE
 * A bias current charges 1 pF, so ready rises about 2 us after the bias flows.
@@ -36,6 +44,11 @@ XMHOLD N1 rdya VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1        ; overrides the ampl
 * already conducting when N1 is released and cannot lag the sinks.
 XMHT tail ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XMHA a ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+
+* With a and vbpc at VIN both mirror devices and both cascodes are off, so pa and pb are
+* held too.
+XMHPA pa ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XMHPB pb ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 
 * SOFT START
 * VREF reaches the pair through a 1.6 us RC that is held at 0 V until ready, so
