@@ -221,16 +221,18 @@ def instance_of(name, paths):
 
 
 # RANKING
-def contributions(densities, placement, total, parasitic_in=None, tolerance=1e-3):
+def contributions(densities, placement, total, parasitic_in=(), tolerance=1e-3):
     """Contributions of each group, largest first, and the unplaced parasitics.
 
     placement maps an ngspice instance path to its (name, role). A device that no
-    path holds fails, unless it is a plain element directly inside parasitic_in
-    (an extracted subcircuit, whose own R and C elements are extraction products).
+    path holds fails, unless it is a plain element directly inside one of the
+    instance paths parasitic_in, a path or a tuple of them (extracted subcircuits,
+    whose own R and C elements are extraction products).
     The squares of every device's density must add up to the total's square.
     """
     if not isinstance(total, (int, float)) or not math.isfinite(total) or total <= 0:
         raise NoiseError(f"total density {total!r} is not a positive number")
+    extracted = (parasitic_in,) if isinstance(parasitic_in, str) else tuple(parasitic_in)
     power = {}
     roles = {}
     unplaced = {}
@@ -241,7 +243,7 @@ def contributions(densities, placement, total, parasitic_in=None, tolerance=1e-3
         if owner is None:
             rest = name.split(".", 1)[1] if "." in name else name
             parent, _, element = rest.rpartition(".")
-            if parasitic_in and parent == parasitic_in and element[:1] in ("r", "c"):
+            if parent in extracted and element[:1] in ("r", "c"):
                 unplaced[name] = density
                 continue
             raise NoiseError(f"ngspice lists {name}, which no schematic device holds")

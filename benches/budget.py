@@ -29,13 +29,15 @@ SERVO_CURRENT = 1e-9
 REGULATOR = """* budget: regulator at the line and load points
 .include {header}
 .include {netlist}
-.include {root}/netlist/ldo_regulator.sp
+.include {root}/netlist/ldo_dual.sp
 .param en0={{vlogic}} ten=1u
 .include {root}/benches/fixture.inc
+.include {root}/benches/fixture2.inc
 .include {root}/benches/select.inc
 Vin vin 0 {{vdd}}
-XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vbn ena2 enb2 ldo_regulator
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vout2 ldo_dual
 Ibank bank_sup bank_in DC {light}
+Ibank2 bank_sup bank2_in DC 0.2m
 .control
 set numdgt=12
 {points}
@@ -47,10 +49,10 @@ POINT = """alter vin dc = {vin}
 alter ibank dc = {load}
 op
 let vout_{index} = v(vout)
-let n1_{index} = v(xdut.xcore.n1)
-let fb_{index} = v(xdut.fb)
+let n1_{index} = v(xdut.xreg.xcore.n1)
+let fb_{index} = v(xdut.xreg.fb)
 let vref_{index} = v(vref)
-let vrefs_{index} = v(xdut.xcore.{vrefs}) - v(vref)
+let vrefs_{index} = v(xdut.xreg.xcore.{vrefs}) - v(vref)
 print vout_{index} n1_{index} fb_{index} vref_{index} vrefs_{index}"""
 
 # The amplifier, its bias and the divider are schematic copies in one deck, so that each

@@ -170,16 +170,16 @@ Ven2 en2 0 {{vlogic}}
 Ibank bank_sup bank_in DC 0.5m
 Ibank2 bank_sup bank2_in {step}"""
 
-TRANSISTORS = """.include {netlist}
-.include {root}/netlist/ldo_regulator.sp
-.include {root}/benches/select.inc
-XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vbn ena2 enb2 ldo_regulator"""
-
 # ldo_dual takes ldo_core and ldo_channel2 from the sign-off netlist.
-TRANSISTORS2 = """.include {netlist}
+TRANSISTORS = """.include {netlist}
 .include {root}/netlist/ldo_dual.sp
 .include {root}/benches/select.inc
-XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 en2 vout2 ldo_dual"""
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 {en2} vout2 ldo_dual{idle}"""
+
+# With EN2 low, VOUT2 holds its minimum load, which then draws nothing.
+IDLE2 = """
+.include {root}/benches/fixture2.inc
+Ibank2 bank_sup bank2_in DC 0.2m"""
 
 MODEL = """.include armfast_ldo.card
 NDUT vin 0 vout vref en 0 0 0 0 {en2} vout2 armfast_ldo_fit"""
@@ -198,15 +198,15 @@ class Channel:
     bias: str         # EN, EN2 and enable outputs of ldo_bias; the channel takes ena and enb
     divider: bool
     loads: str
-    transistors: str
-    en2: str
+    en2: str          # EN2 of the whole analog: low for channel 1's runs
+    idle: str         # loads of the transistor run alone
 
 
 CHANNELS = (
     Channel("", "vout", 1.8, "0.5m", "5m", STEP, "ldo_core", ("ldo_regulator", "XCOUT"),
-            "en 0 ena{s} enb{s} ena2{s} enb2{s}", True, LOADS, TRANSISTORS, "0"),
+            "en 0 ena{s} enb{s} ena2{s} enb2{s}", True, LOADS, "0", IDLE2),
     Channel("2", "vout2", 1.2, "0.2m", "2m", STEP2, "ldo_channel2", ("ldo_dual", "XCOUT2"),
-            "0 en ena1{s} enb1{s} ena{s} enb{s}", False, LOADS2, TRANSISTORS2, "en2"),
+            "0 en ena1{s} enb1{s} ena{s} enb{s}", False, LOADS2, "en2", ""),
 )
 
 
@@ -391,7 +391,8 @@ def main():
     # The transistor runs are the longest, so they start first.
     decks = {f"transistors{channel.tag}.sp": step_deck(channel, f"transistor load step on {channel.output.upper()}",
                                                        f"transistors{channel.tag}", header,
-                                                       channel.transistors.format(netlist=netlist, root=ROOT))
+                                                       TRANSISTORS.format(netlist=netlist, root=ROOT, en2=channel.en2,
+                                                                          idle=channel.idle.format(root=ROOT)))
              for channel in CHANNELS}
     decks |= {f"blocks{channel.tag}.sp": blocks_deck(channel, header, vref) for channel in CHANNELS}
     logs = run_all(run, decks)

@@ -14,8 +14,11 @@ from armfast.report import emit  # noqa: E402
 from armfast.waveform import WaveformError, read_wrdata  # noqa: E402
 
 KIT = {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd", "rhigh", "cparasitic", "ptap1", "ntap1"}
-TOP_FILES = ("ldo_regulator.sp", "ldo_divider.sp", "ldo_trim_mux.sp", "ldo_cout.sp")
-CORE_FILES = ("ldo_core.sp", "ldo_bias.sp", "ldo_error_amp.sp", "ldo_buffer.sp", "ldo_pass.sp")
+TOP_FILES = ("ldo_dual.sp", "ldo_regulator.sp", "ldo_divider.sp", "ldo_trim_mux.sp", "ldo_cout.sp")
+CELL_FILES = ("ldo_core.sp", "ldo_channel2.sp", "ldo_bias.sp", "ldo_error_amp.sp", "ldo_buffer.sp",
+              "ldo_pass.sp")
+CELLS = ("ldo_core", "ldo_channel2")
+EXTRACTED = ("xdut.xreg.xcore", "xdut.xch2")
 SPOT_HZ = 100e3
 SWEEP_POINTS = 101
 DENSITY_FILE = "noise_density.dat"
@@ -26,7 +29,8 @@ RANKING_FILE = "noise_contributors.txt"
 NOISY_RESISTORS = ("xdiv.xrt", "xea.xrss")
 
 # ROLES
-# Keyed by the path below ldo_core; a schematic device without a role stops the bench.
+# Keyed by the path below ldo_core, ldo_channel2 or ldo_regulator; a schematic device without a
+# role stops the bench.
 CORE_ROLES = {
     **{f"xbias.xmrp{index}": "EN receiver pull-up stack" for index in range(1, 9)},
     "xbias.xmrn": "EN receiver pull-down",
@@ -105,6 +109,11 @@ CORE_ROLES = {
     "xpass.xmdl": "pass array dummy",
     "xpass.xmdr": "pass array dummy",
 }
+CHANNEL2_ROLES = {
+    **{path: role for path, role in CORE_ROLES.items() if path.split(".")[0] in ("xea", "xbuf", "xpass")},
+    "xcvbn": "VBN decoupling capacitor",
+    "xmbl": "minimum load",
+}
 TOP_ROLES = {
     "xdiv.xrt": "divider top resistor",
     "xdiv.xcff": "divider feedforward capacitor",
@@ -128,6 +137,8 @@ BENCH_ROLES = {
     "ren": "EN source resistance (bench)",
     "xmbank_in": "column-bank mirror input (bench)",
     "xmbank_out": "column-bank mirror output (bench)",
+    "xmbank2_in": "second output load mirror input (bench)",
+    "xmbank2_out": "second output load mirror output (bench)",
     **{f"rsel{line}": "select line source resistance (bench)" for line in range(4)},
 }
 
@@ -137,13 +148,15 @@ BENCH_ROLES = {
 DECK = """* noise: output noise at 5 mA, 10 Hz to 1 MHz
 .include {header}
 .include {netlist}
-.include {root}/netlist/ldo_regulator.sp
+.include {root}/netlist/ldo_dual.sp
 .param en0={{vlogic}} ten=1u iload=5m
 .include {root}/benches/fixture.inc
+.include {root}/benches/fixture2.inc
 .include {root}/benches/select.inc
 Vin vin 0 {{vdd}}
-XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vbn ena2 enb2 ldo_regulator
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vout2 ldo_dual
 Ibank bank_sup bank_in DC {{iload}}
+Ibank2 bank_sup bank2_in DC 0.2m
 .option sparse
 .control
 op
@@ -166,18 +179,28 @@ write {contributions}
 
 
 
-def devices(core_text):
+def devices(cells_text):
     text = "\n".join((ROOT / "netlist" / name).read_text() for name in TOP_FILES)
-    return flatten(parse(text + "\n" + core_text), "ldo_regulator", KIT)
+    subcircuits = parse(text + "\n" + cells_text)
+    if missing := [cell for cell in CELLS if cell not in subcircuits]:
+        raise NetlistError(f"no subcircuit {', '.join(missing)}: the bench's cell must list {' and '.join(CELLS)}")
+    return flatten(subcircuits, "ldo_dual", KIT)
 
 
 def placement(netlist):
-    """ngspice instance path of every device in the bench, with its group's name and role."""
-    schematic_core = "\n".join((ROOT / "netlist" / name).read_text() for name in CORE_FILES)
-    roles = {f"xcore.{path}": role for path, role in CORE_ROLES.items()} | TOP_ROLES
-    groups = schematic_groups(devices(schematic_core), roles)
+    """ngspice instance path of every device in the bench, with its group's name and role.
+
+    The first channel's devices keep the names they have below ldo_core and ldo_regulator;
+    channel 2's are named from ldo_dual down.
+    """
+    schematic = "\n".join((ROOT / "netlist" / name).read_text() for name in CELL_FILES)
+    roles = ({f"xreg.xcore.{path}": role for path, role in CORE_ROLES.items()}
+             | {f"xreg.{path}": role for path, role in TOP_ROLES.items()}
+             | {f"xch2.{path}": f"channel 2 {role}" for path, role in CHANNEL2_ROLES.items()}
+             | {f"xcout2.xc{index:02d}": "channel 2 output capacitor" for index in range(1, 17)})
+    groups = schematic_groups(devices(schematic), roles)
     for group in groups.values():
-        group.name = group.name.removeprefix("xcore.")
+        group.name = group.name.removeprefix("xreg.xcore.").removeprefix("xreg.")
     places = {f"xdut.{path}": (group.name, group.role)
               for path, group in assign(devices(Path(netlist).read_text()), groups).items()}
     return places | {name: (name, role) for name, role in BENCH_ROLES.items()}
@@ -257,7 +280,7 @@ def main():
     try:
         frequency, density = sweep(run)
         densities, total = spot(run)
-        ranked, parasitics = contributions(densities, places, total, parasitic_in="xdut.xcore")
+        ranked, parasitics = contributions(densities, places, total, parasitic_in=EXTRACTED)
         top = largest(ranked)
     except (OSError, WaveformError, NoiseError) as error:
         raise SystemExit(f"noise: {error}")

@@ -1,7 +1,8 @@
 """Operating point of devices inside the core, found by their nets so it runs on the extracted core too.
 
-Runs as a command bench: the core comes from $SIGNOFF_NETLIST (schematic or extracted),
-the divider, capacitor and load from the project's own files.
+Runs as a command bench on the whole analog with EN2 low: the core and channel 2 come from
+$SIGNOFF_NETLIST (schematic or extracted), the divider, capacitors and loads from the project's
+own files.
 """
 import sys
 from pathlib import Path
@@ -13,7 +14,7 @@ from armfast.netlist import NetlistError, find, flatten, parse  # noqa: E402
 from armfast.bench import environment, ngspice, write_spiceinit  # noqa: E402
 from armfast.report import emit  # noqa: E402
 
-PREFIX = "xdut.xcore"
+PREFIX = "xdut.xreg.xcore"
 KIT = {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd", "rhigh", "cparasitic", "ptap1", "ntap1"}
 
 # Each figure's devices: model, gate net and the two source/drain nets, as the core names them.
@@ -25,13 +26,15 @@ SENSE = ("sg13_hv_pmos", "gate", ("gate", "vin"))
 DECK = """* operating: devices of the core at the operating point
 .include {header}
 .include {netlist}
-.include {root}/netlist/ldo_regulator.sp
+.include {root}/netlist/ldo_dual.sp
 .param en0={{vlogic}} ten=1u
 .include {root}/benches/fixture.inc
+.include {root}/benches/fixture2.inc
 .include {root}/benches/select.inc
 Vin vin 0 {{vdd}}
-XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vbn ena2 enb2 ldo_regulator
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vout2 ldo_dual
 Ibank bank_sup bank_in DC {{iload}}
+Ibank2 bank_sup bank2_in DC 0.2m
 .control
 op
 {prints}
@@ -53,9 +56,13 @@ def main():
     header, netlist = environment("operating", "SIGNOFF_HEADER"), environment("operating", "SIGNOFF_NETLIST")
     load = float(environment("operating", "SIGNOFF_ILOAD").replace("m", "e-3"))
     try:
-        devices = flatten(parse(Path(netlist).read_text()), "ldo_core", KIT)
+        cells = parse(Path(netlist).read_text())
+        devices = flatten(cells, "ldo_core", KIT)
     except (OSError, NetlistError) as error:
         raise SystemExit(f"operating: {error}")
+    if "ldo_channel2" not in cells:
+        raise SystemExit("operating: $SIGNOFF_NETLIST holds no ldo_channel2: the bench's cell must list "
+                         "ldo_core and ldo_channel2")
 
     groups = {"sink": devices_of(devices, "folding sink B", SINK),
               "cascode": devices_of(devices, "output cascode B", CASCODE),

@@ -1,8 +1,8 @@
 """Trim search: the whole regulator at every code, stepped from one settled operating point.
 
-Runs as a command bench once for each corner and mismatch sample. The core comes from
-$SIGNOFF_NETLIST and the models and the sample's mismatch from $SIGNOFF_HEADER, so one
-run keeps its draw while the code is stepped.
+Runs as a command bench once for each corner and mismatch sample, on the whole analog with
+EN2 low. The core and channel 2 come from $SIGNOFF_NETLIST and the models and the sample's
+mismatch from $SIGNOFF_HEADER, so one run keeps its draw while the code is stepped.
 """
 import sys
 from pathlib import Path
@@ -33,12 +33,14 @@ DRIFT_V = 50e-6
 DECK = """* trim search: the regulator at every code
 .include {header}
 .include {netlist}
-.include {root}/netlist/ldo_regulator.sp
+.include {root}/netlist/ldo_dual.sp
 .param en0={{vlogic}} ten=1u
 .include {root}/benches/fixture.inc
+.include {root}/benches/fixture2.inc
 Vin vin 0 {{vdd}}
-XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vbn ena2 enb2 ldo_regulator
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vout2 ldo_dual
 Ibank bank_sup bank_in DC {load}
+Ibank2 bank_sup bank2_in DC 0.2m
 
 * SELECT LINES
 {lines}

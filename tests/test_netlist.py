@@ -34,7 +34,7 @@ def test_schematic_nets_take_the_extractor_names():
     assert devices[0].nets == ["xea_sb", "vb", "vss", "vss"]
     assert devices[1].nets == ["n1", "xea_bc", "xea_sb", "vss"]
     assert devices[1].params["l"] == "0.5u"
-    assert devices[0].probe("xdut.xcore", "vsat") == "@n.xdut.xcore.xea.xms.nsg13_hv_nmos[vsat]"
+    assert devices[0].probe("xdut.xreg.xcore", "vsat") == "@n.xdut.xreg.xcore.xea.xms.nsg13_hv_nmos[vsat]"
 
 
 def test_find_matches_either_way_round():

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from armfast.netlist import flatten, parse
+from armfast.netlist import NetlistError, flatten, parse
 from armfast.noise import (NoiseError, assign, contributions, device_densities, instance_of,
                            largest, read_raw, schematic_groups, si_value)
 
@@ -209,6 +209,21 @@ def test_parasitic_outside_the_extracted_core_fails():
         contributions(values, placement(), total(values))
 
 
+def test_parasitics_of_each_extracted_cell():
+    values = densities(extra={"r.xch2.rfloat0": 0.25e-9})
+    _, parasitics = contributions(values, placement(), total(values), parasitic_in=("xdut", "xch2"))
+    assert [item.name for item in parasitics] == ["r.xch2.rfloat0", "r.xdut.rfloat0"]
+    with pytest.raises(NoiseError, match="xch2.rfloat0"):
+        contributions(values, placement(), total(values), parasitic_in=("xdut",))
+
+
+def test_top_level_element_is_no_parasitic():
+    values = densities(extra={"rstray": 1e-9})
+    for inside in ("xdut", ("xdut", "xch2")):
+        with pytest.raises(NoiseError, match="rstray"):
+            contributions(values, placement(), total(values), parasitic_in=inside)
+
+
 def test_contributions_that_miss_the_total_fail():
     values = densities()
     with pytest.raises(NoiseError, match="add to"):
@@ -233,3 +248,35 @@ def test_fewer_than_three_contributors_fail():
     ranked, _ = contributions(values, placement(), 5e-9)
     with pytest.raises(NoiseError, match="2 contributors"):
         largest(ranked)
+
+
+# BENCH PLACEMENT
+def noise_bench():
+    benches = str(Path(__file__).resolve().parent.parent / "benches")
+    if benches not in sys.path:
+        sys.path.insert(0, benches)
+    import noise
+    return noise
+
+
+def cells_file(tmp_path, names):
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join((noise_bench().ROOT / "netlist" / name).read_text() for name in names))
+    return path
+
+
+def test_bench_places_every_device_of_both_channels(tmp_path):
+    bench = noise_bench()
+    places = bench.placement(cells_file(tmp_path, bench.CELL_FILES))
+    assert places["xdut.xreg.xcore.xea.xrss"] == ("xea.xrss", "soft-start resistor")
+    assert places["xdut.xreg.xdiv.xrt"] == ("xdiv.xrt", "divider top resistor")
+    assert places["xdut.xch2.xea.xrss"] == ("xch2.xea.xrss", "channel 2 soft-start resistor")
+    assert places["xdut.xch2.xmbl"] == ("xch2.xmbl", "channel 2 minimum load")
+    assert places["xmbank2_out"][1] == "second output load mirror output (bench)"
+
+
+def test_bench_without_channel2_fails(tmp_path):
+    bench = noise_bench()
+    names = [name for name in bench.CELL_FILES if name != "ldo_channel2.sp"]
+    with pytest.raises(NetlistError, match="ldo_channel2"):
+        bench.placement(cells_file(tmp_path, names))
