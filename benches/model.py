@@ -143,6 +143,8 @@ def ac_control(divider, suffix):
     return "\n".join(lines)
 
 
+# A maximum step of 2 ns halves the transistor runs. Against 1 ns it moved the undershoot
+# of either output by 0.16 mV at tt, and the model's by 0.07 to 0.10 mV.
 STEP_DECK = """* model: {title}
 .include {header}
 {dut}
@@ -156,7 +158,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {vectors}
-tran 1n 11u
+tran 1n 11u 0 2n
 wrdata {name}.dat {vectors}
 .endc
 .end

@@ -210,10 +210,11 @@ def run_ngspice(run, header, netlist):
     write_spiceinit(run)
     for name in (DENSITY_FILE, CONTRIBUTION_FILE):
         (run / name).unlink(missing_ok=True)
-    stdout, _ = ngspice("noise", run, "noise",
-                        DECK.format(header=header, netlist=netlist, root=ROOT, spot=f"{SPOT_HZ:g}",
-                                    density=DENSITY_FILE, contributions=CONTRIBUTION_FILE))
-
+    stdout, stderr = ngspice("noise", run, "noise",
+                             DECK.format(header=header, netlist=netlist, root=ROOT, spot=f"{SPOT_HZ:g}",
+                                         density=DENSITY_FILE, contributions=CONTRIBUTION_FILE))
+    if "Transient op started" in stdout + stderr:
+        raise SystemExit("noise: the operating point failed and fell back to a transient one; see noise.log")
     values = {}
     for line in stdout.splitlines():
         name, equals, value = line.partition(" = ")

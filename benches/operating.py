@@ -80,8 +80,10 @@ def main():
     lines.append('echo "vout_probe = $&v(vout)"')
 
     write_spiceinit(run)
-    stdout, _ = ngspice("operating", run, "operating",
-                        DECK.format(header=header, netlist=netlist, root=ROOT, prints="\n".join(lines)))
+    stdout, stderr = ngspice("operating", run, "operating",
+                             DECK.format(header=header, netlist=netlist, root=ROOT, prints="\n".join(lines)))
+    if "Transient op started" in stdout + stderr:
+        raise SystemExit("operating: the operating point failed and fell back to a transient one; see operating.log")
 
     values = {}
     for line in stdout.splitlines():

@@ -25,6 +25,10 @@ EDGE = 1e-9
 SETTLED = (0.2e-6, 0.02e-6)     # the window before each change, from its end
 DRIFT_V = 50e-6
 
+# ngspice caps its step at the print step unless tran sets the maximum step. 25 ns leaves
+# at least three points in each half of the settled window.
+MAX_STEP = 25e-9
+
 # The operating point is taken at code 8, where every select line is low, and the
 # codes are then stepped in a transient. Operating points at the other codes are not
 # used: where a step lowers a line, the receiver's node must rise through its weak
@@ -51,7 +55,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(vout) v(sel0) v(sel1) v(sel2) v(sel3)
-tran 5n {stop}
+tran 5n {stop} 0 {max_step}
 wrdata trim_search.dat v(vout) v(sel0) v(sel1) v(sel2) v(sel3)
 .endc
 .end
@@ -118,7 +122,8 @@ def main():
     stop = change_times()[-1]
     stdout, stderr = ngspice("trim_search", run, "trim_search",
                              DECK.format(header=header, netlist=netlist, root=ROOT, load=LOAD,
-                                         lines=select_sources(), stop=f"{stop:.9g}"))
+                                         lines=select_sources(), stop=f"{stop:.9g}",
+                                         max_step=f"{MAX_STEP:.9g}"))
     if "Transient op started" in stdout + stderr:
         raise SystemExit("trim_search: the operating point at code 8 failed and fell back to a transient one")
     try:
