@@ -4,11 +4,9 @@
 .include ../netlist/ldo_trim_mux.sp
 .include ../netlist/ldo_cout.sp
 .include fixture.inc
-.include fixture2.inc
 .include select.inc
 Vin vin 0 {vdd}
 Ibank bank_sup bank_in DC {iload}
-Ibank2 bank_sup bank2_in DC 0.2m
 
 * BROKEN LOOP
 * The bench composes ldo_dual's instances itself, because the probe breaks the loop
@@ -22,9 +20,12 @@ XMUX vin 0 sel0 sel1 sel2 sel3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 XCOUT vout 0 ldo_cout
 
 * CHANNEL 2
-* Off (EN2 low) on the shared bias lines, with its 50 pF and its minimum load.
+* Off (EN2 low) on the shared bias lines, with its 50 pF and its minimum load, which
+* follow the core so that they do not reorder its mismatch draws.
 XCH2 vin 0 vbn ena2 enb2 vref vout2 vout2 ldo_channel2
 XCOUT2 vout2 0 ldo_cout side=45.6u
+.include fixture2.inc
+Ibank2 bank_sup bank2_in DC 0.2m
 
 .control
 set wr_singlescale

@@ -151,11 +151,12 @@ DECK = """* noise: output noise at 5 mA, 10 Hz to 1 MHz
 .include {root}/netlist/ldo_dual.sp
 .param en0={{vlogic}} ten=1u iload=5m
 .include {root}/benches/fixture.inc
-.include {root}/benches/fixture2.inc
 .include {root}/benches/select.inc
 Vin vin 0 {{vdd}}
 XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vout2 ldo_dual
 Ibank bank_sup bank_in DC {{iload}}
+* VOUT2's load follows XDUT, so it does not reorder the core's mismatch draws
+.include {root}/benches/fixture2.inc
 Ibank2 bank_sup bank2_in DC 0.2m
 .option sparse
 .control
