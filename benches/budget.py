@@ -29,13 +29,16 @@ SERVO_CURRENT = 1e-9
 REGULATOR = """* budget: regulator at the line and load points
 .include {header}
 .include {netlist}
-.include {root}/netlist/ldo_regulator.sp
+.include {root}/netlist/ldo_dual.sp
 .param en0={{vlogic}} ten=1u
 .include {root}/benches/fixture.inc
 .include {root}/benches/select.inc
 Vin vin 0 {{vdd}}
-XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vbn ena2 enb2 ldo_regulator
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vout2 ldo_dual
 Ibank bank_sup bank_in DC {light}
+* VOUT2's load follows XDUT, so it does not reorder the core's mismatch draws
+.include {root}/benches/fixture2.inc
+Ibank2 bank_sup bank2_in DC 0.2m
 .control
 set numdgt=12
 {points}
@@ -47,20 +50,23 @@ POINT = """alter vin dc = {vin}
 alter ibank dc = {load}
 op
 let vout_{index} = v(vout)
-let n1_{index} = v(xdut.xcore.n1)
-let fb_{index} = v(xdut.fb)
+let n1_{index} = v(xdut.xreg.xcore.n1)
+let fb_{index} = v(xdut.xreg.fb)
 let vref_{index} = v(vref)
-let vrefs_{index} = v(xdut.xcore.{vrefs}) - v(vref)
+let vrefs_{index} = v(xdut.xreg.xcore.{vrefs}) - v(vref)
 print vout_{index} n1_{index} fb_{index} vref_{index} vrefs_{index}"""
 
 # The amplifier, its bias and the divider are schematic copies in one deck, so that each
 # copy draws its own mismatch; the renumbered devices of the extracted core cannot be copied.
+# Their operating point takes thousands of gmin-stepping iterations, and KLU cut the deck's
+# run time by a third against Sparse, with the same solution.
 BLOCKS = """* budget: amplifier offset and divider ratio over mismatch
 .include {header}
 .include {root}/netlist/ldo_bias.sp
 .include {root}/netlist/ldo_error_amp.sp
 .include {root}/netlist/ldo_divider.sp
 {copies}
+.option klu
 .control
 set numdgt=12
 op
@@ -98,7 +104,7 @@ def spice(run, name, deck):
     """Run one deck in the run folder and return its output; any ngspice failure ends the bench."""
     stdout, stderr = ngspice("budget", run, name, deck)
     output = stdout + stderr
-    for marker in ("operating point could not be simulated", "Error:"):
+    for marker in ("operating point could not be simulated", "Transient op started", "Error:"):
         if marker in output:
             raise SystemExit(f"budget: ngspice reported '{marker}' on {name}; see {name}.log")
     return output

@@ -1,8 +1,8 @@
 """Trim search: the whole regulator at every code, stepped from one settled operating point.
 
-Runs as a command bench once for each corner and mismatch sample. The core comes from
-$SIGNOFF_NETLIST and the models and the sample's mismatch from $SIGNOFF_HEADER, so one
-run keeps its draw while the code is stepped.
+Runs as a command bench once for each corner and mismatch sample, on the whole analog with
+EN2 low. The core and channel 2 come from $SIGNOFF_NETLIST and the models and the sample's
+mismatch from $SIGNOFF_HEADER, so one run keeps its draw while the code is stepped.
 """
 import sys
 from pathlib import Path
@@ -25,6 +25,10 @@ EDGE = 1e-9
 SETTLED = (0.2e-6, 0.02e-6)     # the window before each change, from its end
 DRIFT_V = 50e-6
 
+# ngspice caps its step at the print step unless tran sets the maximum step. 25 ns leaves
+# at least three points in each half of the settled window.
+MAX_STEP = 25e-9
+
 # The operating point is taken at code 8, where every select line is low, and the
 # codes are then stepped in a transient. Operating points at the other codes are not
 # used: where a step lowers a line, the receiver's node must rise through its weak
@@ -33,12 +37,15 @@ DRIFT_V = 50e-6
 DECK = """* trim search: the regulator at every code
 .include {header}
 .include {netlist}
-.include {root}/netlist/ldo_regulator.sp
+.include {root}/netlist/ldo_dual.sp
 .param en0={{vlogic}} ten=1u
 .include {root}/benches/fixture.inc
 Vin vin 0 {{vdd}}
-XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vbn ena2 enb2 ldo_regulator
+XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 0 vout2 ldo_dual
 Ibank bank_sup bank_in DC {load}
+* VOUT2's load follows XDUT, so it does not reorder the core's mismatch draws
+.include {root}/benches/fixture2.inc
+Ibank2 bank_sup bank2_in DC 0.2m
 
 * SELECT LINES
 {lines}
@@ -49,7 +56,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(vout) v(sel0) v(sel1) v(sel2) v(sel3)
-tran 5n {stop}
+tran 5n {stop} 0 {max_step}
 wrdata trim_search.dat v(vout) v(sel0) v(sel1) v(sel2) v(sel3)
 .endc
 .end
@@ -116,7 +123,8 @@ def main():
     stop = change_times()[-1]
     stdout, stderr = ngspice("trim_search", run, "trim_search",
                              DECK.format(header=header, netlist=netlist, root=ROOT, load=LOAD,
-                                         lines=select_sources(), stop=f"{stop:.9g}"))
+                                         lines=select_sources(), stop=f"{stop:.9g}",
+                                         max_step=f"{MAX_STEP:.9g}"))
     if "Transient op started" in stdout + stderr:
         raise SystemExit("trim_search: the operating point at code 8 failed and fell back to a transient one")
     try:
