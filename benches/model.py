@@ -143,8 +143,8 @@ def ac_control(divider, suffix):
     return "\n".join(lines)
 
 
-# A maximum step of 2 ns halves the transistor runs. Against 1 ns it moved the undershoot
-# of either output by 0.16 mV at tt, and the model's by 0.07 to 0.10 mV.
+# The step stays at 1 ns, as in the load-step bench: a 2 ns cap halved the transistor runs
+# but read either output's undershoot 0.16 mV deeper at tt.
 STEP_DECK = """* model: {title}
 .include {header}
 {dut}
@@ -158,7 +158,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {vectors}
-tran 1n 11u 0 2n
+tran 1n 11u
 wrdata {name}.dat {vectors}
 .endc
 .end

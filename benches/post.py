@@ -117,12 +117,12 @@ def loop():
 
 
 def psrr():
-    data = load("psrr.dat", "v(vout)", "v(vin)", "v(xdut.xcore.gate)")
+    data = load("psrr.dat", "v(vout)", "v(vin)", "v(xdut.xreg.xcore.gate)")
     frequency = data["frequency"].real
     vin = data["v(vin)"]
     emit("psrr_10k_db", psrr_db(frequency, data["v(vout)"] / vin, 10e3))
     emit("psrr_1m_db", psrr_db(frequency, data["v(vout)"] / vin, 1e6))
-    emit("gate_track_1m_db", -psrr_db(frequency, data["v(xdut.xcore.gate)"] / vin, 1e6))
+    emit("gate_track_1m_db", -psrr_db(frequency, data["v(xdut.xreg.xcore.gate)"] / vin, 1e6))
 
 
 def startup():
