@@ -83,6 +83,7 @@ def regulate():
 
 
 def load_step():
+    require_operating_point("load_step")
     data = load("load_step.dat", "v(vout)", "v(xdut.xreg.xcore.n1)")
     time, vout, n1 = data["time"], data["v(vout)"], data["v(xdut.xreg.xcore.n1)"]
     rising = edge_response(time, vout, 1.0e-6, 6.1e-6)
@@ -217,6 +218,7 @@ def out2_psrr():
 
 
 def out2_startup():
+    require_operating_point("out2_startup")
     data = load("out2_startup.dat", "v(vout)", "v(vout2)", "i(vin)", "i(vbank2m)", "v(vref_src)", "v(vref)")
     time, vout, vout2 = data["time"], data["v(vout)"], data["v(vout2)"]
 
@@ -242,6 +244,7 @@ def out2_startup():
 
 
 def cross_load():
+    require_operating_point("cross_load")
     data = load("cross_load.dat", "v(vout)", "v(vout2)", "v(xdut.xch2.n1)")
     time, vout, vout2 = data["time"], data["v(vout)"], data["v(vout2)"]
 
@@ -264,6 +267,7 @@ def cross_load():
 
 
 def cross_enable():
+    require_operating_point("cross_enable")
     data = load("cross_enable.dat", "v(vout)", "v(vout2)", "v(vref_src)", "v(vref)")
     time, vout, vout2 = data["time"], data["v(vout)"], data["v(vout2)"]
     require_regulating(window_mean(time, vout, 0.5e-6, 0.99e-6), "cross_enable before EN falls")
