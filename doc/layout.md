@@ -14,8 +14,8 @@ The error amplifier takes the left of the core. On the right the pass array sits
 |---|---|---|---|
 | ldo_pass | layout/pass_array.py | 69.6 x 34.8 um | 2,425 um2 |
 | ldo_error_amp | layout/error_amp.py | 122.0 x 82.0 um | 10,004 um2 |
-| ldo_buffer | layout/buffer.py | 60.5 x 17.4 um | 1,054 um2 |
-| ldo_bias | layout/bias.py | 46.5 x 32.0 um | 1,490 um2 |
+| ldo_buffer | layout/buffer.py | 63.2 x 17.4 um | 1,101 um2 |
+| ldo_bias | layout/bias.py | 47.1 x 32.0 um | 1,507 um2 |
 | ldo_core | layout/ldo_core.py | 204.8 x 100.0 um | 20,483 um2 |
 
 Areas are the bounding boxes that signoff reports, for the blocks in `make blocks` and for the core in `signoff run signoff/ldo_core.toml`. The core's area is the reported row core_area.
@@ -44,9 +44,10 @@ Every port is labelled on metal in the top cell.
 - Input pair: two cross-coupled rows, A B B A over B A A B, with dummies at both ends of each row.
 - Folding sinks: two cross-coupled rows, d a a b b d over d b b a a d. PMOS mirror: one row, d a a b b b b a a d.
 - Cascodes of each side placed side by side, with their own dummies.
-- Buffer: the follower in its own n-well tied to the gate node, 5.3 um from the VIN well. The shunt mirror is one row, S S S D D S S S, with a dummy at each end.
-- Bias: the PMOS mirror A A B B B B A A and the NMOS pair with XMN1 centred between the halves of XMN2, dummies at the ends. The EN2 receiver's stack stands in a row with the EN receiver's and the start-up stack, and its pull-down and inverters sit in the same logic columns as those of EN.
+- Buffer: the follower in its own n-well tied to the gate node, 7.9 um from the VIN well. The shunt mirror is one row, S S S D D S S S, with a dummy at each end. The fd hold XMZF and the inverter's XMIN share one two-finger device beyond the right dummy, inside the mirror's ring, and XMIP stands over XMEN with its gate joined to XMEN's in poly. The mirror's drain bar reaches the GATE bus on Metal3, so ENA and enl pass under it on Metal2, and the GATE port begins over the hold pair, where the pass array's gate rises into it.
+- Bias: the PMOS mirror A A B B B B A A and the NMOS pair with XMN1 centred between the halves of XMN2, dummies at the ends. The EN2 receiver's stack stands in a row with the EN receiver's and the start-up stack, and its pull-down and inverters sit in the same logic columns as those of EN. XMGP2 and the gn hold XMGK share one two-finger device, and gn has its own line in the bus.
 - Bias leg of the amplifier: the PMOS diode XMLD in the row of the local bias mirrors it feeds, and its NMOS unit XMLN on its switch just outside the tail well.
+- Holds of the amplifier: XMZE and XMZC share one two-finger device in the NMOS ring over the upper sink row, whose dummy blob gives their VSS. XMHPA with XMHPB, and XMHC with XMHL, are two two-finger devices in the VIN well under the mirror. pa and pb rise to the mirror's bars on Metal3, and the leg reaches XMLN on a trunk of its own.
 
 ## Checks
 
@@ -88,12 +89,12 @@ ldo_channel2, the second output's channel, is drawn by layout/ldo_channel2.py wi
 
 The figure is drawn from build/gds/ldo_channel2.gds by layout/plot.py (`make figure`).
 
-The floorplan is that of ldo_core without the bias: the amplifier on the left, the pass array at the bottom right with the buffer over it, and a channel 14 um wide between them carrying N1, VBN, the enables and the two Metal5 straps. The 4 pF VBN capacitor (XCVBN, 52 um side) stands over the buffer, and the 2.5 uA minimum-load sink (XMBL) in its own substrate ring at the foot of the channel.
+The floorplan is that of ldo_core without the bias: the amplifier on the left, the pass array at the bottom right with the buffer over it, and a channel 14 um wide between them carrying N1, VBN, the enables and the two Metal5 straps. The 4 pF VBN capacitor (XCVBN, 52 um side) stands over the buffer, and the 2.5 uA minimum-load sink (XMBL) in its own substrate ring at the foot of the channel, with the output hold XMOFF beside it. ENB reaches XMOFF's gate on a Metal2 track right of the others, turning to Metal3 below the buffer's port lines.
 
 | Block | Parameters | Size | Area |
 |---|---|---|---|
 | error amplifier | Cc 22 um side, C_N1 12 um side | 127.7 x 82.0 um | 10,471 um2 |
-| buffer | pull-up 60 um in 10 fingers | 29.6 x 17.4 um | 515 um2 |
+| buffer | pull-up 60 um in 10 fingers | 32.3 x 17.4 um | 562 um2 |
 | pass array | 24 unit fingers, sense fingers 5 um | 38.0 x 34.8 um | 1,326 um2 |
 | ldo_channel2 | | 196.6 x 108.1 um | 21,245 um2 |
 

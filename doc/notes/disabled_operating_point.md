@@ -1,14 +1,66 @@
-# Operating point with EN low in the whole regulator
+# Operating point with a channel, a receiver or the bias disabled
 
-## What failed
-With the whole regulator, the first runs of bias_startup (3 of 10 mismatch samples at tt) and of en_trip (tt, VIN 3.0 V) stopped because ngspice found no operating point with EN low. Gmin stepping, source stepping and the transient fallback all failed. regulate converged only through the transient fallback.
+## Earlier failure with EN low
+The first runs of bias_startup and en_trip on the whole regulator found no operating point with EN low, because the tail, the folding nodes and the mirror gates of the error amplifier were set by leakage alone. The tail and the mirror gate node got PMOS holds to VIN while disabled, bias_startup and regulate start from a VIN ramp, and en_trip, and later every bench through the sign-off's options, added rshunt = 1e12 (1 TOhm from every node to ground).
 
-## Cause
-With EN low most nodes of the error amplifier were set by leakage alone: the tail, the folding nodes and the mirror gates. A transient from power-up settles them without trouble, but the DC solver is marginal there, and removing any one of several unrelated devices made it converge or fail.
+## What failed without rshunt
+With rshunt removed, `op` of ldo_dual on the extracted ldo_core and ldo_channel2 fell back to a transient operating point ('Transient op started', after 'gmin stepping failed' and 'source stepping failed'), which settles nowhere near the regulated state. The op_states bench (VOUT at 0.5 mA, VOUT2 at 0.2 mA, both through the fixtures' mirrors) showed it on the layout of commit 538a3cf.
+
+| Case | Runs | Fell back |
+|---|---|---|
+| tt, ss_cold, ff_hot and the five crossings, every state of EN and EN2 | 32 | 4: ss_cold and ff_cold_lv, each with EN high and EN2 low and with both low (VOUT 1.687 V from the transient at ss_cold) |
+| tt, ss_cold, ff_hot, EN low or EN high with EN2 low, 0.5 and 5 mA, nominal and 10 mismatch samples | 132 | 49 |
+
+## Cause, node by node
+Each disabled diode or switch node was set by picoamperes. We found them by solving the operating point twice, with 1 TOhm from every node to VSS and then to VIN, and listing the nodes that moved by more than 5 mV. The runs used the extracted netlists of 538a3cf, and the nodes of the second and third rows below showed up only after the first holds had been added to that netlist as text.
+
+| Node | Where | Why it floated | Moved (tt unless noted) |
+|---|---|---|---|
+| leg | amplifier bias leg, between XMLS and XMLN | XMLS off, XMLN carries nothing | 0.01 to 2.71 V |
+| vbne | sink bias diode XMNB | XMB1 off, so the diode carries nothing | 0.04 to 0.18 V |
+| vbnc | cascode bias diode XMNC | as vbne | 0.07 to 0.25 V |
+| fd | shunt diode XMD of the buffer | follower off | 0.15 to 0.18 V, 0.02 to 0.31 V at ss_cold |
+| gn | NAND of the bias enable, between XMGN1 and XMGN2 | with EN2 high XMGN2 is off | 2.18 to 2.74 V |
+| vbpc | PMOS cascode bias diode XMPC | XMB3 off once vbne is held | 2.06 to 2.50 V at ss_cold |
+| pa, pb | PMOS mirror, between each mirror device and its cascode | both off once a and vbpc are at VIN | 0.86 to 2.80 V |
+| VOUT2 | output of channel 2, both enables low, no load | VBN at VSS turns XMBL off, and the pass leakage (3 nA) has no path | 2.997 V at ff_hot |
 
 ## Fix
-- The tail and the mirror gate node of the error amplifier are now held at VIN by small PMOS switches while disabled, and N1 is held at VIN until the amplifier is ready.
-- regulate and bias_startup now start with VIN ramping from 0 V (uic), then raise EN, as a chip powers up, so the disabled state comes from a transient.
-- en_trip needs a DC sweep from EN low. It sets rshunt = 1e12 (1 pA/V at each node, against the receiver's 0.26 uA pull-up), which lets the disabled operating point converge without moving the trip point.
+Every node above is held at a rail by a device that conducts only while its block is disabled. They are sized as the existing holds and inverters.
 
-Result: every run of both benches gave its figure at all three corners and over mismatch (signoff run, schematic).
+| Device | Block | Holds | To | Gate | Size |
+|---|---|---|---|---|---|
+| XMHL | error amplifier | leg | VIN | ENA | PMOS 1/0.5 um |
+| XMZE | error amplifier | vbne | VSS | ENB | NMOS 1/0.5 um |
+| XMZC | error amplifier | vbnc | VSS | ENB | NMOS 1/0.5 um |
+| XMHC | error amplifier | vbpc | VIN | ENA | PMOS 1/0.5 um |
+| XMHPA, XMHPB | error amplifier | pa, pb | VIN | ENA | PMOS 1/0.5 um each |
+| XMZF | buffer | fd | VSS | enl | NMOS 0.5/0.5 um |
+| XMIP, XMIN | buffer | enl, the inverse of ENA | | ENA | PMOS 1/0.5 um, NMOS 0.5/0.5 um |
+| XMGK | bias | gn | VIN | enx2 | PMOS 1/0.5 um |
+| XMOFF | ldo_channel2 | VOUT2 | VSS | ENB | NMOS 0.3/2 um |
+
+The buffer takes only ENA, and its ports are used as they are by the model's block deck, so it makes enl with its own inverter. XMGK holds gn at VIN while EN2 is high, where it draws nothing because ona is at VIN then. XMOFF discharges VOUT2 once EN2 falls, and with no load and both enables low it held VOUT2 at 74 uV at ff_hot (op_states deck with the VOUT2 mirror unfed, extracted). Both channels and the bias are drawn with the new devices, and DRC and LVS are clean (layout/ldo_core.py, layout/ldo_channel2.py, the note on the drawn core).
+
+rshunt left the sign-off's options and the decks of en_trip and sel_trip, which now run ldo_dual with EN2 low. The decks that hold the logic's standard cells (quiescent, quiescent2, trim) keep their own. The analog configurations of the drawn core and the drawn channel keep theirs in their own options.
+
+## Results
+All runs are `signoff sim` on the extracted ldo_core and ldo_channel2 of commit cf5cf2f, with the divider, the capacitors and the top level as schematic.
+
+| Case | Runs | Fell back |
+|---|---|---|
+| op_states at tt, ss_cold, ff_hot and the five crossings, every state of EN and EN2 | 32 | none |
+| EN high, EN2 low, 0.5 and 5 mA, three corners, nominal and 10 mismatch samples | 66 | none |
+| EN high, EN2 low, VOUT2 at 0.2 and 2 mA, three corners, nominal and 10 samples | 66 | none |
+| EN and EN2 low, 0.5 and 5 mA, three corners, nominal and 10 samples | 66 | 6 (tt 3, ss_cold 2, ff_hot 1) |
+| en_trip, sel_trip at tt, ss_cold and ff_hot, VIN 2.5 and 3.0 V | 12 | en_trip at tt and VIN 3.0 V, at the sweep point of the trip |
+
+At tt the enabled figures are those of the design before the holds, which ran with rshunt: quiescent 167.117 uA and 167.117 uA, vout2_quiescent 98.6825 uA and 98.6826 uA, VOUT 1.7989 to 1.7996 V against 1.7989 to 1.7995 V, VOUT2 1.1992 to 1.1997 V both, undershoot 57.109 mV and 57.157 mV. The EN trip at tt reads 0.67293 V at VIN 2.5 V in both, and 0.70488 V against 0.70507 V at 3.0 V, where the later run fell back at the trip.
+
+## Open
+Two cases still fall back. Both pass through the EN receivers at the edge of their decision, and no node of either is left to leakage.
+
+- Both enables low, over mismatch. In every run we traced with ngdebug, ngspice's plain Newton iteration on this deck ended in NaN (reported at node vref), and every run's log shows the operating point found by gmin stepping. Under the stepping's conductance the receivers' 0.26 uA pull-up stacks lose, so the stepping starts with both receivers reading EN high and the circuit running, and the receivers turn over near 2e-8 S (1.3 to 2.2e-8 S in every failing run). With both enables low the whole circuit turns off in that step, and the stepping fails in about one run in ten; with EN high and EN2 low it never failed in 132 runs.
+- en_trip at tt and VIN 3.0 V. The sweep point at the trip turns on the bias, whose zero state must be left at a single step, and it falls back there. The figure still agrees with the run with rshunt to 0.2 mV.
+
+We tried, on the extracted netlist with the devices added as text and not drawn, a receiver stack of four devices (1 fall-back in 74 runs with both enables low, at twice the receivers' static current), a two-device stack with its gates on EN (1 in 74, and it moves the EN trip), a longer start-up stack (4 in 230) and a weaker pull-up of the bias enable (6 in 74). None reached zero, and the first two cost current or move the trip, so none was taken.
