@@ -22,6 +22,6 @@ XMEN GATE ENA VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1        ; holds the pass gat
 * takes ENA only.
 XMIP enl ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1          ; minimum inverter, it drives one gate
 XMIN enl ENA VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMZF fd enl VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1         ; adds about 1 fF to fd
+XMZF fd enl VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1         ; smallest NMOS of the block, on the fast shunt node
 
 .ends ldo_buffer

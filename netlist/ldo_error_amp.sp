@@ -8,7 +8,7 @@ XMLD VBPL VBPL VIN VIN sg13_hv_pmos w=12u l=2u ng=2         ; as the unit XMP1, 
 XMLN VBPL VBN leg VSS sg13_hv_nmos w=4u l=2u ng=1           ; as the unit XMN1, 5 uA
 XMLS leg ENA VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1          ; switch under the unit, where it has the full VIN of drive
 XMLH VBPL ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1         ; holds VBPL at VIN while ENA is low
-XMHL leg ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1          ; holds the leg at VIN while ENA is low, so XMLN is off with no node between switches
+XMHL leg ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1          ; holds the leg at VIN while ENA is low, where XMLN carries nothing
 
 * LOCAL BIAS
 * Half-unit mirrors of VBPL feed the sink diode and both cascode bias diodes.
