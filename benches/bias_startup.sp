@@ -1,10 +1,13 @@
-* bias_startup: EN rises with VIN up, the bias current settles
-.param en0=0 ten=1u
+* bias_startup: VIN ramps up, then EN rises and the bias current settles
+.param en0=0 ten=15u
 .param iload=0.5m
 .include ../netlist/ldo_dual.sp
 .include fixture.inc
 .include select.inc
-Vin vin 0 {vdd}
+
+* Power-up first, so the disabled state comes from a transient: with both enables low the
+* operating point still falls back to a transient one at a few mismatch samples.
+Vin vin 0 PWL(0 0 1u 0 11u {vdd})
 Ren2 en2 0 1k
 XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 en2 vout2 ldo_dual
 Ibank bank_sup bank_in DC {iload}
@@ -27,7 +30,7 @@ Vrepd rep_s 0 1.0
 .csparam tmid = {ten + 5n}
 .control
 save i(Vrep) v(xdut.vbn)
-tran 5n 21u 0 25n
+tran 5n 35u 0 25n uic
 
 * Sentinels stand in for vectors that a failed run leaves undefined.
 let final = 0

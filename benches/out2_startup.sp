@@ -18,6 +18,12 @@ Ren2 en2_src en2 1k
 * The step is capped at 25 ns, not at the print step, and trtol is 3 in place of 7, so
 * Gear's error control still resolves the kicks at the enable edges.
 .options method=gear reltol=1e-4 trtol=3
+
+* With VIN through 1 Ohm and EN2 low, the operating point of the extracted core falls back to
+* a transient one at ss_cold and tt: the EN2 receiver's pull-up stack carries no current, and
+* gmin stepping stalls on its inner nodes. These nodesets start them at VIN, where they settle.
+* The case itself stays open as the row op_resistive_supply.
+.nodeset v(xdut.xreg.xcore.xbias_ry1)={vdd} v(xdut.xreg.xcore.xbias_ry2)={vdd} v(xdut.xreg.xcore.xbias_ry3)={vdd} v(xdut.xreg.xcore.xbias_ry4)={vdd} v(xdut.xreg.xcore.xbias_ry5)={vdd} v(xdut.xreg.xcore.xbias_ry6)={vdd} v(xdut.xreg.xcore.xbias_ry7)={vdd} v(xdut.xreg.xcore.xbias_enx2)={vdd}
 .control
 set wr_singlescale
 set wr_vecnames

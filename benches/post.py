@@ -12,6 +12,7 @@ from armfast.measure import (MeasureError, edge_response, psrr_db, stability,  #
 from armfast.report import emit  # noqa: E402
 from armfast.trim import TrimError, plateaus, rising_edges, write_response  # noqa: E402
 from armfast.waveform import read_wrdata  # noqa: E402
+from op_log import LogError, findings, read_log  # noqa: E402
 
 RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -19,11 +20,6 @@ RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 # or never regulated, and no transient figure taken from it is meaningful.
 SANE_VOUT = (1.6, 2.0)
 SANE_VOUT2 = (1.0, 1.4)
-
-# ngspice's words for an operating point that did not converge: after gmin and source
-# stepping have failed it starts the transient from a state of its own, which can be the
-# bias's zero state. A failed gmin stepping that source stepping completes is a converged point.
-OP_FAILURES = ("source stepping failed", "Transient op started")
 
 # The second output settles to a tighter band than the first.
 BAND_VOUT2 = 0.012
@@ -34,14 +30,13 @@ def load(name, *vectors):
 
 
 def require_operating_point(bench):
-    """A run that starts from the operating point must not have fallen back to a transient one."""
-    log = RUN / "run.log"
-    if not log.is_file():
-        raise MeasureError(f"{bench}: no ngspice log at {log}")
-    text = log.read_text(errors="replace")
-    for message in OP_FAILURES:
-        if message in text:
-            raise MeasureError(f"{bench}: the operating point failed ('{message}' in run.log)")
+    """A run that starts from the operating point must not have used one of ngspice's fall-backs."""
+    try:
+        seen = findings(read_log(RUN / "run.log"))
+    except LogError as error:
+        raise MeasureError(f"{bench}: {error}") from error
+    if seen:
+        raise MeasureError(f"{bench}: the operating point failed ({'; '.join(seen)})")
 
 
 def require_regulating(value, where, sane=SANE_VOUT, name="VOUT"):
@@ -127,28 +122,15 @@ def psrr():
 
 
 def startup():
-    require_operating_point("startup")
     data = load("startup.dat", "v(vout)")
     time, vout = data["time"], data["v(vout)"]
 
-    # EN crosses its midpoint 5 ns into the edge at 1 us
-    enable = 1e-6 + 5e-9
-    result = start_response(time, vout, enable, enable + 20e-6, final=(31e-6, 36e-6))
+    # EN crosses its midpoint 5 ns into the edge at 15 us
+    enable = 15e-6 + 5e-9
+    result = start_response(time, vout, enable, enable + 20e-6, final=(45e-6, 50e-6))
     require_regulating(result.v_final, "startup final value")
     emit("error_pct", result.error_pct)
     emit("overshoot_pct", result.overshoot_pct)
-
-
-def bias_startup():
-    require_operating_point("bias_startup")
-
-
-def power_up():
-    data = load("power_up.dat", "v(vout)")
-    time, vout = data["time"], data["v(vout)"]
-
-    # VIN is up at 11 us and EN rises at 15 us
-    require_regulating(window_mean(time, vout, 34e-6, 36e-6), "power_up final value")
     emit("vout_off_v", window_mean(time, vout, 12e-6, 15e-6))
     emit("vout_min_v", float(vout.min()))
 
@@ -284,7 +266,7 @@ def cross_enable():
 
 
 BENCHES = {function.__name__: function
-           for function in (regulate, load_step, loop, psrr, startup, bias_startup, power_up, quiescent, quiescent2, trim,
+           for function in (regulate, load_step, loop, psrr, startup, quiescent, quiescent2, trim,
                             out2_psrr, out2_startup, cross_load, cross_enable)}
 
 if __name__ == "__main__":

@@ -1,9 +1,12 @@
-* startup: EN rises with VIN up, from the disabled operating point
-.param en0=0 ten=1u
+* startup: VIN ramps up, then EN rises
+.param en0=0 ten=15u
 .include ../netlist/ldo_dual.sp
 .include fixture.inc
 .include select.inc
-Vin vin 0 {vdd}
+
+* Power-up first, so the disabled state comes from a transient: with both enables low the
+* operating point still falls back to a transient one at a few mismatch samples.
+Vin vin 0 PWL(0 0 1u 0 11u {vdd})
 Ren2 en2 0 1k
 XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 en2 vout2 ldo_dual
 Ibank bank_sup bank_in DC {iload}
@@ -22,8 +25,8 @@ set wr_singlescale
 set wr_vecnames
 save v(vout)
 
-* The output is settled to a few uV 30 us after EN, so the final value is read from 31 to 36 us.
-tran 5n 36u 0 25n
+* The output is settled to a few uV 30 us after EN, so the final value is read from 45 to 50 us.
+tran 5n 50u 0 25n uic
 wrdata startup.dat v(vout)
 .endc
 .end

@@ -1,27 +1,0 @@
-* power_up: VIN ramps with EN low, then EN rises
-.param en0=0 ten=15u
-.include ../netlist/ldo_dual.sp
-.include fixture.inc
-.include select.inc
-Vin vin 0 PWL(0 0 1u 0 11u {vdd})
-Ren2 en2 0 1k
-XDUT vin 0 vout vref en sel0 sel1 sel2 sel3 en2 vout2 ldo_dual
-Ibank bank_sup bank_in DC {iload}
-
-* CHANNEL 2
-* Off (EN2 low) at its minimum load. The load follows XDUT, so adding it does not
-* reorder the core's mismatch draws.
-.include fixture2.inc
-Ibank2 bank_sup bank2_in DC 0.2m
-
-* The step is capped at 25 ns, not at the print step, and trtol is 3 in place of 7, so
-* Gear's error control still resolves the kicks at the enable edges.
-.options method=gear reltol=1e-4 trtol=3
-.control
-set wr_singlescale
-set wr_vecnames
-save v(vout)
-tran 5n 36u 0 25n uic
-wrdata power_up.dat v(vout)
-.endc
-.end

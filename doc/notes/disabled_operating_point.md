@@ -42,7 +42,7 @@ Every node above is held at a rail by a device that conducts only while its bloc
 
 The buffer takes only ENA, and its ports are used as they are by the model's block deck, so it makes enl with its own inverter. XMGK holds gn at VIN while EN2 is high, where it draws nothing because ona is at VIN then. XMOFF discharges VOUT2 once EN2 falls, and with no load and both enables low it held VOUT2 at 74 uV at ff_hot (op_states deck with the VOUT2 mirror unfed, extracted). Both channels and the bias are drawn with the new devices, and DRC and LVS are clean (layout/ldo_core.py, layout/ldo_channel2.py, the note on the drawn core).
 
-rshunt left the sign-off's options and the decks of en_trip and sel_trip, which now run ldo_dual with EN2 low. The decks that hold the logic's standard cells (quiescent, quiescent2, trim) keep their own. The analog configurations of the drawn core and the drawn channel keep theirs in their own options.
+rshunt left the sign-off's options and the decks of en_trip and sel_trip, which now run ldo_dual with EN2 low. The decks that hold the logic's standard cells (quiescent, quiescent2, trim) keep their own. The analog configurations of the drawn core and the drawn channel dropped theirs too.
 
 ## Results
 All runs are `signoff sim` on the extracted ldo_core and ldo_channel2 of commit cf5cf2f, with the divider, the capacitors and the top level as schematic.
@@ -58,9 +58,12 @@ All runs are `signoff sim` on the extracted ldo_core and ldo_channel2 of commit 
 At tt the enabled figures are those of the design before the holds, which ran with rshunt: quiescent 167.117 uA and 167.117 uA, vout2_quiescent 98.6825 uA and 98.6826 uA, VOUT 1.7989 to 1.7996 V against 1.7989 to 1.7995 V, VOUT2 1.1992 to 1.1997 V both, undershoot 57.109 mV and 57.157 mV. The EN trip at tt reads 0.67293 V at VIN 2.5 V in both, and 0.70488 V against 0.70507 V at 3.0 V, where the later run fell back at the trip.
 
 ## Open
-Two cases still fall back. Both pass through the EN receivers at the edge of their decision, and no node of either is left to leakage.
+Three cases still fall back. Both pass through the EN receivers at the edge of their decision, and no node of either is left to leakage.
 
 - Both enables low, over mismatch. In every run we traced with ngdebug, ngspice's plain Newton iteration on this deck ended in NaN (reported at node vref), and every run's log shows the operating point found by gmin stepping. Under the stepping's conductance the receivers' 0.26 uA pull-up stacks lose, so the stepping starts with both receivers reading EN high and the circuit running, and the receivers turn over near 2e-8 S (1.3 to 2.2e-8 S in every failing run). With both enables low the whole circuit turns off in that step, and the stepping fails in about one run in ten; with EN high and EN2 low it never failed in 132 runs.
+- EN high and EN2 low with VIN fed through 1 Ohm, as the cross-regulation benches feed it. With 5 mA on VOUT and VOUT2's mirror fed, the operating point falls back at tt and ss_cold and converges at ff_hot (bench op_supply, row op_resistive_supply, on the extracted cells after the holds). Dynamic gmin stepping stalls near 2.15e-12 S. It converges with EN2 high, and with VIN fed directly. The EN2 receiver's eight-device pull-up stack carries no current while EN2 is low: 10 GOhm test resistors from its seven inner nodes and its output to VSS, added by hand to the extracted netlist, made the same deck converge, while one on a single inner node did not. A pull-up that carries current while EN2 is low would cost quiescent current that the VOUT2 row has no room for. Until the receiver is changed, out2_startup starts from nodesets that put those eight nodes at VIN, and the row stays open.
 - en_trip at tt and VIN 3.0 V. The sweep point at the trip turns on the bias, whose zero state must be left at a single step, and it falls back there. The figure still agrees with the run with rshunt to 0.2 mV.
 
 We tried, on the extracted netlist with the devices added as text and not drawn, a receiver stack of four devices (1 fall-back in 74 runs with both enables low, at twice the receivers' static current), a two-device stack with its gates on EN (1 in 74, and it moves the EN trip), a longer start-up stack (4 in 230) and a weaker pull-up of the bias enable (6 in 74). None reached zero, and the first two cost current or move the trip, so none was taken.
+
+Because of the first case the start-up and bias start-up benches keep their power-up ramp of VIN (uic), so their disabled state comes from a transient and not from an operating point.
