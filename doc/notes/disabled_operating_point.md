@@ -61,7 +61,7 @@ At tt the enabled figures are those of the design before the holds, which ran wi
 Three cases still fall back. Both pass through the EN receivers at the edge of their decision, and no node of either is left to leakage.
 
 - Both enables low, over mismatch. In every run we traced with ngdebug, ngspice's plain Newton iteration on this deck ended in NaN (reported at node vref), and every run's log shows the operating point found by gmin stepping. Under the stepping's conductance the receivers' 0.26 uA pull-up stacks lose, so the stepping starts with both receivers reading EN high and the circuit running, and the receivers turn over near 2e-8 S (1.3 to 2.2e-8 S in every failing run). With both enables low the whole circuit turns off in that step, and the stepping fails in about one run in ten; with EN high and EN2 low it never failed in 132 runs.
-- EN high and EN2 low with VIN fed through 1 Ohm, as the cross-regulation benches feed it. With 5 mA on VOUT and VOUT2's mirror fed, the operating point falls back at tt and ss_cold and converges at ff_hot (bench op_supply, row op_resistive_supply, on the extracted cells after the holds). Dynamic gmin stepping stalls near 2.15e-12 S. It converges with EN2 high, and with VIN fed directly. The EN2 receiver's eight-device pull-up stack carries no current while EN2 is low: 10 GOhm test resistors from its seven inner nodes and its output to VSS, added by hand to the extracted netlist, made the same deck converge, while one on a single inner node did not. A pull-up that carries current while EN2 is low would cost quiescent current that the VOUT2 row has no room for. Until the receiver is changed, out2_startup starts from nodesets that put those eight nodes at VIN, and the row stays open.
+- EN high and EN2 low with VIN fed through 1 Ohm, as the cross-regulation benches feed it. With 5 mA on VOUT and VOUT2's mirror fed, the operating point falls back at tt and ss_cold and converges at ff_hot (bench op_supply, row op_resistive_supply, on the extracted cells after the holds). Dynamic gmin stepping stalls near 2.15e-12 S. It converges with EN2 high, and with VIN fed directly. The EN2 receiver's eight-device pull-up stack carries no current while EN2 is low: 10 GOhm test resistors from its seven inner nodes and its output to VSS, added by hand to the extracted netlist, made the same deck converge, while one on a single inner node did not. A shorter stack would raise the receiver's current while EN2 is high, where the VOUT2 quiescent row has 1.3 uA of room, and a sink of a few nA on the stack while the bias runs has not been tried. Until the receiver is changed, out2_startup starts from nodesets that put those eight nodes at VIN, and the row stays open.
 - en_trip at tt and VIN 3.0 V. The sweep point at the trip turns on the bias, whose zero state must be left at a single step, and it falls back there. The figure still agrees with the run with rshunt to 0.2 mV.
 
 We tried, on the extracted netlist with the devices added as text and not drawn, a receiver stack of four devices (1 fall-back in 74 runs with both enables low, at twice the receivers' static current), a two-device stack with its gates on EN (1 in 74, and it moves the EN trip), a longer start-up stack (4 in 230) and a weaker pull-up of the bias enable (6 in 74). None reached zero, and the first two cost current or move the trip, so none was taken.
