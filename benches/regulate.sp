@@ -14,9 +14,9 @@ Ibank bank_sup bank_in PWL(0 0.5m 43u 0.5m 43.1u 5m 53u 5m 53.1u 0.5m)
 .include fixture2.inc
 Ibank2 bank_sup bank2_in DC 0.2m
 
-* The step is capped at 25 ns, not at the print step, and trtol is 3 in place of 7, so
-* Gear's error control still resolves the kicks at the enable edges.
-.options method=gear reltol=1e-4 trtol=3
+* The step is capped at 25 ns, not at the print step. trtol stays at 7: at 3 the power-up
+* ramp stopped at ss_cold with 'timestep too small' at node vref.
+.options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
