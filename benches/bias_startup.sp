@@ -24,13 +24,13 @@ XMREP rep_d xdut.vbn 0 0 sg13_hv_nmos w=4u l=2u ng=1 ; unit NMOS
 Vrep rep_s rep_d 0
 Vrepd rep_s 0 1.0
 
-* The step is capped at 25 ns, not at the print step, and trtol is 3 in place of 7, so
-* Gear's error control still resolves the kicks at the enable edges.
-.options method=gear reltol=1e-4 trtol=3
+* The step is capped at 15 ns, not at the print step: at 25 ns, or with trtol at 3, the power-up
+* ramp stopped with 'timestep too small' at node vref in some mismatch samples.
+.options method=gear reltol=1e-4
 .csparam tmid = {ten + 5n}
 .control
 save i(Vrep) v(xdut.vbn)
-tran 5n 35u 0 25n uic
+tran 5n 35u 0 15n uic
 
 * Sentinels stand in for vectors that a failed run leaves undefined.
 let final = 0

@@ -17,16 +17,16 @@ Ibank bank_sup bank_in DC {iload}
 .include fixture2.inc
 Ibank2 bank_sup bank2_in DC 0.2m
 
-* The step is capped at 25 ns, not at the print step, and trtol is 3 in place of 7, so
-* Gear's error control still resolves the kicks at the enable edges.
-.options method=gear reltol=1e-4 trtol=3
+* The step is capped at 15 ns, not at the print step: at 25 ns, or with trtol at 3, the power-up
+* ramp stopped with 'timestep too small' at node vref in some mismatch samples.
+.options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vout)
 
 * The output is settled to a few uV 30 us after EN, so the final value is read from 45 to 50 us.
-tran 5n 50u 0 25n uic
+tran 5n 50u 0 15n uic
 wrdata startup.dat v(vout)
 .endc
 .end
