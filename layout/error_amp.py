@@ -455,6 +455,7 @@ def draw_logic(cell, kit):
 A_BAR, PA_BAR = (53.0, 53.6), (58.0, 58.6)
 VBPC_LINE = (50.45, 50.99)
 RDYA_LINE = (55.55, 55.95)
+N1_HOLD = 57.28            # Activ bottom of XMHN1, its ENA line midway between RDYA_LINE and PA_BAR
 MIRROR_BARS = {"pa": (63.0, 63.6), "pb": (64.6, 65.2), "VIN": (68.0, 68.6)}
 MIRROR_NETS = ["VIN", "VIN", "pa", "VIN", "pb", "VIN", "pb", "VIN", "pa", "VIN", "VIN"]
 
@@ -489,7 +490,7 @@ def draw_pmos(cell, kit):
     cuts(cell, (vbpc[0] + 0.1, vbpc[1] + 0.02, vbpc[2] - 0.1, vbpc[3] - 0.02), METAL1, METAL2)
     rect(cell, METAL2, X(T_VBPC) - 0.2, VBPC_LINE[0], vbpc[2], VBPC_LINE[1])
 
-    # XMPC, XMHA, XMHOLD
+    # XMPC, XMHA, XMHOLD, XMHN1
     diode = Placed(cell, kit.mos("pmos_w1_l3_ng1"), X(29.5), CASCODE_P)
     pad = gate_pad(cell, diode, 0, 0, "bottom", inset=0.15)
     extend(cell, diode, 0, tie, CASCODE_P)
@@ -515,6 +516,17 @@ def draw_pmos(cell, kit):
     rect(cell, METAL2, gate_x - 0.2, pad[1] - 0.02, gate_x + 0.2, RDYA_LINE[1])
     rect(cell, METAL2, X(T_RDYA) - 0.2, RDYA_LINE[0], gate_x + 0.2, RDYA_LINE[1])
     drop(cell, X(T_RDYA), sum(RDYA_LINE) / 2, METAL2, METAL3)
+
+    # XMHN1 stands on XMHOLD, both strips joined to its N1 and VIN in Metal1, and its gate
+    # takes ENA on a Metal2 line between the rdya line and the pa bar.
+    n1_hold = Placed(cell, kit.mos("pmos_w2_l0.5_ng1"), X(44.7), N1_HOLD)
+    for index in (0, 1):
+        extend(cell, n1_hold, index, hold.activ[3] - 0.1, n1_hold.activ[1] + 0.1)
+    pad = gate_pad(cell, n1_hold, 0, 0, "bottom", inset=0.06)
+    centre = (pad[1] + pad[3]) / 2
+    drop(cell, gate_x, centre, METAL1, METAL2)
+    rect(cell, METAL2, X(T_ENA) - 0.2, centre - 0.2, gate_x + 0.2, centre + 0.2)
+    drop(cell, X(T_ENA), centre, METAL2, METAL3)
 
     # MIRROR AND BIAS HOLDS
     # XMHPA and XMHPB share a VIN strip, and pa and pb rise on Metal3 to the mirror's bars.

@@ -50,6 +50,11 @@ XMHA a ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XMHPA pa ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XMHPB pb ENA VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 
+* XMHC turns both cascodes off as soon as ENA falls a threshold below VIN, while the sinks
+* still pull N1 down through XMCB until XMHOLD takes over by way of ENB and the cleared ready
+* delay. N1 is held from the same edge instead, so the pass gate is never pulled down at turn-off.
+XMHN1 N1 ENA VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1          ; as XMHOLD, it overrides the sinks' 20 uA while ENA falls
+
 * SOFT START
 * VREF reaches the pair through a 1.6 us RC that is held at 0 V until ready, so
 * the output follows a ramp instead of slewing at I_tail / Cc and overshooting.
