@@ -8,8 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from armfast.report import emit  # noqa: E402
 
-# ngspice writes these to stderr once plain Newton iteration and then gmin stepping have given up.
-FALLBACKS = ("Transient op started", "gmin stepping failed", "source stepping failed")
+# ngspice writes these to stderr once gmin stepping and then source stepping have given up and it
+# falls back to a transient operating point. A failed gmin stepping that source stepping then
+# completes is a converged operating point.
+FALLBACKS = ("Transient op started", "source stepping failed")
 
 # Lines that ngspice starts with when a command or the analysis itself failed.
 ERROR = re.compile(r"^\s*(error\b|fatal\b|.*simulation\(s\) aborted)", re.IGNORECASE)

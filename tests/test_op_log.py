@@ -60,8 +60,6 @@ def test_clean_log_gives_one(tmp_path):
 
 @pytest.mark.parametrize("line, message", [
     ("Note: Transient op started", "Transient op started"),
-    ("Warning: Dynamic gmin stepping failed", "gmin stepping failed"),
-    ("Warning: True gmin stepping failed", "gmin stepping failed"),
     ("Warning: source stepping failed", "source stepping failed"),
 ])
 def test_each_fallback_gives_zero_and_names_it(tmp_path, line, message):
@@ -74,8 +72,16 @@ def test_each_fallback_gives_zero_and_names_it(tmp_path, line, message):
 def test_whole_fallback_names_every_message(tmp_path):
     value, seen = converged(FALLBACK)
     assert value == 0
-    assert seen == ["gmin stepping failed", "gmin stepping failed", "source stepping failed",
-                    "Transient op started"]
+    assert seen == ["source stepping failed", "Transient op started"]
+
+
+def test_gmin_failure_that_source_stepping_completes_gives_one(tmp_path):
+    rescued = ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+               "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+               "Note: Source stepping completed")
+    result = run(tmp_path, CLEAN.replace("Note: Dynamic gmin stepping completed", rescued))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip().splitlines() == ["converged = 1"]
 
 
 def test_ngspice_error_gives_zero(tmp_path):
