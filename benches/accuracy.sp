@@ -12,6 +12,11 @@ Ibank bank_sup bank_in DC {iload}
 * reorder the core's mismatch draws.
 .include fixture2.inc
 Ibank2 bank_sup bank2_in DC 0.2m
+* The operating point starts from VOUT at its regulated value; the nodeset holds nothing.
+* Without it, in the spec check of the extracted cells, ss_cold sample 10 at 0.5 mA and 3.0 V
+* failed gmin and source stepping and the transient fall-back (1 of 252 runs). The op_states
+* rows check the operating point of every enable state without nodesets.
+.nodeset v(vout)=1.8
 .control
 op
 let vout_v = v(vout)

@@ -21,9 +21,11 @@ Ren2 en2_src en2 1k
 
 * With VIN through 1 Ohm and EN2 low, the operating point of the extracted core falls back to
 * a transient one at ss_cold and tt: the EN2 receiver's pull-up stack carries no current, and
-* gmin stepping stalls on its inner nodes. These nodesets start them at VIN, where they settle.
-* The case itself stays open as the row op_resistive_supply.
-.nodeset v(xdut.xreg.xcore.xbias_ry1)={vdd} v(xdut.xreg.xcore.xbias_ry2)={vdd} v(xdut.xreg.xcore.xbias_ry3)={vdd} v(xdut.xreg.xcore.xbias_ry4)={vdd} v(xdut.xreg.xcore.xbias_ry5)={vdd} v(xdut.xreg.xcore.xbias_ry6)={vdd} v(xdut.xreg.xcore.xbias_ry7)={vdd} v(xdut.xreg.xcore.xbias_enx2)={vdd}
+* gmin stepping stalls on its inner nodes. These nodesets start them at VIN, where they settle,
+* and VOUT at its regulated value; they hold nothing. With the stack's nodesets alone, 4 of 30
+* mismatch runs in one spec check still fell back. The case itself stays open as the row
+* op_resistive_supply.
+.nodeset v(xdut.xreg.xcore.xbias_ry1)={vdd} v(xdut.xreg.xcore.xbias_ry2)={vdd} v(xdut.xreg.xcore.xbias_ry3)={vdd} v(xdut.xreg.xcore.xbias_ry4)={vdd} v(xdut.xreg.xcore.xbias_ry5)={vdd} v(xdut.xreg.xcore.xbias_ry6)={vdd} v(xdut.xreg.xcore.xbias_ry7)={vdd} v(xdut.xreg.xcore.xbias_enx2)={vdd} v(vout)=1.8
 .control
 set wr_singlescale
 set wr_vecnames

@@ -17,8 +17,10 @@ Ibank bank_sup bank_in DC {iload}
 .include fixture2.inc
 Ibank2 bank_sup bank2_in DC 0.2m
 
-* The step is capped at 15 ns, not at the print step: at 25 ns, or with trtol at 3, the power-up
-* ramp stopped with 'timestep too small' at node vref in some mismatch samples.
+* The step stays at the 5 ns print step. With a larger cap (10, 12, 15, 20 or 25 ns), with trtol
+* at 3 or with abstol at 1e-11, the power-up ramp stopped with 'timestep too small' at node vref
+* near 4.2 us in some runs at ss_cold, where VIN passes 0.8 V and the trim selector's receivers
+* and inverters start to switch (design note "CI time").
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
@@ -26,7 +28,7 @@ set wr_vecnames
 save v(vout)
 
 * The output is settled to a few uV 30 us after EN, so the final value is read from 45 to 50 us.
-tran 5n 50u 0 15n uic
+tran 5n 50u uic
 wrdata startup.dat v(vout)
 .endc
 .end

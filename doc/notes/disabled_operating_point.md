@@ -58,12 +58,31 @@ All runs are `signoff sim` on the extracted ldo_core and ldo_channel2 of commit 
 At tt the enabled figures are those of the design before the holds, which ran with rshunt: quiescent 167.117 uA and 167.117 uA, vout2_quiescent 98.6825 uA and 98.6826 uA, VOUT 1.7989 to 1.7996 V against 1.7989 to 1.7995 V, VOUT2 1.1992 to 1.1997 V both, undershoot 57.109 mV and 57.157 mV. The EN trip at tt reads 0.67293 V at VIN 2.5 V in both, and 0.70488 V against 0.70507 V at 3.0 V, where the later run fell back at the trip.
 
 ## Open
-Three cases still fall back. Both pass through the EN receivers at the edge of their decision, and no node of either is left to leakage.
+Three cases still fall back, and one tried fix was not taken. Both pass through the EN receivers at the edge of their decision, and no node of either is left to leakage.
 
 - Both enables low, over mismatch. In every run we traced with ngdebug, ngspice's plain Newton iteration on this deck ended in NaN (reported at node vref), and every run's log shows the operating point found by gmin stepping. Under the stepping's conductance the receivers' 0.26 uA pull-up stacks lose, so the stepping starts with both receivers reading EN high and the circuit running, and the receivers turn over near 2e-8 S (1.3 to 2.2e-8 S in every failing run). With both enables low the whole circuit turns off in that step, and the stepping fails in about one run in ten; with EN high and EN2 low it never failed in 132 runs.
-- EN high and EN2 low with VIN fed through 1 Ohm, as the cross-regulation benches feed it. With 5 mA on VOUT and VOUT2's mirror fed, the operating point falls back at tt and ss_cold and converges at ff_hot (bench op_supply, row op_resistive_supply, on the extracted cells after the holds). Dynamic gmin stepping stalls near 2.15e-12 S. It converges with EN2 high, and with VIN fed directly. The EN2 receiver's eight-device pull-up stack carries no current while EN2 is low: 10 GOhm test resistors from its seven inner nodes and its output to VSS, added by hand to the extracted netlist, made the same deck converge, while one on a single inner node did not. A shorter stack would raise the receiver's current while EN2 is high, where the VOUT2 quiescent row has 1.3 uA of room, and a sink of a few nA on the stack while the bias runs has not been tried. Until the receiver is changed, out2_startup starts from nodesets that put those eight nodes at VIN, and the row stays open.
+- EN high and EN2 low with VIN fed through 1 Ohm, as the cross-regulation benches feed it. With 5 mA on VOUT and VOUT2's mirror fed, the operating point falls back at tt and ss_cold and converges at ff_hot (bench op_supply, row op_resistive_supply, on the extracted cells after the holds). Dynamic gmin stepping stalls near 2.15e-12 S. It converges with EN2 high, and with VIN fed directly. The EN2 receiver's eight-device pull-up stack carries no current while EN2 is low: 10 GOhm test resistors from its seven inner nodes and its output to VSS, added by hand to the extracted netlist, made the same deck converge, while one on a single inner node did not. A shorter stack would raise the receiver's current while EN2 is high, where the VOUT2 quiescent row has 1.3 uA of room, Until the receiver is changed, out2_startup starts from nodesets that put those eight nodes at VIN, and the row stays open.
+- A sink on each receiver's output while the bias runs was tried and drawn, and not taken. An NMOS of 0.3/10 um from enx and from enx2 to VSS with its gate on VBN (DRC and LVS clean in the bias block) draws 51 to 105 nA through the stack while its enable is low (ss_cold to ff_hot, 72 nA at tt; operating points of the extracted cells by hand) and holds the receiver's output 0.16 to 0.38 V below VIN. With it, op_supply converged at tt, ss_cold and ff_hot, the op_states rows passed at the three corners, and the EN trip at tt was unchanged (0.67288 and 0.70488 V), all with `signoff sim` on the extracted cells. But the channel-2 configuration, whose bench takes the core as its schematic, then failed its VOUT2 row at ss_cold, VIN 2.5 V and 2 mA: the operating point fell back to a transient one, which stopped at 1.128 V. On that netlist at ss_cold every enable state fell back with the sinks, and so did it with the sink's drain and source both on VSS and only its gate on VBN, or with a sink of four devices in series, a sink of half the length, a sink behind a switch on ENB2, or a sink on the stack's middle node; with the same device's gate on VSS it converged as before. ngdebug shows dynamic gmin stepping stalling at 2.27e-7 S, a fold of the stepping rather than a floating node: from a nodeset of the solution without the sink, the deck with the sink converged at once to VOUT 1.79905 V and VOUT2 1.1994 V. So at ss_cold the schematic core's operating point turns on any load on VBN, and the sink was taken out until the stepping's fold is understood.
 - en_trip at tt and VIN 3.0 V. The sweep point at the trip turns on the bias, whose zero state must be left at a single step, and it falls back there. The figure still agrees with the run with rshunt to 0.2 mV.
 
 We tried, on the extracted netlist with the devices added as text and not drawn, a receiver stack of four devices (1 fall-back in 74 runs with both enables low, at twice the receivers' static current), a two-device stack with its gates on EN (1 in 74, and it moves the EN trip), a longer start-up stack (4 in 230) and a weaker pull-up of the bias enable (6 in 74). None reached zero, and the first two cost current or move the trip, so none was taken.
 
 Because of the first case the start-up and bias start-up benches keep their power-up ramp of VIN (uic), so their disabled state comes from a transient and not from an operating point.
+
+## Mismatch runs in the whole spec check, and the nodesets
+The first whole spec check of signoff/ldo.toml without rshunt and without the sink (13:46 on 2026-12-25, extracted cells, three corners, every sample) stopped at six runs: accuracy at ss_cold, 0.5 mA, 3.0 V, sample 10 and out2_accuracy at ss_cold, 0.2 mA, 3.0 V, sample 5, where gmin stepping, source stepping and the transient fall-back all failed, the first iteration reporting a singular matrix at the inner nodes of the divider's rppd resistors; and four out2_startup runs (tt sample 5, ss_cold sample 3, ff_hot samples 2 and 10), which fell back to a transient op although the deck starts the EN2 receiver's stack from nodesets. The op_states rows passed at every corner in the same run.
+
+Each of the six decks, re-run by hand as its operating point only:
+
+| Change to the deck | Runs that converged without a fall-back |
+|---|---|
+| none | 0 of 6 |
+| the sink of the section above, as text in the extracted core | 6 of 6 |
+| a PMOS sink of 0.3/2 um from each receiver's output to VSS with its gate on VBP, as text | 6 of 6 |
+| `.nodeset v(vout)=1.8` (with the receiver's nodesets where the deck has them) | 6 of 6 |
+| `.nodeset v(vout)=1.8` with the receiver's nodesets removed from out2_startup | 4 of 6 |
+| `.option noopiter` | 4 of 6 |
+| `.option gminsteps=20` | 0 of 6 |
+| rshunt=1e12, as before | 6 of 6 |
+
+out2_accuracy runs both enables high, where the EN2 receiver's stack does carry current, so the receivers are not the only cause: over mismatch, ngspice's homotopy on the whole analog fails in a few runs in a hundred whatever the enable state. The PMOS sink, which the stack would hold 0.2 V below VIN and which cannot pull the receiver's output below VBP plus a threshold, also converged the schematic core at ss_cold in every state (the NMOS sink did not), but it is not drawn; it is the next fix to try. Until then the three benches that run the operating point over mismatch start it from the outputs' regulated values: accuracy (`v(vout)=1.8`), out2_accuracy (`v(vout)=1.8 v(vout2)=1.2`) and out2_startup (`v(vout)=1.8` besides the receiver's nodesets). A nodeset only starts Newton's iteration; the solution must still satisfy the circuit, and the figures are read from it as before. The op_states rows keep checking the four enable states without nodesets, at every corner but without mismatch.
