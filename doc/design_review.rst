@@ -219,3 +219,49 @@ The landed trim was read as netlists and rows, CI was run on a clean clone, and 
      - A 0.25 pF cap_cmim from VOUT to FB in the divider puts a zero near the divider's pole (design note "Phase dip below the crossover", with the cause found by driving FB ideally and the capacitor swept from 0.10 to 0.30 pF).
      - loop rows loop_low_phase (code 8) and loop_low_phase_end_codes (codes 0 and 15), at least -175 deg at 0.5 and 5 mA, every corner; loop at the crossings, including ff devices with bcs passives at -20 C and VIN 2.5 V (ff_cold_lv).
      - met: lowest -169.5 deg at ff_hot, code 0, 0.5 mA; channel 2 -168.4 deg at ff_hot, 0.2 mA (row vout2_loop_low_phase). The zero-load margin at ff_hot rose from -0.9 to 8.9 deg (channel 2: 13.2 deg) and stays a printed stretch row
+
+Review of the second output
+---------------------------
+
+The landed second output was read as netlists, rows and waveforms, CI was run on a clean clone with only the system directories on PATH, and further cases were simulated on the extracted cells at the three corners and four crossings. SO2 (the soft start's bypass) belongs with the soft start's other changes and is not built yet (signoff/pending). Status is taken from @STATUS_RUN@, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+     - Status
+   * - SO1
+     - Without rshunt, ``op`` of the whole analog on the extracted cells fell back to a transient operating point with EN high and EN2 low at tt and ss_cold, and with both low at ss_cold, and every bench hid it with rshunt=1e12 in the sign-off's options.
+     - serious
+     - Holds on every node of a disabled channel, receiver or bias (XMHL, XMZE, XMZC, XMHC, XMHPA and XMHPB in the error amplifier, XMZF and its inverter in the buffer, XMGK in the bias, XMOFF on VOUT2, and the N1 hold XMHN1 on ENA), drawn, DRC and LVS clean (design notes "Operating point with a channel, a receiver or the bias disabled" and "Output kick when a channel is disabled"). rshunt left the [spice] options and every deck but the three that hold the logic's standard cells (quiescent, quiescent2, trim), each with its reason. Over mismatch the benches that take an operating point start it from the outputs' regulated values with nodesets, and out2_startup lets its supply's 1 Ohm in after the operating point; a sink on each receiver, NMOS on VBN and PMOS on VBP, was drawn and not taken.
+     - rows op_en_low_en2_low, op_en_high_en2_low, op_en_low_en2_high and op_en_high_en2_high (bench op_states: the operating point converged without the transient fall-back, read from ngspice's log, every corner); row op_resistive_supply (EN high, EN2 low, VIN through 1 Ohm).
+     - @SO1_STATUS@
+   * - SO3
+     - Every locked VOUT bench ran ldo_regulator alone, so the shared VBN lacked channel 2's 4 pF and bias leg and the EN2 receiver was absent.
+     - moderate
+     - Every VOUT bench runs ldo_dual with EN2 low (armfast_ldo where the logic acts), VOUT2 at its minimum load placed after the instance so that the core's mismatch draws are unchanged; the loop bench places ldo_dual's instances around Tian's probe (design note "VOUT benches on the whole analog").
+     - every locked row, on the whole analog, every corner.
+     - @SO3_STATUS@
+   * - SO4
+     - CI took 26.9 minutes through ``.ci/run`` on one machine and 61.4 minutes on another for the same commit, and rows still to come add run time.
+     - serious
+     - Transients capped at their own maximum step where their figures hold, shorter start-up windows, KLU on the budget's 40-copy deck (design note "CI time", attempt 2).
+     - the two run-time tables in the datasheet, measured one after the other on one machine; the clean-clone CI time in the README.
+     - @SO4_STATUS@
+   * - SO5
+     - The crossings of the ranges were not run with the second output, the switched bias legs or the soft start.
+     - moderate
+     - make crossings runs channel 2's shortest benches, the cross-regulation and the enable states at the four crossings, outside CI.
+     - doc/crossings.md
+     - @SO5_STATUS@
+   * - SO6
+     - A clean clone with only the system directories on PATH and an empty HOME stopped at ``make``, the README's first command: no gdstk, then a missing gate netlist, and its bench list held no second-output bench.
+     - serious
+     - The Makefile makes build/venv from the system's interpreter before any target that runs Python, with a plain message naming a missing system package; each target builds what its decks include; BENCHES is read from signoff/ldo.toml.
+     - ``make`` from a clean clone with only the system directories on PATH and an empty HOME, its time in the README.
+     - @SO6_STATUS@

@@ -122,7 +122,7 @@ On a machine with the tools above, a clean clone needs two commands, `make` and 
 | Command | What it does |
 |---|---|
 | `make` | build/venv, the GDS and the trim logic's gate netlist, then every bench of signoff/ldo.toml once at tt through `signoff sim`, in the file's order, then the table of results (build/table.tt.md) |
-| `make benches BENCHES="accuracy out2_loop"` | the same for the named benches only; `JOBS=2` limits the runs side by side, here and in `make signoff` |
+| `make benches BENCHES="accuracy out2_loop"` | the same for the named benches only; `JOBS=2` sets the runs side by side (4 by default, `JOBS=` leaves it to signoff), here and in `make signoff` |
 | `make test` | the gm/ID tables, pytest, the model build, the GDS, the gate netlist, the own rule check, the blocks' DRC and LVS, and `signoff run` on each configuration in signoff/ (the test command of CI) |
 | `make venv` | build/venv from /usr/bin/python3 with numpy, scipy, pytest, matplotlib, gdstk and klayout; a missing python3 or python3-venv stops it with the package to install (`SYSTEM_PYTHON` names another interpreter) |
 | `make model` | build/model/armfast_ldo.osdi from model/armfast_ldo.va with OpenVAF, for chip-level decks (the model bench compiles its own copy) |

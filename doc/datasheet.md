@@ -336,7 +336,7 @@ Each fault is a patch that the sign-off applies to a copy of the project and mus
 - The divider, the tap selector with its receivers, and the output capacitor are not drawn, so their figures are schematic with the kit's models. The trim logic's own GDS comes from the flow and is not placed in the macro; its cells are simulated from the kit's SPICE netlists without layout, and the flow's LVS is not run (it fails as installed).
 - The trim logic runs at transistor level in the trim transient and the quiescent bench only. The other benches drive the select lines low through 1 kOhm, as the logic in reset does, because the logic's 82 cells make a transient about 4.5 times longer (a start-up run took 35 s alone and 160 s with the cells present), and the regulate bench took 849 s with them against about 95 s without.
 - The trim search runs at 0.5 mA and the corner's VIN only. The trim transient runs at 0.5 mA and 1 MHz only.
-- The start-up, bias start-up and other VOUT benches run ldo_regulator without channel 2, so without the 4 pF that channel 2 adds on VBN, which slows the bias start. Two start-up runs with channel 2 present and disabled, made by hand from the start-up bench's decks at 5 mA (the first clean-clone CI run of the second output, the same decks as now), gave an error 20 us after EN of 0.125 % at ss_cold and 0.0027 % at tt, against 0.109 % and 0.0024 % without it; the quiescent and trim benches hold the whole circuit.
+- The VOUT benches run ldo_dual (armfast_ldo where the logic acts) with channel 2 present and EN2 low; only the cross-regulation benches and the op_states rows run VOUT with channel 2 enabled.
 - No noise, line-transient or mismatch run of the load step, the loop or the model on VOUT2, since no row asks for one.
 - The model's two channels share no bias, VREF loading or supply impedance, so it gives no cross-regulation.
 - The crossings of the ranges (doc/crossings.md) were not re-run for the second output, so they predate it, the switched bias legs and the 2.0 MOhm soft start, and no crossing holds a VOUT2 bench.

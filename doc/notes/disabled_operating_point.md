@@ -85,4 +85,6 @@ Each of the six decks, re-run by hand as its operating point only:
 | `.option gminsteps=20` | 0 of 6 |
 | rshunt=1e12, as before | 6 of 6 |
 
-out2_accuracy runs both enables high, where the EN2 receiver's stack does carry current, so the receivers are not the only cause: over mismatch, ngspice's homotopy on the whole analog fails in a few runs in a hundred whatever the enable state. The PMOS sink, which the stack would hold 0.2 V below VIN and which cannot pull the receiver's output below VBP plus a threshold, also converged the schematic core at ss_cold in every state (the NMOS sink did not), but it is not drawn; it is the next fix to try. Until then the three benches that run the operating point over mismatch start it from the outputs' regulated values: accuracy (`v(vout)=1.8`), out2_accuracy (`v(vout)=1.8 v(vout2)=1.2`) and out2_startup (`v(vout)=1.8` besides the receiver's nodesets). A nodeset only starts Newton's iteration; the solution must still satisfy the circuit, and the figures are read from it as before. The op_states rows keep checking the four enable states without nodesets, at every corner but without mismatch.
+out2_accuracy runs both enables high, where the EN2 receiver's stack does carry current, so the receivers are not the only cause: over mismatch, ngspice's homotopy on the whole analog fails in a few runs in a hundred whatever the enable state. The PMOS sink, which cannot pull the receiver's output below VBP plus a threshold, also converged the schematic core at ss_cold in every state where the NMOS sink did not. It was then drawn (XMRS and XMQS, 0.3/2 um, above the stack tracks with their gates on the VBP track; the blocks' DRC and LVS and both analog configurations passed), but on the extracted cells op_supply still fell back at tt and ss_cold, and op_states with EN low and EN2 high, which had converged, fell back at ff_hot (`signoff sim`, 2026-12-25). So it was not taken either. The three benches that run the operating point over mismatch start it from the outputs' regulated values: accuracy (`v(vout)=1.8`), out2_accuracy (`v(vout)=1.8 v(vout2)=1.2`) and out2_startup (`v(vout)=1.8` besides the receiver's nodesets). A nodeset only starts Newton's iteration; the solution must still satisfy the circuit, and the figures are read from it as before. The op_states rows keep checking the four enable states without nodesets, at every corner but without mismatch.
+
+With those nodesets the second whole spec check (14:40 on 2026-12-25) still stopped at three out2_startup runs (ff_hot sample 3, ss_cold samples 6 and 9), the state of op_supply: EN high, EN2 low, VIN through 1 Ohm. More nodesets moved the failures between samples (on VIN: 2 of 3 converged; on VOUT2 and VREF: 2 of 3; with `noopiter`: 2 of 3). Writing the 1 Ohm as a current-controlled source converged these three and the four of the first check, but stopped both nominal runs at ff_hot. The bench now lets the 1 Ohm in over the first 0.3 us of the transient, so its operating point is the accuracy bench's state with VIN fed directly, and the supply current and the shift of VOUT are read from 0.5 and 1 us, after the 5.5 mV step on VIN has settled. With that, out2_startup ran every nominal and mismatch run at the three corners (`signoff sim`, 15:35). The row op_resistive_supply keeps the resistor and stays open.

@@ -9,7 +9,7 @@ Every VOUT bench now runs ldo_dual with EN2 low, and armfast_ldo where the logic
 The VOUT2 load follows the ldo_dual instance in every deck. Placed before it, its two mirror devices took the first mismatch draws and shifted every draw of the core, which moved the accuracy run's VOUT sigma from 7.9 to 5.0 mV only because the samples were different ones.
 
 ## Figures that moved
-Runs by hand with `signoff sim` at tt on the extracted cells, one bench at a time, before and after the change:
+Runs by hand with `signoff sim` at tt on the extracted cells, one bench at a time, before and after the change. Both columns ran on the circuit before the holds of the design note "Operating point with a channel, a receiver or the bias disabled" and with rshunt; the spec checks after the holds are in the datasheet.
 
 | Figure | ldo_regulator alone | ldo_dual, EN2 low | Cause |
 |---|---|---|---|
