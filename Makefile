@@ -11,10 +11,9 @@ names = $(shell awk '/^\[/ { inside = ($$1 == "[[$(1)]]") } inside && $$1 == "na
 # Every bench of the sign-off
 BENCHES := $(call names,bench,signoff/ldo.toml)
 
-# Parallel runs of signoff sim and signoff run. Four by default: on this 8-CPU machine one
-# ngspice run slows down about four times with eight side by side against four, so eight
-# at once do less work than four (design note "CI time"). JOBS= leaves the choice to signoff.
-JOBS ?= 4
+# Parallel runs of signoff sim and signoff run (default: every core). Four side by side were
+# timed against eight on the whole spec check and were slower (design note "CI time").
+JOBS ?=
 JOBS_OPTION := $(if $(JOBS),-j $(JOBS))
 
 .PHONY: all venv benches test pytest gds model rules blocks figure logic flow signoff tables plots crossings clean

@@ -240,13 +240,13 @@ The landed second output was read as netlists, rows and waveforms, CI was run on
      - serious
      - Holds on every node of a disabled channel, receiver or bias (XMHL, XMZE, XMZC, XMHC, XMHPA and XMHPB in the error amplifier, XMZF and its inverter in the buffer, XMGK in the bias, XMOFF on VOUT2, and the N1 hold XMHN1 on ENA), drawn, DRC and LVS clean (design notes "Operating point with a channel, a receiver or the bias disabled" and "Output kick when a channel is disabled"). rshunt left the [spice] options and every deck but the three that hold the logic's standard cells (quiescent, quiescent2, trim), each with its reason. Over mismatch the benches that take an operating point start it from the outputs' regulated values with nodesets, and out2_startup lets its supply's 1 Ohm in after the operating point; a sink on each receiver, NMOS on VBN and PMOS on VBP, was drawn and not taken.
      - rows op_en_low_en2_low, op_en_high_en2_low, op_en_low_en2_high and op_en_high_en2_high (bench op_states: the operating point converged without the transient fall-back, read from ngspice's log, every corner); row op_resistive_supply (EN high, EN2 low, VIN through 1 Ohm).
-     - @SO1_STATUS@
+     - met for the four enable states: the op_states rows converged without the fall-back at tt, ss_cold and ff_hot in the spec check of commit 832f76c. Open (signoff/pending): op_resistive_supply falls back at tt and ss_cold; over mismatch, accuracy, out2_accuracy and out2_startup start their operating points from nodesets at the outputs' regulated values, without which 1 to 4 runs in a hundred fell back (design note "Operating point with a channel, a receiver or the bias disabled")
    * - SO3
      - Every locked VOUT bench ran ldo_regulator alone, so the shared VBN lacked channel 2's 4 pF and bias leg and the EN2 receiver was absent.
      - moderate
      - Every VOUT bench runs ldo_dual with EN2 low (armfast_ldo where the logic acts), VOUT2 at its minimum load placed after the instance so that the core's mismatch draws are unchanged; the loop bench places ldo_dual's instances around Tian's probe (design note "VOUT benches on the whole analog").
      - every locked row, on the whole analog, every corner.
-     - @SO3_STATUS@
+     - met: every locked row passed at every corner on ldo_dual in the spec check of commit 832f76c; channel 2's 4 pF on VBN moved the bias start-up from 0.17 to 0.86 us at tt, and the shared VBN PSRR at 1 MHz from 47.4 to 42.0 dB (design note "VOUT benches on the whole analog")
    * - SO4
      - CI took 26.9 minutes through ``.ci/run`` on one machine and 61.4 minutes on another for the same commit, and rows still to come add run time.
      - serious

@@ -59,47 +59,47 @@ ldo_core holds the bias, error amplifier, buffer and pass array, and it is drawn
 
 ## Results
 
-Every figure below comes from the extracted layouts of ldo_core and ldo_channel2 (Magic's wiring capacitance, no wire resistance), with the divider, the tap selector, the capacitors and the top levels as schematic, and was made by `make test` in the clean-clone CI run of commit 0351e4e, which runs `signoff run signoff/ldo.toml` over the corners tt, ss_cold and ff_hot with the fixed-seed mismatch runs, `signoff run signoff/ldo_channel2.toml`, which judges the drawn channel 2 for DRC and LVS, and `signoff run signoff/ldo_core.toml`, which judges the drawn core for DRC, LVS and the undershoot row. Device figures inside the core come from benches/operating.py, which finds each device of the extracted netlist by its nets. Three rows mix sources and say so: the model rows compare the Verilog-A model with the extracted channels, the budget's mismatch terms come from schematic runs of the amplifier and the divider and its regulation terms from the extracted core, and the trim transient and the quiescent currents run the trim logic as the kit's standard cells from their SPICE netlists (no layout). Every row runs at code 8, the reset code. The rows of VOUT run ldo_regulator, the first output alone, except the quiescent current and the trim transient, which run the whole armfast_ldo with channel 2 present and EN2 low; the benches of VOUT2 and of cross-regulation run ldo_dual. VOUT2's limits are the project's own rows for the second output.
+Every figure below comes from the extracted layouts of ldo_core and ldo_channel2 (Magic's wiring capacitance, no wire resistance), with the divider, the tap selector, the capacitors and the top levels as schematic, and was made by `signoff run signoff/ldo.toml --only spec` of commit 832f76c on this 8-CPU machine (2026-12-25, 15:35) over the corners tt, ss_cold and ff_hot with the fixed-seed mismatch runs; in the clean-clone CI run named in the section Use, `make test` runs the same check with `signoff run signoff/ldo_channel2.toml`, which judges the drawn channel 2 for DRC and LVS, and `signoff run signoff/ldo_core.toml`, which judges the drawn core for DRC, LVS and the undershoot row. Device figures inside the core come from benches/operating.py, which finds each device of the extracted netlist by its nets. Three rows mix sources and say so: the model rows compare the Verilog-A model with the extracted channels, the budget's mismatch terms come from schematic runs of the amplifier and the divider and its regulation terms from the extracted core, and the trim transient and the quiescent currents run the trim logic as the kit's standard cells from their SPICE netlists (no layout). Every row runs at code 8, the reset code. Every bench of VOUT runs the whole analog, ldo_dual with channel 2 present and EN2 low, and the quiescent current and the trim transient run the whole armfast_ldo; the benches of VOUT2 and of cross-regulation run ldo_dual. VOUT2's limits are the project's own rows for the second output.
 
 | Row | VOUT limit | VOUT worst | VOUT2 limit | VOUT2 worst |
 |---|---|---|---|---|
 | Output over line, load and corners | 1.755 to 1.845 V | 1.7983 V (ss_cold, 2.5 V, 5 mA) | 1.170 to 1.230 V | 1.1988 V (ss_cold, 2.5 V, 2 mA) |
-| Output over line, load, corners and mismatch | 1.755 to 1.845 V | 1.7838 to 1.8182 V (20 samples a corner) | 1.170 to 1.230 V | 1.1903 to 1.2079 V (10 samples a corner) |
-| Output through enable, start-up and load steps | 1.755 to 1.845 V | 1.7981 V (ss_cold) | | |
-| Undershoot, full load step in 100 ns | at most 150 mV (stretch 80) | 58.2 mV (ss_cold) | at most 100 mV | 63.1 mV (ss_cold) |
-| Overshoot, full load step down in 100 ns | at most 150 mV | 69.1 mV (ss_cold) | at most 100 mV | 75.8 mV (ss_cold) |
+| Output over line, load, corners and mismatch | 1.755 to 1.845 V | 1.7777 to 1.8173 V (20 samples a corner) | 1.170 to 1.230 V | 1.1960 to 1.2056 V (10 samples a corner) |
+| Output through enable, start-up and load steps | 1.755 to 1.845 V | 1.7980 V (ss_cold) | | |
+| Undershoot, full load step in 100 ns | at most 150 mV (stretch 80) | 58.7 mV (ss_cold) | at most 100 mV | 63.6 mV (ss_cold) |
+| Overshoot, full load step down in 100 ns | at most 150 mV | 69.5 mV (ss_cold) | at most 100 mV | 76.2 mV (ss_cold) |
 | Settling after each edge | to 18 mV in 2 us | 0.14 us | to 12 mV in 2 us | 0.16 us |
-| Phase margin, Tian's method, light and full load | at least 45 deg | 51.2 deg (ss_cold, 5 mA) | at least 45 deg | 50.3 deg (ss_cold, 2 mA) |
+| Phase margin, Tian's method, light and full load | at least 45 deg | 51.5 deg (ss_cold, 5 mA) | at least 45 deg | 50.6 deg (ss_cold, 2 mA) |
 | Lowest phase below the crossover (own row) | at least -175 deg | -168.8 deg (ff_hot, 0.5 mA) | at least -175 deg | -168.4 deg (ff_hot, 0.2 mA) |
 | PSRR at 10 kHz, full load | at least 40 dB | 53.0 dB (ss_cold) | at least 40 dB | 55.0 dB (ss_cold) |
-| PSRR at 1 MHz, 5 mA (stretch) | at least 20 dB | 39.8 dB (ss_cold) | | |
-| Start-up error 20 us after the enable, with mismatch | at most 1 % | 0.13 % (ss_cold) | at most 1 % | 0.063 % (ss_cold) |
-| Start-up overshoot, with mismatch | at most 5 % | below 0.001 % | at most 5 % | 0.22 % (ss_cold) |
+| PSRR at 1 MHz, 5 mA (stretch) | at least 20 dB | 39.3 dB (ff_hot) | | |
+| Start-up error 20 us after the enable, with mismatch | at most 1 % | 0.14 % (ss_cold) | at most 1 % | 0.062 % (ss_cold) |
+| Start-up overshoot, with mismatch | at most 5 % | below 0.001 % | at most 5 % | 0.16 % (ss_cold) |
 | Soft-start current from VREF (own row) | at most 1 uA | 0.87 uA (ff_hot) | at most 1 uA | 0.87 uA (ff_hot) |
-| Bias within 5 % after EN | at most 10 us | 0.24 us | | |
+| Bias within 5 % after EN | at most 10 us | 1.33 us (ss_cold; channel 2's 4 pF on VBN) | | |
 | Quiescent current at light load, tt, the other channel present and disabled | at most 180 uA (0.5 mA, trim logic in reset) | 167.1 uA | at most 100 uA (0.2 mA, bias included) | 98.7 uA |
-| Output noise, 10 Hz to 1 MHz (reported) | none | 233 uVrms (tt) | | |
+| Output noise, 10 Hz to 1 MHz (reported) | none | 231 uVrms (tt) | | |
 | Model undershoot against the transistors | at most 20 % | 7.5 % (ff_hot) | at most 20 % | 2.5 % (ss_cold) |
-| Error budget, linear sum (stretch) | at most 45 mV | 21.1 mV (each corner, `signoff sim` after the bench's repair) | | |
+| Error budget, linear sum (stretch) | at most 45 mV | 23.4 mV (ff_hot) | | |
 | Area (reported) | none | 20,483 um2 (drawn ldo_core, with the bias) | none | 21,245 um2 (drawn ldo_channel2) |
 | EN trip point (own row) | 0.45 to 0.95 V | 0.577 to 0.779 V | | |
 
-Cross-regulation, with VIN fed through 1 Ohm, every corner (own rows, each at most 10 mV): a 0.5 to 5 mA step on VOUT moves VOUT2 by at most 0.23 mV, a 0.2 to 2 mA step on VOUT2 moves VOUT by at most 0.09 mV, EN2 rising and falling moves VOUT at 5 mA by at most 5.0 mV, and EN falling and rising moves VOUT2 at 2 mA by at most 6.9 mV.
+Cross-regulation, with VIN fed through 1 Ohm, every corner (own rows, each at most 10 mV): a 0.5 to 5 mA step on VOUT moves VOUT2 by at most 0.23 mV, a 0.2 to 2 mA step on VOUT2 moves VOUT by at most 0.09 mV, EN2 rising and falling moves VOUT at 5 mA by at most 5.0 mV, and EN falling and rising moves VOUT2 at 2 mA by at most 8.6 mV.
 
 The trim rows are the project's own. The trim search steps the whole regulator through the 16 codes at 0.5 mA, and the trim transient runs the whole circuit with the logic at transistor level.
 
 | Trim row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Each step, code c to c + 1, with 20 mismatch samples a corner | 0.25 to 0.75 % of VOUT | 0.453 to 0.548 % | every corner |
-| Code 15 above code 8 | at least 3.3 % | 3.618 % | ss_cold |
-| Code 0 below code 8 | at least 3.5 % | 3.829 % | ss_cold |
-| Best code against 1.8 V, nominal and 20 mismatch samples a corner | within 5 mV | 4.47 mV | ss_cold, one sample |
-| Best code against 1.8 V with VREF at 1.176 and 1.224 V | within 5 mV | 0.48 mV | tt |
-| Phase margin at codes 0 and 15, 0.5 and 5 mA | at least 45 deg | 51.0 deg | ss_cold, code 0, 5 mA |
+| Each step, code c to c + 1, with 20 mismatch samples a corner | 0.25 to 0.75 % of VOUT | 0.459 to 0.548 % | every corner |
+| Code 15 above code 8 | at least 3.3 % | 3.615 % | ss_cold, one sample |
+| Code 0 below code 8 | at least 3.5 % | 3.832 % | ss_cold, one sample |
+| Best code against 1.8 V, nominal and 20 mismatch samples a corner | within 5 mV | 4.42 mV | tt, one sample |
+| Best code against 1.8 V with VREF at 1.176 and 1.224 V | within 5 mV | 0.47 mV | tt |
+| Phase margin at codes 0 and 15, 0.5 and 5 mA | at least 45 deg | 51.3 deg | ss_cold, code 0, 5 mA |
 | Lowest phase below the crossover at codes 0 and 15, 0.5 and 5 mA | at least -175 deg | -169.5 deg | ff_hot, code 0, 0.5 mA |
 | Select receiver trip point, VIN 2.5 and 3.0 V | 0.45 to 0.95 V | 0.657 to 0.844 V | ff_hot 2.5 V, ss_cold 3.0 V |
 | Trim transient: lines after reset, steps of a four-up and an eight-down write | 0 lines high, 4 and 8 steps, each 4.5 to 13.5 mV | 8.67 to 9.35 mV | ss_cold, ff_hot |
-| Trim transient: output beyond the plateaus | at most 15 mV | 0.87 mV | ff_hot |
+| Trim transient: output beyond the plateaus | at most 15 mV | 0.89 mV | ff_hot |
 | Logic bench on the model: failures, unknown outputs after reset | 0 and 0 | 0 and 0 (780 checks) | one corner |
 | Trim logic through the flow: router and KLayout DRC, antenna violations | 0 | 0 | |
 | Trim logic through the flow: worst setup and hold slack at slow and fast, 5 % derate | at least 0 | 0.100 ns (hold, fast) | |
@@ -122,7 +122,7 @@ On a machine with the tools above, a clean clone needs two commands, `make` and 
 | Command | What it does |
 |---|---|
 | `make` | build/venv, the GDS and the trim logic's gate netlist, then every bench of signoff/ldo.toml once at tt through `signoff sim`, in the file's order, then the table of results (build/table.tt.md) |
-| `make benches BENCHES="accuracy out2_loop"` | the same for the named benches only; `JOBS=2` sets the runs side by side (4 by default, `JOBS=` leaves it to signoff), here and in `make signoff` |
+| `make benches BENCHES="accuracy out2_loop"` | the same for the named benches only; `JOBS=2` limits the runs side by side, here and in `make signoff` |
 | `make test` | the gm/ID tables, pytest, the model build, the GDS, the gate netlist, the own rule check, the blocks' DRC and LVS, and `signoff run` on each configuration in signoff/ (the test command of CI) |
 | `make venv` | build/venv from /usr/bin/python3 with numpy, scipy, pytest, matplotlib, gdstk and klayout; a missing python3 or python3-venv stops it with the package to install (`SYSTEM_PYTHON` names another interpreter) |
 | `make model` | build/model/armfast_ldo.osdi from model/armfast_ldo.va with OpenVAF, for chip-level decks (the model bench compiles its own copy) |

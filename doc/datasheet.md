@@ -2,7 +2,7 @@
 
 armfast-ldo is a capless 1.8 V low-dropout regulator for the column ADC bank of an image sensor on IHP SG13G2. A PMOS-input folded-cascode error amplifier with current-buffer compensation drives a 100-finger PMOS pass array through a dynamically biased shunt-feedback buffer, and the output carries 100 pF of on-chip cap_cmim. Two sense fingers of the pass array feed 1/50 of the load current into the buffer, so its output resistance at the pass gate falls as the load rises. No external capacitor is needed. A four-bit trim moves the output in steps of about 0.5 % about its untrimmed value at code 8, the reset code, at which every row of the specification is measured. A second output, VOUT2, gives 1.2 V for 0.2 to 2 mA into 50 pF from a second channel with its own enable, EN2, sharing the bias and VREF (section Second output).
 
-The figures on this page come from `signoff run signoff/ldo.toml` as `make test` calls it in the clean-clone CI run of commit 0351e4e, at the corners below, with 20 mismatch samples for the output and 10 for start-up at every corner, 10 for the bias at tt, and 10 for VOUT2 and its start-up at every corner, all with fixed seeds, unless a figure names another run. In that run ldo_core and ldo_channel2 are the extracted layouts (Magic's wiring capacitance, no wire resistance), while the divider, the tap selector, the output capacitors and the top levels are schematic, and the trim logic is the kit's standard cells from their SPICE netlists. A figure that comes from the Verilog-A model or from a schematic block run says so. The drawn core is described in the layout note (doc/layout.md).
+The figures of the section Electrical characteristics come from `signoff run signoff/ldo.toml --only spec` of commit 832f76c on this 8-CPU machine (2026-12-25, 15:35; the same circuit and benches as the commit that carries this page), at the corners below, with 20 mismatch samples for the output and 10 for start-up at every corner, 10 for the bias at tt, and 10 for VOUT2 and its start-up at every corner, all with fixed seeds; a figure marked 0351e4e, and every other section that names that commit, comes from the clean-clone CI run of commit 0351e4e, before the holds that let the operating point converge without rshunt and before every VOUT bench ran the whole analog (the design note "CI time" compares the rows of both runs). In that run ldo_core and ldo_channel2 are the extracted layouts (Magic's wiring capacitance, no wire resistance), while the divider, the tap selector, the output capacitors and the top levels are schematic, and the trim logic is the kit's standard cells from their SPICE netlists. A figure that comes from the Verilog-A model or from a schematic block run says so. The drawn core is described in the layout note (doc/layout.md).
 
 ## Pins
 
@@ -55,44 +55,44 @@ Min and max are taken over the three corners and every condition and sample name
 | Parameter | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
 | Output voltage | VIN 2.5 and 3.0 V, 0.5 and 5 mA | 1.7983 V | 1.7989 to 1.7996 V | 1.7998 V | 1.755 to 1.845 V | E |
-| Output voltage with mismatch | as above, 20 samples a corner | 1.7838 V | 1.7838 to 1.8182 V | 1.8182 V | 1.755 to 1.845 V | E |
-| Output voltage in the regulate run | enable, start-up, 0.5 and 5 mA | 1.7981 V | 1.7990 to 1.7995 V | 1.7998 V | 1.755 to 1.845 V | E |
-| Undershoot | 0.5 to 5 mA in 100 ns | 57.1 mV | 57.1 mV | 58.2 mV | at most 150 mV (stretch 80) | E |
-| Overshoot | 5 to 0.5 mA in 100 ns | 59.4 mV | 63.8 mV | 69.1 mV | at most 150 mV | E |
+| Output voltage with mismatch | as above, 20 samples a corner | 1.7777 V | 1.7777 to 1.8173 V | 1.8173 V | 1.755 to 1.845 V | E |
+| Output voltage in the regulate run | enable, start-up, 0.5 and 5 mA | 1.7980 V | 1.7990 to 1.7995 V | 1.7998 V | 1.755 to 1.845 V | E |
+| Undershoot | 0.5 to 5 mA in 100 ns | 57.6 mV | 57.6 mV | 58.7 mV | at most 150 mV (stretch 80) | E |
+| Overshoot | 5 to 0.5 mA in 100 ns | 59.8 mV | 64.3 mV | 69.5 mV | at most 150 mV | E |
 | Settling to 18 mV | after each edge | 0.11 us | 0.11 to 0.13 us | 0.14 us | at most 2 us | E |
-| Phase margin | 0.5 / 5 mA | 51.2 deg | 53.9 / 51.7 deg | 53.9 deg | at least 45 deg | E |
-| Unity-gain frequency of the loop | 0.5 / 5 mA | 15.7 / 42.7 MHz | 16.3 / 46.4 MHz | 16.5 / 49.1 MHz | | E |
-| Gain margin | 0.5 / 5 mA | 14.7 dB | 22.2 / 15.0 dB | 22.6 dB | | E |
+| Phase margin | 0.5 / 5 mA | 51.5 deg | 54.0 / 52.1 deg | 54.0 deg | at least 45 deg | E |
+| Unity-gain frequency of the loop | 0.5 / 5 mA | 15.7 / 42.7 MHz | 16.3 / 46.4 MHz | 16.5 / 49.1 MHz | | E, 0351e4e |
+| Gain margin | 0.5 / 5 mA | 14.7 dB | 22.2 / 15.0 dB | 22.6 dB | | E, 0351e4e |
 | PSRR | 10 kHz, 5 mA | 53.0 dB | 56.8 dB | 60.7 dB | at least 40 dB | E |
-| PSRR | 1 MHz, 5 mA | 39.8 dB | 47.4 dB | 50.5 dB | at least 20 dB (stretch) | E |
-| Start-up error | 20 us after EN, with mismatch | below 0.0001 % | 0.002 to 0.003 % | 0.13 % | at most 1 % | E |
+| PSRR | 1 MHz, 5 mA | 39.3 dB | 42.0 dB | 46.6 dB | at least 20 dB (stretch) | E |
+| Start-up error | 20 us after EN, with mismatch | below 0.0001 % | 0.002 to 0.003 % | 0.14 % | at most 1 % | E |
 | Start-up overshoot | with mismatch | 0 % | below 0.001 % | below 0.001 % | at most 5 % | E |
-| Bias start-up | within 5 % after EN | 0.15 us | 0.17 us | 0.24 us | at most 10 us | E |
+| Bias start-up | within 5 % after EN | 0.68 us | 0.83 to 0.89 us | 1.33 us | at most 10 us | E |
 | Quiescent current | 0.5 mA load, code 8, trim logic present and in reset, second channel present with EN2 low, tt only | | 167.1 uA | | at most 180 uA | E |
-| Output noise | 10 Hz to 1 MHz, 5 mA | 218 uVrms | 233 uVrms | 250 uVrms | reported | E |
-| Output noise density | 100 kHz, 5 mA | 245 nV/rtHz | 273 nV/rtHz | 293 nV/rtHz | reported | E |
+| Output noise | 10 Hz to 1 MHz, 5 mA | 215 uVrms | 231 uVrms | 249 uVrms | reported | E |
+| Output noise density | 100 kHz, 5 mA | 245 nV/rtHz | 273 nV/rtHz | 293 nV/rtHz | reported | E, 0351e4e |
 | EN trip point | VIN 2.5 and 3.0 V | 0.577 V | 0.67 to 0.71 V | 0.779 V | 0.45 to 0.95 V | E |
 | Soft-start current from VREF | peak, after EN | 0.41 uA | 0.57 uA | 0.87 uA | at most 1 uA (own row) | E |
 | Model undershoot against the transistors | 0.5 to 5 mA in 100 ns | 4.7 % | 5.9 % | 7.5 % | at most 20 % | M against E |
-| Error budget, linear sum | see below, `signoff sim` of the budget bench at each corner | 21.1 mV | 21.1 mV | 21.1 mV | at most 45 mV (stretch) | S and E |
+| Error budget, linear sum | see below | 23.1 mV | 23.3 mV | 23.4 mV | at most 45 mV (stretch) | S and E |
 | Core area | drawn ldo_core, bounding box | | 20,483 um2 | | reported | layout |
 
 The loop gain, broken at VOUT, behaves as p2 (s + w_u) / s^2 between the dominant poles and the zero at w_u, so its phase comes close to -180 deg near 2 to 3 MHz, where |T| is still large, and rises to the margin quoted at the crossover. A 0.25 pF capacitor from VOUT to FB in the divider puts a zero near the divider's own pole and holds that dip at -175 deg or above (row loop_low_phase, see the section Trim). The sign-off tool's own table (build/signoff/ldo/spec/table.md after `make test`) has every row with its least and greatest value.
 
-At 100 kHz the largest noise contributor is now the soft-start resistor (xea.xrss, 40 to 49 % of the density squared), then the two folding sinks of the amplifier (xea.xmsa and xea.xmsb, 12 to 14 % each). The resistor grew from 400 kOhm to 2.0 MOhm so that the soft start draws under 1 uA from the shared VREF, and with 0.78 pF its noise reaches the pair's gate up to about 100 kHz; the integrated noise at tt is 233 uVrms, against 211 uVrms in the CI run of commit f86ed71, before the resistor and the divider's feedforward capacitor changed. The row is reported only. The full ranking of each corner is in the noise bench's run folder (noise_contributors.txt).
+At 100 kHz the largest noise contributor is now the soft-start resistor (xea.xrss, 40 to 49 % of the density squared), then the two folding sinks of the amplifier (xea.xmsa and xea.xmsb, 12 to 14 % each). The resistor grew from 400 kOhm to 2.0 MOhm so that the soft start draws under 1 uA from the shared VREF, and with 0.78 pF its noise reaches the pair's gate up to about 100 kHz; the integrated noise at tt is 231 uVrms (233 uVrms in the run of 0351e4e), against 211 uVrms in the CI run of commit f86ed71, before the resistor and the divider's feedforward capacitor changed. The row is reported only. The full ranking of each corner is in the noise bench's run folder (noise_contributors.txt).
 
 Checks added from the design review, at every corner:
 
 | Check | Limit | Worst | Worst at |
 |---|---|---|---|
 | VOUT with VIN up and EN low | within 50 mV of 0 V | 3.2 uV | ff_hot |
-| Lowest VOUT from power-up to regulation | at least -0.3 V | -3.3 mV | ff_hot |
+| Lowest VOUT from power-up to regulation | at least -0.3 V | -3.1 mV | ff_hot |
 | N1 at DC | at least 0.45 V | 0.582 V | ss_cold 2.5 V 5 mA |
 | Lowest N1 during the load steps | at least 0.45 V | 0.573 V | ss_cold |
 | Output-branch sink, VDS less VDSAT | at least 0 V | 53 mV | ss_cold 2.5 V 5 mA |
 | Output-branch cascode, VDS less VDSAT | at least 0 V | 202 mV | ss_cold 2.5 V 5 mA |
 | Follower drain current | at least 1 uA | 16.2 uA | ss_cold 3.0 V 0.5 mA |
-| Sense current over the load (reported) | none | 1.96 to 2.14 % | tt, 20 samples |
+| Sense current over the load (reported) | none | 1.98 to 2.17 % | tt, 20 samples |
 | Pass gate against VIN at 1 MHz (reported) | none | 0.06 to 0.11 dB | every corner |
 
 The device figures come from benches/operating.py, which finds each device of the extracted netlist by its model and terminal nets.
@@ -282,38 +282,73 @@ The first six are drawn by doc/plots.py from the run folders of `signoff run sig
 
 ## Bench run times
 
-The table gives, for each bench, its runs in one `signoff run signoff/ldo.toml` over the three corners with every mismatch sample and `at` point, their summed run time and the longest single run, from the run folders of the clean-clone CI run of commit 0351e4e on this 8-CPU machine, written by doc/run_times.py (each run's time is the span of its folder's file times, with up to eight runs side by side). Every run uses one ngspice thread, and the model bench runs up to three decks at once inside its one slot.
+The two tables give, for each bench, its runs in one `signoff run signoff/ldo.toml --only spec` over the three corners with every mismatch sample and `at` point, their summed run time and the longest single run, written by doc/run_times.py from the run folders (each run's time is the span of its folder's file times). Both ran on this 8-CPU machine on 2026-12-25, one after the other with nothing else running, each with the sign-off's default of eight runs side by side: commit 832f76c from 15:35, and commit 538a3cf, in a worktree with its own build/venv, GDS and gate netlist, from 16:11. Every run uses one ngspice thread, and the model bench runs up to three decks at once inside its one slot.
+
+Commit 538a3cf (spec check 1,804 s):
 
 | Bench | Runs | Summed time | Longest run |
 |---|---|---|---|
-| regulate | 3 | 686 s | 231 s |
-| accuracy | 252 | 926 s | 6 s |
-| operating | 58 | 292 s | 8 s |
-| load_step | 3 | 276 s | 92 s |
-| loop | 24 | 174 s | 11 s |
-| psrr | 3 | 14 s | 5 s |
-| startup | 66 | 7,935 s | 136 s |
-| bias_startup | 13 | 1,224 s | 131 s |
-| quiescent | 1 | 123 s | 123 s |
-| noise | 3 | 69 s | 27 s |
-| en_trip | 6 | 143 s | 29 s |
-| sel_trip | 6 | 88 s | 23 s |
-| model | 3 | 652 s | 226 s |
-| budget | 3 | 1,083 s | 395 s |
-| trim_search | 65 | 2,840 s | 53 s |
-| trim | 3 | 3,917 s | 1,347 s |
-| logic | 1 | 4 s | 4 s |
-| flow | 1 | 222 s | 222 s |
-| out2_accuracy | 132 | 990 s | 13 s |
-| out2_loop | 12 | 173 s | 18 s |
-| out2_psrr | 3 | 23 s | 8 s |
-| out2_startup | 36 | 3,745 s | 113 s |
-| quiescent2 | 1 | 69 s | 69 s |
-| cross_load | 3 | 937 s | 315 s |
-| cross_enable | 3 | 332 s | 113 s |
-| all | 704 | 26,938 s | |
+| regulate | 3 | 428 s | 143 s |
+| accuracy | 252 | 613 s | 4 s |
+| load_step | 3 | 139 s | 49 s |
+| loop | 24 | 86 s | 5 s |
+| psrr | 3 | 7 s | 2 s |
+| startup | 66 | 3,905 s | 81 s |
+| bias_startup | 13 | 473 s | 47 s |
+| quiescent | 1 | 48 s | 48 s |
+| operating | 58 | 131 s | 4 s |
+| noise | 3 | 26 s | 9 s |
+| en_trip | 6 | 60 s | 12 s |
+| model | 3 | 271 s | 94 s |
+| budget | 3 | 512 s | 197 s |
+| sel_trip | 6 | 33 s | 9 s |
+| trim_search | 65 | 1,281 s | 26 s |
+| trim | 3 | 2,333 s | 802 s |
+| flow | 1 | 130 s | 130 s |
+| logic | 1 | 2 s | 2 s |
+| out2_accuracy | 132 | 531 s | 7 s |
+| out2_loop | 12 | 68 s | 7 s |
+| out2_psrr | 3 | 10 s | 3 s |
+| quiescent2 | 1 | 44 s | 44 s |
+| out2_startup | 36 | 1,858 s | 66 s |
+| cross_load | 3 | 364 s | 128 s |
+| cross_enable | 3 | 173 s | 60 s |
+| all | 704 | 13,526 s | |
 
-The spec check of ldo.toml took 3,412 s in that run, against 1,530 s in the CI run of commit a4b13f4 on the machine of the trim's runs. The benches of the locked rows alone (accuracy, regulate, load_step, loop, psrr, startup, bias_startup, quiescent, model, noise, budget) sum to 13,162 s, the trim's to 7,071 s and the second output's to 6,269 s. Run side by side, ngspice runs slow down sharply on this machine: the start-up deck at tt and 5 mA (with a 20 ns print step) took 21 s alone, 23 s two at a time, 27 s four at a time, 58 s six at a time and 114 s eight at a time, so eight runs at once do half the work of four. CI therefore misses the 30 minutes of the design review's finding LM4 (signoff/pending, ci_time); the design note "CI time" records what was tried.
+Commit 832f76c (spec check 2,017 s):
+
+| Bench | Runs | Summed time | Longest run |
+|---|---|---|---|
+| trim | 3 | 2,208 s | 762 s |
+| budget | 3 | 497 s | 180 s |
+| model | 3 | 381 s | 141 s |
+| cross_load | 3 | 465 s | 195 s |
+| load_step | 3 | 262 s | 109 s |
+| flow | 1 | 132 s | 132 s |
+| regulate | 3 | 88 s | 31 s |
+| startup | 66 | 4,961 s | 90 s |
+| out2_startup | 36 | 891 s | 37 s |
+| trim_search | 65 | 1,428 s | 29 s |
+| bias_startup | 13 | 376 s | 41 s |
+| cross_enable | 3 | 74 s | 31 s |
+| quiescent | 1 | 26 s | 26 s |
+| quiescent2 | 1 | 17 s | 17 s |
+| loop | 24 | 223 s | 14 s |
+| out2_loop | 12 | 88 s | 10 s |
+| noise | 3 | 71 s | 31 s |
+| en_trip | 6 | 188 s | 60 s |
+| sel_trip | 6 | 70 s | 23 s |
+| operating | 58 | 261 s | 8 s |
+| accuracy | 252 | 1,161 s | 23 s |
+| out2_accuracy | 132 | 581 s | 8 s |
+| psrr | 3 | 15 s | 7 s |
+| out2_psrr | 3 | 12 s | 4 s |
+| logic | 1 | 3 s | 3 s |
+| op_states | 12 | 61 s | 8 s |
+| op_supply | 3 | 125 s | 102 s |
+| all | 719 | 14,666 s | |
+
+The summed time is 1.08 times that of 538a3cf, against the half that the design review's finding SO4 asks, so ci_time stays in signoff/pending. The maximum steps of the long transients saved what their trials showed (regulate, out2_startup, cross_enable, the quiescent benches and bias_startup together from 3,024 to 1,472 s), but every VOUT bench now runs the whole analog with channel 2 present, which about doubles the short benches, the op_states and op_supply benches add 15 runs, and the start-up keeps its 5 ns step, because every larger cap stopped some runs on the power-up ramp (design note "CI time", attempt 2). In the earlier clean-clone CI run of commit 0351e4e on another machine the spec check took 3,412 s and its runs summed to 26,938 s; the same start-up deck at tt and 5 mA (with a 20 ns print step) took 21 s alone, 27 s four at a time and 114 s eight at a time there, so eight runs at once did half the work of four. @JOBS_SENTENCE@
 
 ## Planted faults
 
