@@ -5,6 +5,11 @@ export PDK_ROOT FLOW_HOME
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# What the decks include, defined before any rule names them as prerequisites: make expands a
+# rule's prerequisites when it reads the rule, so a later definition would leave them empty.
+GDS := build/gds/ldo_core.gds build/gds/ldo_channel2.gds
+LOGIC := build/logic/ldo_trim.sp
+
 # Names of the [[bench]] or [[corner]] tables of a configuration, in file order
 names = $(shell awk '/^\[/ { inside = ($$1 == "[[$(1)]]") } inside && $$1 == "name" { split($$0, word, "\""); print word[2] }' $(2))
 
@@ -67,7 +72,6 @@ benches: $(VENV_READY) $(GDS) $(LOGIC)
 # The GDS is generated, never committed; PCells come from the kit's KLayout library.
 # Channel 2 waits for the core because the kit's PCells are made one KLayout run at a time.
 LAYOUT_SOURCES := $(filter-out layout/plot.py layout/rules.py,$(wildcard layout/*.py))
-GDS := build/gds/ldo_core.gds build/gds/ldo_channel2.gds
 
 gds: $(GDS)
 
@@ -102,7 +106,6 @@ figure: $(GDS) | $(VENV_READY)
 # Synthesis starts afresh whenever the netlist is out of date. abc hangs under a long TMPDIR,
 # so synthesis gets /tmp.
 SYNTH_HOME := $(CURDIR)/build/logic/orfs
-LOGIC := build/logic/ldo_trim.sp
 
 logic: $(LOGIC)
 
