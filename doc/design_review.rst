@@ -223,7 +223,7 @@ The landed trim was read as netlists and rows, CI was run on a clean clone, and 
 Review of the second output
 ---------------------------
 
-The landed second output was read as netlists, rows and waveforms, CI was run on a clean clone with only the system directories on PATH, and further cases were simulated on the extracted cells at the three corners and four crossings. SO2 (the soft start's bypass) belongs with the soft start's other changes and is not built yet (signoff/pending). Status is taken from @STATUS_RUN@, unless the row says otherwise.
+The landed second output was read as netlists, rows and waveforms, CI was run on a clean clone with only the system directories on PATH, and further cases were simulated on the extracted cells at the three corners and four crossings. SO2 (the soft start's bypass) belongs with the soft start's other changes and is not built yet (signoff/pending). Status is taken from the spec check of commit 832f76c (``signoff run signoff/ldo.toml --only spec``, 2026-12-25, 15:35, extracted cells, tt, ss_cold and ff_hot) and the clean-clone CI run of commit 239ef56 (2026-12-25, 16:42, only the system directories on PATH, an empty HOME), which passed, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -252,16 +252,16 @@ The landed second output was read as netlists, rows and waveforms, CI was run on
      - serious
      - Transients capped at their own maximum step where their figures hold, shorter start-up windows, KLU on the budget's 40-copy deck (design note "CI time", attempt 2).
      - the two run-time tables in the datasheet, measured one after the other on one machine; the clean-clone CI time in the README.
-     - @SO4_STATUS@
+     - open (signoff/pending, ci_time): on this machine, one after the other, the spec check's runs summed to 14,666 s against 538a3cf's 13,526 s (1.08 times, not half); the clean-clone CI run of commit 239ef56 took 3,541 s with four runs side by side, which were slower than eight (design note "CI time", attempts 2 and 3)
    * - SO5
      - The crossings of the ranges were not run with the second output, the switched bias legs or the soft start.
      - moderate
      - make crossings runs channel 2's shortest benches, the cross-regulation and the enable states at the four crossings, outside CI.
      - doc/crossings.md
-     - @SO5_STATUS@
+     - open: ``make crossings`` with channel 2's benches, the cross-regulation and op_states was started on 2026-12-25 at 17:30 and had not finished when this table was written; doc/crossings.md still holds the runs from before the second output
    * - SO6
      - A clean clone with only the system directories on PATH and an empty HOME stopped at ``make``, the README's first command: no gdstk, then a missing gate netlist, and its bench list held no second-output bench.
      - serious
      - The Makefile makes build/venv from the system's interpreter before any target that runs Python, with a plain message naming a missing system package; each target builds what its decks include; BENCHES is read from signoff/ldo.toml.
      - ``make`` from a clean clone with only the system directories on PATH and an empty HOME, its time in the README.
-     - @SO6_STATUS@
+     - open: a clean-clone ``make`` with only the system directories on PATH and an empty HOME first stopped after 28 s at the trim bench, because the benches rule named GDS and LOGIC before the Makefile defined them; with the definitions moved up, a second clean clone built build/venv, the gate netlist and the GDS and ran into the benches, and had not finished when this table was written

@@ -109,7 +109,7 @@ The model rows compare the Verilog-A model (model/armfast_ldo.va), whose paramet
 
 ## Status
 
-Every row of the specification, every trim row and every row of the second output is built and met at every corner on the extracted core and channel 2: in the clean-clone CI run of commit 0351e4e the spec check of ldo.toml passed all 76 of its items. DRC and LVS of both drawn cells are clean. The five planted faults (two in the schematic blocks around the core, one in the layout, one in the trim logic, one in channel 2's schematic) are each caught by the row they aim at. signoff/pending holds one entry, ci_time: CI takes 61 minutes on this machine against the 30 minutes that the design review's finding LM4 asks for: ngspice runs side by side slow down sharply here (eight at once do half the work of four), and the same start-up bench runs about 2.3 times slower than in the earlier 28-minute run (design note "CI time").
+Every row of the specification, every trim row and every row of the second output is built and met at every corner on the extracted core and channel 2, with every VOUT bench on the whole analog: in the spec check of commit 832f76c (2026-12-25, 15:35) 80 of the 81 items of ldo.toml passed, and the clean-clone CI run of commit 239ef56 gave the same (SIGNOFF OPEN on ldo.toml, SIGNOFF PASS on ldo_channel2.toml and ldo_core.toml). The operating point converges without rshunt and without ngspice's transient fall-back in the four states of EN and EN2 at every corner (rows op_en_*). DRC and LVS of both drawn cells are clean. The five planted faults are each caught by the row they aim at. signoff/pending holds two entries. op_resistive_supply: with EN high, EN2 low and VIN fed through 1 Ohm the operating point still falls back at tt and ss_cold, and over mismatch three benches start their operating points from nodesets (design note "Operating point with a channel, a receiver or the bias disabled"). ci_time: CI takes about an hour on this machine against the 30 minutes of the design review's finding LM4, and the spec check's summed run time is 1.08 times that of commit 538a3cf, not the half that SO4 asks (design note "CI time").
 
 ## Tools
 
@@ -138,7 +138,7 @@ On a machine with the tools above, a clean clone needs two commands, `make` and 
 | `python3 benches/trim_gates.py` | the netlist of `make logic` at transistor level in ngspice, stepping from code 8 to code 12 (with build/venv/bin first on PATH) |
 | `python3 -m armfast.gmid show pmos tt 1 12 --id 10e-6` | one sizing point from the tables (with build/venv/bin first on PATH) |
 
-CI runs `bash .ci/run`, which installs make and python3-venv from apt, makes a fresh build/venv with `make venv`, prints signoff/pending and calls `make test`. The clean-clone run of commit 0351e4e, whose .ci/run made build/venv itself, with PATH holding only the system's directories and an empty HOME, passed (SIGNOFF PASS on ldo.toml, ldo_channel2.toml and ldo_core.toml) and took 61.4 minutes on this 8-CPU machine, with `make test` at 3,660 s: 23 s of pytest, about 12 s for the blocks' checks, 3,412 s for the spec check of ldo.toml and 68 s for its four faults, about 32 s for ldo_channel2.toml and 106 s for ldo_core.toml. The clean-clone run of the same commit in the usual environment (the shell's own PATH and HOME) also passed, in 64.6 minutes (`make test` 3,846 s, spec check of ldo.toml 3,585 s), with every figure of the report equal to the first run's. That misses the 30 minutes of the design review's finding LM4, which stays open in signoff/pending: ngspice runs side by side slow down sharply on this machine, and the same start-up bench runs here about 2.3 times slower than in the earlier 28.0-minute run of commit f86ed71 (design note "CI time", with the attempt to shorten the long transients). The datasheet lists each bench's run time.
+CI runs `bash .ci/run`, which installs make and python3-venv from apt, makes a fresh build/venv with `make venv`, prints signoff/pending and calls `make test`. The clean-clone run of commit 239ef56, with PATH holding only the system's directories and an empty HOME, passed (SIGNOFF OPEN on ldo.toml, whose one open item is op_resistive_supply, and SIGNOFF PASS on ldo_channel2.toml and ldo_core.toml) in 3,541 s on this 8-CPU machine, with `make test` at 3,521 s, of which pytest took 17 s, the spec check of ldo.toml 3,303 s and its four faults 68 s (the configurations' own check times as their reports print them). That run ran four ngspice runs side by side, which proved slower than eight, and from 2,820 s into the spec check it shared the machine with `make crossings` and a clean-clone `make` (design note "CI time", attempt 3); with eight side by side and nothing else running the same spec check took 2,017 s. Either way it misses the 30 minutes of the design review's finding LM4, which stays open in signoff/pending. The datasheet lists each bench's run time for this commit's tree and for commit 538a3cf.
 
 ## Tree
 

@@ -348,7 +348,7 @@ Commit 832f76c (spec check 2,017 s):
 | op_supply | 3 | 125 s | 102 s |
 | all | 719 | 14,666 s | |
 
-The summed time is 1.08 times that of 538a3cf, against the half that the design review's finding SO4 asks, so ci_time stays in signoff/pending. The maximum steps of the long transients saved what their trials showed (regulate, out2_startup, cross_enable, the quiescent benches and bias_startup together from 3,024 to 1,472 s), but every VOUT bench now runs the whole analog with channel 2 present, which about doubles the short benches, the op_states and op_supply benches add 15 runs, and the start-up keeps its 5 ns step, because every larger cap stopped some runs on the power-up ramp (design note "CI time", attempt 2). In the earlier clean-clone CI run of commit 0351e4e on another machine the spec check took 3,412 s and its runs summed to 26,938 s; the same start-up deck at tt and 5 mA (with a 20 ns print step) took 21 s alone, 27 s four at a time and 114 s eight at a time there, so eight runs at once did half the work of four. @JOBS_SENTENCE@
+The summed time is 1.08 times that of 538a3cf, against the half that the design review's finding SO4 asks, so ci_time stays in signoff/pending. The maximum steps of the long transients saved what their trials showed (regulate, out2_startup, cross_enable, the quiescent benches and bias_startup together from 3,024 to 1,472 s), but every VOUT bench now runs the whole analog with channel 2 present, which about doubles the short benches, the op_states and op_supply benches add 15 runs, and the start-up keeps its 5 ns step, because every larger cap stopped some runs on the power-up ramp (design note "CI time", attempt 2). In the earlier clean-clone CI run of commit 0351e4e on another machine the spec check took 3,412 s and its runs summed to 26,938 s; the same start-up deck at tt and 5 mA (with a 20 ns print step) took 21 s alone, 27 s four at a time and 114 s eight at a time there, so eight runs at once did half the work of four. On this machine four runs side by side were slower than eight on the whole check: in the clean-clone CI run of commit 239ef56 with `-j 4`, 21 of the 27 benches had started after 2,820 s, against 2,017 s for the whole check at eight (design note "CI time", attempt 3), so the Makefile leaves the number to the sign-off.
 
 ## Planted faults
 

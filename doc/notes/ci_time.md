@@ -149,4 +149,7 @@ What moved beyond its last printed figure, and why:
 - trimmed_output and the mismatch rows: other samples, as said above. error_budget, 21.1 to 23.3 mV: the 40 copies' amplifiers hold the new devices, so the fixed seed falls on other draws, as happened before in the datasheet's section Error budget.
 - regulate_before_enable at ss_cold, -1.6e-11 to 8.1e-11 V: both are ngspice's residue at 0 V.
 
+## Attempt 3: four runs side by side instead of eight
+The Makefile was set to `-j 4` and the clean-clone CI run of commit 239ef56 (16:42 on 2026-12-25, only the system directories on PATH and an empty HOME) ran the spec check of ldo.toml with it. 47 minutes in (2,820 s), 21 of its 27 benches had started, while the whole check of the same benches at eight side by side had taken 2,017 s (attempt 2). From then on the machine also ran `make crossings` and a clean-clone `make`; the check ended at 3,303 s, and the CI run passed in 3,541 s (`make test` 3,521 s), so neither end is a clean measure of four, but four were already slower than eight at 2,820 s. Result: not taken; the Makefile leaves the number to the sign-off, which starts one run per core. So on this machine the whole check did not gain what the start-up deck alone showed on the earlier one; why was not traced (a guess, not checked: the long single runs, trim, budget, model and cross_load, wait longer behind the short ones with four slots).
+
 Attempts left open: starting the start-up benches from an operating point once it converges over mismatch with both enables low, which would drop the 5 ns power-up ramp from 66 runs; and moving rows of the same bench into one deck.
