@@ -258,7 +258,7 @@ The landed second output was read as netlists, rows and waveforms, CI was run on
      - moderate
      - make crossings runs channel 2's shortest benches, the cross-regulation and the enable states at the four crossings, outside CI.
      - doc/crossings.md
-     - open: ``make crossings`` with channel 2's benches, the cross-regulation and op_states was started on 2026-12-25 at 17:30 and had not finished when this table was written; doc/crossings.md still holds the runs from before the second output
+     - open: ``make crossings`` (2026-12-25, 17:30, sharing the machine with a clean-clone ``make``) ran all twelve benches at ss_cold_hv and ff_hot_lv and was stopped at ss_bcs for lack of time, so ss_bcs, ff_wcs and ff_cold_lv are not run. Every gated row met at both, except: bias_startup stopped with 'timestep too small' at node vref at 3.7 us on the VIN ramp in 2 of 10 mismatch runs at ss_cold_hv, the failure that keeps the start-up at its 5 ns step (design note "CI time"); and the operating bench's operating point fell back in 2 of 20 mismatch runs at ss_cold_hv, 0.5 mA (it has no nodeset). The zero-load stretch rows missed as at the sign-off corners (9.3 to 14.4 deg). crossings/record.py refused ff_hot_lv's op_states table ('line 2 is incomplete'), so doc/crossings.md was not regenerated and still holds the runs from before the second output; the figures here are read from the command's output
    * - SO6
      - A clean clone with only the system directories on PATH and an empty HOME stopped at ``make``, the README's first command: no gdstk, then a missing gate netlist, and its bench list held no second-output bench.
      - serious

@@ -105,7 +105,7 @@ The trim rows are the project's own. The trim search steps the whole regulator t
 | Trim logic through the flow: worst setup and hold slack at slow and fast, 5 % derate | at least 0 | 0.100 ns (hold, fast) | |
 | Phase margin at 0.05 mA and at zero load (stretch), VOUT / VOUT2 at 0.02 mA and zero load | at least 45 deg | 8.9 deg / 13.2 deg | ff_hot, zero load |
 
-The model rows compare the Verilog-A model (model/armfast_ldo.va), whose parameters benches/model.py fits for each channel from schematic block runs and the extracted netlists' ports and labelled nets at the same corner, with the transistors on the same load step. The error budget comes from benches/budget.py. The full table with every row and the project's own rows is in the datasheet, and the runs at the crossings of the ranges, made before the second output and not repeated since, are in doc/crossings.md.
+The model rows compare the Verilog-A model (model/armfast_ldo.va), whose parameters benches/model.py fits for each channel from schematic block runs and the extracted netlists' ports and labelled nets at the same corner, with the transistors on the same load step. The error budget comes from benches/budget.py. The full table with every row and the project's own rows is in the datasheet, and the runs at the crossings of the ranges, made before the second output, are in doc/crossings.md; a run with both outputs reached two of the five crossings (design review, SO5).
 
 ## Status
 

@@ -374,4 +374,4 @@ Each fault is a patch that the sign-off applies to a copy of the project and mus
 - The VOUT benches run ldo_dual (armfast_ldo where the logic acts) with channel 2 present and EN2 low; only the cross-regulation benches and the op_states rows run VOUT with channel 2 enabled.
 - No noise, line-transient or mismatch run of the load step, the loop or the model on VOUT2, since no row asks for one.
 - The model's two channels share no bias, VREF loading or supply impedance, so it gives no cross-regulation.
-- The crossings of the ranges (doc/crossings.md) were not re-run for the second output, so they predate it, the switched bias legs and the 2.0 MOhm soft start, and no crossing holds a VOUT2 bench.
+- The crossings of the ranges (doc/crossings.md) predate the second output, the switched bias legs and the 2.0 MOhm soft start. A `make crossings` with both outputs on 2026-12-25 ran only ss_cold_hv and ff_hot_lv before it was stopped; at ss_cold_hv 2 of 10 bias start-up mismatch runs stopped on the VIN ramp and 2 of 20 runs of the operating bench fell back on their operating point, and every other gated row met (design review, SO5).
