@@ -55,18 +55,21 @@ $(VENV_READY):
 	@touch "$@"
 
 # MAIN JOB
-# Every bench once at the typical corner, then the table of results.
+# Every bench once at the typical corner, then the table of results. A bench whose run fails or
+# misses a row does not stop the others; make names it after the table and fails.
 benches: $(VENV_READY) $(GDS) $(LOGIC)
 	@test -n "$(BENCHES)" || { echo "make: no bench found in signoff/ldo.toml" >&2; exit 1; }
 	@mkdir -p build
 	@rm -f build/table.tt.md
-	@set -e; for bench in $(BENCHES); do \
-		signoff sim signoff/ldo.toml $$bench --corner tt $(JOBS_OPTION) > build/$$bench.tt.txt || { cat build/$$bench.tt.txt; exit 1; }; \
+	@failed=""; for bench in $(BENCHES); do \
+		signoff sim signoff/ldo.toml $$bench --corner tt $(JOBS_OPTION) > build/$$bench.tt.txt || failed="$$failed $$bench"; \
 		cat build/$$bench.tt.txt; \
-		if [ -f build/table.tt.md ]; then tail -n +3 build/signoff/ldo.sim.$$bench/spec/table.md >> build/table.tt.md; \
+		if [ ! -f build/signoff/ldo.sim.$$bench/spec/table.md ]; then failed="$$failed $$bench(no table)"; \
+		elif [ -f build/table.tt.md ]; then tail -n +3 build/signoff/ldo.sim.$$bench/spec/table.md >> build/table.tt.md; \
 		else cat build/signoff/ldo.sim.$$bench/spec/table.md > build/table.tt.md; fi; \
-	done
-	@cat build/table.tt.md
+	done; \
+	if [ -f build/table.tt.md ]; then cat build/table.tt.md; fi; \
+	if [ -n "$$failed" ]; then echo "make: signoff sim failed or missed a row on:$$failed (open rows are in signoff/pending)" >&2; exit 1; fi
 
 # LAYOUT
 # The GDS is generated, never committed; PCells come from the kit's KLayout library.

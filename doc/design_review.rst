@@ -264,4 +264,4 @@ The landed second output was read as netlists, rows and waveforms, CI was run on
      - serious
      - The Makefile makes build/venv from the system's interpreter before any target that runs Python, with a plain message naming a missing system package; each target builds what its decks include; BENCHES is read from signoff/ldo.toml.
      - ``make`` from a clean clone with only the system directories on PATH and an empty HOME, its time in the README.
-     - open: a clean-clone ``make`` with only the system directories on PATH and an empty HOME first stopped after 28 s at the trim bench, because the benches rule named GDS and LOGIC before the Makefile defined them; with the definitions moved up, a second clean clone built build/venv, the gate netlist and the GDS and ran into the benches, and had not finished when this table was written
+     - partly met: a clean-clone ``make`` with only the system directories on PATH and an empty HOME first stopped after 28 s, because the benches rule named GDS and LOGIC before the Makefile defined them; with the definitions moved up, a second clean clone (commit e7c1489, 2026-12-25, 17:32, with ``make crossings`` alongside for its first 22 minutes) built build/venv, the gate netlist and the GDS and ran all 27 benches at tt in 1,995 s, but stopped at the last, op_supply, whose row is open, before its table. The benches rule now runs every bench, prints the table and then fails naming the benches that failed or missed (checked with ``make benches BENCHES="psrr op_supply"``); a whole clean-clone ``make`` with it was not run

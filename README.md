@@ -117,7 +117,7 @@ The project needs the sign-off command `signoff`, installed on the machine and n
 
 ## Use
 
-On a machine with the tools above, a clean clone needs two commands, `make` and then `make test`. Before any step that runs Python, the Makefile makes build/venv once and puts its bin first on PATH for every recipe, so the benches' scripts run as `python3` from it. Each target builds what its decks include (the GDS and the trim logic's gate netlist) as files, and remakes them only when their sources change.
+On a machine with the tools above, a clean clone needs two commands, `make` and then `make test`. A clean-clone `make` with only the system directories on PATH and an empty HOME ran all 27 benches in 1,995 s on this 8-CPU machine (2026-12-25, with `make crossings` running alongside for its first 22 minutes); while the row op_resistive_supply is open, `make` prints the table and then fails naming op_supply. Before any step that runs Python, the Makefile makes build/venv once and puts its bin first on PATH for every recipe, so the benches' scripts run as `python3` from it. Each target builds what its decks include (the GDS and the trim logic's gate netlist) as files, and remakes them only when their sources change.
 
 | Command | What it does |
 |---|---|
