@@ -65,7 +65,7 @@ Every figure below comes from the extracted layouts of ldo_core and ldo_channel2
 |---|---|---|---|---|
 | Output over line, load and corners | 1.755 to 1.845 V | 1.7983 V (ss_cold, 2.5 V, 5 mA) | 1.170 to 1.230 V | 1.1988 V (ss_cold, 2.5 V, 2 mA) |
 | Output over line, load, corners and mismatch | 1.755 to 1.845 V | 1.7777 to 1.8173 V (20 samples a corner) | 1.170 to 1.230 V | 1.1960 to 1.2056 V (10 samples a corner) |
-| Output through enable, start-up and load steps | 1.755 to 1.845 V | 1.7980 V (ss_cold) | | |
+| Output settled after enable, start-up and each load step | 1.755 to 1.845 V | 1.7980 V (ss_cold) | | |
 | Undershoot, full load step in 100 ns | at most 150 mV (stretch 80) | 58.7 mV (ss_cold) | at most 100 mV | 63.6 mV (ss_cold) |
 | Overshoot, full load step down in 100 ns | at most 150 mV | 69.5 mV (ss_cold) | at most 100 mV | 76.2 mV (ss_cold) |
 | Settling after each edge | to 18 mV in 2 us | 0.14 us | to 12 mV in 2 us | 0.16 us |
